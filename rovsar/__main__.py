@@ -1,0 +1,5 @@
+import sys
+
+from rovsar.cli import main
+
+sys.exit(main())

@@ -1,0 +1,13 @@
+import jinja2
+
+ENVIRONMENT = jinja2.Environment(
+    loader=jinja2.PackageLoader("rovsar.netlist", "templates"),
+    trim_blocks=True,
+    lstrip_blocks=True,
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+)
+
+
+def render(cell, **values):
+    return ENVIRONMENT.get_template(f"{cell}.spice.j2").render(**values)
