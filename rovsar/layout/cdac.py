@@ -6,7 +6,6 @@ import klayout.db as db
 CELL = "cdac"
 TOP_NET = "TOP"
 GROUND_NET = "VSSA"
-FIXED_NET = "VREF"
 CLEARANCE_UM = 0.05   # added to every derived pitch, so no spacing sits exactly on its rule
 
 
@@ -110,6 +109,9 @@ def derive_geometry(tech, unit_w_um, unit_l_um, columns, rows):
     tm2_width = tech.rule("TM2_a")
     tm2_space = tech.rule("TM2_b")
     metal_wide_space = tech.rule("Mn_e")
+    tm1_width = tech.rule("TM1_a")
+    if unit_l_um > tm1_width:
+        raise ValueError(f"a unit {unit_l_um} um tall is wider than the TopMetal1 strip this generator draws")
 
     # the end dummies keep their top-plate metal one TM1 space from the top-plate strip
     tm1_reach = via_enclosure + via + tm1_enclosure
@@ -197,7 +199,6 @@ def build(record, tech):
     via_space = rule("Vn_b")
     via_endcap = rule("Vn_c1")
     grid_um = rule("grid")
-    px, py = geometry.pitch_x, geometry.pitch_y
 
     def mim(column, row, via_x):
         left, bottom = geometry.mim_left(column), geometry.mim_bottom(row)
@@ -230,7 +231,8 @@ def build(record, tech):
 
     # BOTTOM PLATES
     # one Metal5 plate per run of a net, with a tab into the row gap for its via stack
-    tab_width = snap_up(via_size + 2 * 0.08, grid_um)
+    tab_enclosure = 0.08   # Via4 inside its tab, past the 0.05 end-cap rule
+    tab_width = snap_up(via_size + 2 * tab_enclosure, grid_um)
     tab_height = snap_up(2 * via_size + via_space + 2 * via_endcap + 0.1, grid_um)
     exits = []   # (net, x_left, y, direction) of each tab
     for row, names in enumerate(grid):
@@ -288,7 +290,7 @@ def build(record, tech):
     draw.box("TopMetal1.drawing", ring_tm1_right - tm1_width, ring_tm1_bottom, ring_tm1_right, ring_tm1_top)
 
     # TopVia1 ties the dummy top plates to the Metal5 ring, in the gaps of both dummy rows
-    gap_centre_offset = unit_w + (px - unit_w) / 2
+    gap_centre_offset = unit_w + (geometry.pitch_x - unit_w) / 2
     tie_columns = sorted({columns // 4, columns // 2, (3 * columns) // 4})
     for row in (-1, rows):
         bottom = geometry.mim_bottom(row) + via_enclosure

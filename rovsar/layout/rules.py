@@ -5,6 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from rovsar.kit import KitError
 from rovsar.layout import tech as layout_tech
 
 METALS = ("Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
@@ -136,7 +137,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         finding = CHECKS[arguments.rule](arguments.layout, arguments.cell)
-    except (RuleError, layout_tech.TechError) as error:
+    except (RuleError, layout_tech.TechError, KitError) as error:
         print(f"{arguments.rule}: FAIL {arguments.cell or '-'}: {error}")
         return 1
     print(finding.line())

@@ -1,8 +1,9 @@
 import json
-import os
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
+
+from rovsar.kit import kit_root
 
 
 class TechError(Exception):
@@ -32,16 +33,6 @@ class LayoutTech:
         if key not in self.rules:
             raise TechError(f"kit rule table has no {key}")
         return float(self.rules[key])
-
-
-def kit_root(kit="ihp-sg13g2", pdk_root=None):
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise TechError("PDK_ROOT is not set")
-    path = Path(root) / kit
-    if not path.is_dir():
-        raise TechError(f"kit {kit} not found under {root}")
-    return path
 
 
 def read_layers(lyp_path):

@@ -51,14 +51,20 @@ def _code_bits(resolution_bits):
 
 
 # CONVERSION
-def convert(vdiff_v, weights_p, weights_n, vref_v=1.2, resolution_bits=10, parasitic_p=0.0, parasitic_n=0.0):
+def _one_array_per_side(caller, weights_p, weights_n, vref_v, resolution_bits, parasitic_p, parasitic_n):
     caps_p = bit_caps(weights_p, resolution_bits, "weights_p")
     caps_n = bit_caps(weights_n, resolution_bits, "weights_n")
     if caps_p.ndim != 1 or caps_n.ndim != 1:
-        raise ValueError("convert takes one weight set per side")
+        raise ValueError(f"{caller} takes one weight set per side")
     vref_v = _positive(vref_v, "vref_v")
     total_p = caps_p.sum() + float(_parasitic(parasitic_p, "parasitic_p"))
     total_n = caps_n.sum() + float(_parasitic(parasitic_n, "parasitic_n"))
+    return caps_p, caps_n, vref_v, total_p, total_n
+
+
+def convert(vdiff_v, weights_p, weights_n, vref_v=1.2, resolution_bits=10, parasitic_p=0.0, parasitic_n=0.0):
+    caps_p, caps_n, vref_v, total_p, total_n = _one_array_per_side(
+        "convert", weights_p, weights_n, vref_v, resolution_bits, parasitic_p, parasitic_n)
     top = np.array(vdiff_v, dtype=float)
     if not np.all(np.isfinite(top)):
         raise ValueError("vdiff_v must be finite")
@@ -182,13 +188,8 @@ def _drawn_charge(old, new, caps, total):
 
 
 def monotonic_energy(weights_p, weights_n, vref_v=1.0, resolution_bits=10, parasitic_p=0.0, parasitic_n=0.0):
-    caps_p = bit_caps(weights_p, resolution_bits, "weights_p")
-    caps_n = bit_caps(weights_n, resolution_bits, "weights_n")
-    if caps_p.ndim != 1 or caps_n.ndim != 1:
-        raise ValueError("monotonic_energy takes one weight set per side")
-    vref_v = _positive(vref_v, "vref_v")
-    total_p = caps_p.sum() + float(_parasitic(parasitic_p, "parasitic_p"))
-    total_n = caps_n.sum() + float(_parasitic(parasitic_n, "parasitic_n"))
+    caps_p, caps_n, vref_v, total_p, total_n = _one_array_per_side(
+        "monotonic_energy", weights_p, weights_n, vref_v, resolution_bits, parasitic_p, parasitic_n)
 
     bits = _code_bits(resolution_bits)
     plates_p = np.ones(bits.shape)

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan of sar10 was read by three reviewers before any cell existed, and a second review added
+the cases at the end of this table. Each row gives the failing case, its severity, the fix taken
+into the plan (or the reason for none) and the test or signoff item that covers it. A row whose
+part is not built yet names the part that will carry its test, and its signoff item stays in
+signoff/pending until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The FFT short form does not fit CI. trnoise sets about 2.3 time points per NT, and 64
+       conversions of 10 us on a stand-in macro took 17 to 27 min per corner.
+     - high
+     - Each of the 64 conversions is its own transient of about 1.5 us from the idle state at its
+       coherent phase. The analog current comes from the charge per conversion plus the idle
+       current. One full 640 us run at tt, outside CI, must agree within 0.5 dB and 5%.
+     - fft bench (``sar10:spec:sndr``, ``sar10:spec:analog_current``) and the recorded full run
+       (``rovsar:bench:fft_full_length``). Not built; the fft bench carries both.
+   * - 2
+     - An ideal 10-bit quantiser gives 64 to 72 dB SFDR on 64 points, so the 70 dB row fails with a
+       perfect switch and the Cb/4 fault fails for the wrong reason.
+     - high
+     - The sampling bench reads TOPP - TOPN at 16 bits after the boosted gates are off and before
+       the first CKC, with reltol 1e-5.
+     - sampling bench (``sar10:spec:sfdr_sampling``) with a check case of 100 ohm switches that must
+       read at least 90 dB. Not built; the sampling bench carries it.
+   * - 3
+     - A comparator tail eight times too wide moves the charge per decision by about 19%, far inside
+       the 10 uA analog_current row, so that fault cannot fail it.
+     - high
+     - The fault is judged on block_comparator_charge, whose limit is the tool's worst-corner
+       prediction plus a stated margin, written once and compared by ``[[rebuilt]]``.
+     - ``[[fault]]`` comparator_tail_oversized (``rovsar:fault:comparator_tail_oversized``). Not
+       built; the comparator carries it.
+   * - 4
+     - A power-down header held on moved a stand-in's leakage from 34 to 49 nA at ff_hot, both far
+       under 200 nA.
+     - high
+     - Long-channel PMOS header plus an NMOS clamp of the switched rail; a held-on header then
+       fights the clamp. block_pd_rail_v is at most 0.1 V.
+     - signoff row ``block_pd_rail_v`` (written, pending) and ``[[fault]]``
+       powerdown_gate_opened (``rovsar:fault:powerdown_gate_opened``). Not built; the leakage
+       bench carries both.
+   * - 5
+     - The boost capacitor leaks empty in about 130 us of power-down, so a first track left the
+       top plate 45 LSB low while DONE still came within 1 us.
+     - high
+     - SAMPLE is held low for t_wake after PD falls, sized at ss_cold. The start-up bench starts
+       discharged, steps the input from -0.9 to +0.9 FS and times the first DONE whose code is
+       within 2 LSB of a settled conversion.
+     - startup bench (``sar10:spec:startup``) and ``[[fault]]`` no_wake_wait. Not built; the
+       start-up bench and the logic carry them.
+   * - 6
+     - A coupling capacitor onto the top plate stores the comparator noise of the sampling
+       instant, so each decision sees the difference of two values (1.36 mV rms against 0.97 mV).
+     - medium
+     - A bench-only sample-and-hold of the trnoise source, grounded during track and renewed at
+       each rising CKC.
+     - signoff row ``check_comparator_noise_rms_pct`` (written, pending). Not built; the fft bench
+       carries it.
+   * - 7
+     - NMOS leakage rises with channel length in this kit (1.9 nA/um at 0.13 um, about 13 nA/um at
+       0.5 um, ff_hot), so drivers at L = 1 um drew 203 nA.
+     - medium
+     - Long channels on PMOS only; NMOS at the least-leaking length of a sweep, stacked where
+       needed; leakage budgeted device by device.
+     - rovsar.kit leakage sweep test and the leakage bench. Not built; the driver and bootstrap
+       sizing carries the sweep test.
+   * - 8
+     - With VIN = 1.32 V at ff_hot the boosted gate reaches 2.51 V, so a single lv clamp sees
+       2.51 V in every track, and signoff does not judge device voltages.
+     - medium
+     - Clamps cascoded with gate at VDDA; the stress bench gives block_bootstrap_vmax_v, at most
+       1.32 V.
+     - signoff row ``block_bootstrap_vmax_v`` (written, pending) and ``[[fault]]``
+       clamp_without_cascode. Not built; the bootstrap and the stress bench carry them.
+   * - 9
+     - The thesis prints 1365.3 C VREF^2 for the conventional average energy at N = 10, where
+       enumeration gives 1363.3.
+     - low
+     - The tests use the enumerated value. The enumerated array is a differential pair of
+       conventional arrays of 2^N C per side, the N side switched as the complement of the P side;
+       a single-ended array of 2^N C gives half of it.
+     - ``tests/test_cdac_sizing.py::test_energy`` (1363.3 within 0.05, 255.5 for the monotonic
+       scheme) and ``test_energy_forms_agree`` (closed form equals enumeration for N = 6 to 12).
+   * - 10
+     - The CI time table was a set of guesses; four faults change the layout and each needs its
+       own extraction.
+     - medium
+     - The table is a set of targets; each layout issue records measured times.
+     - doc/flow_times.md, first written for cdac (drc, lvs, pex and both cdac faults).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R2.1
+     - The comparator noise source is sized from .noise at one bias (VREF/2), but the last
+       decisions, which set most of the noise in the code, run with the common mode near 0 V, where
+       the PMOS pair has more overdrive and more input noise. With 0.5 mV injected the bench reads
+       about 59 dB; if the noise near 0 V is 1.1 mV the converter gives about 55.3 dB, under the
+       56 dB row, while the row passes. The decision-probability check names no common mode, so it
+       can agree at VREF/2 alone.
+     - high
+     - Rule for the comparator and the fft bench: input-referred noise is measured at the common
+       mode of each decision; the decision-probability check runs at VREF/2 and near 0 V; the
+       bench's sample-and-hold gives each decision its own rms, each held to its own target.
+     - ``rovsar:miss:comparator_noise_per_decision`` in signoff/pending. Not built; the comparator
+       sizing and the fft bench carry it.
