@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)
 all: install build
 
 install:
-	$(PYTHON) -m pip install --no-build-isolation --no-deps -e .
+	$(PYTHON) -m pip install -e .
 
 build:
 	$(PYTHON) -m rovsar size $(SPEC)
