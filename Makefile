@@ -5,7 +5,7 @@ BUILD := build/sar10
 # the sources of this folder, not an installed copy, so a planted fault reaches every view
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all install build rules test clean
+.PHONY: all install build rules weights test clean
 
 all: install build
 
@@ -18,9 +18,14 @@ build:
 rules:
 	$(PYTHON) -m rovsar.layout.rules shield $(BUILD)/cdac.gds --cell cdac
 
+weights:
+	signoff extract signoff/sar10.toml cdac
+	$(PYTHON) -m rovsar.model.weights build/extracted/cdac.spice --budget
+
 test:
 	$(PYTHON) -m pytest -q
 	$(MAKE) rules
+	$(MAKE) weights
 	signoff run signoff/sar10.toml
 
 clean:

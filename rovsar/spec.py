@@ -47,6 +47,8 @@ class CdacDesign:
     mismatch_yield_target: float
     mismatch_samples: int
     mismatch_seed: int
+    systematic_dnl_budget_lsb: float
+    systematic_inl_budget_lsb: float
 
 
 @dataclass(frozen=True)
@@ -195,6 +197,8 @@ def _cdac(table, resolution_bits, limits):
         mismatch_yield_target=table.number("mismatch_yield_target", high=1.0, above=0.0),
         mismatch_samples=table.integer("mismatch_samples", low=1, high=100000),
         mismatch_seed=table.integer("mismatch_seed", low=0),
+        systematic_dnl_budget_lsb=table.number("systematic_dnl_budget_lsb", high=limits.dnl_max_lsb, above=0.0),
+        systematic_inl_budget_lsb=table.number("systematic_inl_budget_lsb", high=limits.inl_max_lsb, above=0.0),
     )
     if design.mismatch_yield_target < limits.linearity_yield_min:
         raise SpecError(

@@ -68,6 +68,7 @@ def test_missing_sections():
     ("vref_min_v = 1.08\n", "", "supply.vref_min_v: missing"),
     ("max_c = 85.0\n", "", "temperature.max_c: missing"),
     ("mismatch_seed = 1\n", "", "cdac.mismatch_seed: missing"),
+    ("systematic_inl_budget_lsb = 0.2", "", "cdac.systematic_inl_budget_lsb: missing"),
     ("[cdac]", "[cdac_design]", "cdac: missing"),
     ("sample_rate_hz = 100e3", 'sample_rate_hz = "100k"', "sample_rate_hz: expected a number"),
     ("vref_v = 1.2", "vref_v = nan", "supply.vref_v: expected a finite number"),
@@ -111,6 +112,9 @@ def test_missing_or_garbled(tmp_path, old, new, field):
     ("split_bits = [8, 7]", "split_bits = [8, 6]", "cdac.split_bits"),
     ("split_bits = [8, 7]", "split_bits = [8, 8]", "cdac.split_bits"),
     ("msb_group_units = 64", "msb_group_units = 48", "cdac.split_bits"),
+    ("systematic_dnl_budget_lsb = 0.1", "systematic_dnl_budget_lsb = 0.0", "cdac.systematic_dnl_budget_lsb"),
+    ("systematic_dnl_budget_lsb = 0.1", "systematic_dnl_budget_lsb = 0.51", "cdac.systematic_dnl_budget_lsb"),
+    ("systematic_inl_budget_lsb = 0.2", "systematic_inl_budget_lsb = 1.01", "cdac.systematic_inl_budget_lsb"),
 ])
 def test_out_of_range(tmp_path, old, new, field):
     with pytest.raises(SpecError, match="^" + field + ":"):
@@ -124,6 +128,7 @@ def test_out_of_range(tmp_path, old, new, field):
     ("sndr_stretch_min_db = 59.0", "sndr_stretch_min_db = 56.0"),
     ("vref_v = 1.2", "vref_v = 1.32"),
     ("split_bits = [8, 7]", "split_bits = [7, 8]"),
+    ("systematic_dnl_budget_lsb = 0.1", "systematic_dnl_budget_lsb = 0.5"),
 ])
 def test_at_the_limit(tmp_path, old, new):
     load_spec(edited(tmp_path, (old, new)))

@@ -8,6 +8,12 @@ TOP_NET = "TOP"
 GROUND_NET = "VSSA"
 CLEARANCE_UM = 0.05   # added to every derived pitch, so no spacing sits exactly on its rule
 
+# The first and last rows have no top-plate strip beyond them, so they lose the fringe that every
+# inner row's plate takes from its neighbour's strip (0.6% of their capacitance, 0.46 LSB of DNL).
+# Their strips reach this much further over their own plates; the value comes from the extraction
+# sweep in doc/cdac.md.
+OUTER_STRIP_EXTENSION_UM = 0.45
+
 
 def snap_up(value_um, grid_um):
     return math.ceil(round(value_um / grid_um, 6)) * grid_um
@@ -165,6 +171,7 @@ def plan(record, tech):
         "dummies": 2 * (columns + 2) + 2 * rows,
         "pitch_x_um": round(geometry.pitch_x, 6),
         "pitch_y_um": round(geometry.pitch_y, 6),
+        "outer_strip_extension_um": OUTER_STRIP_EXTENSION_UM,
     }
 
 
@@ -216,11 +223,15 @@ def build(record, tech):
     strip_bottom = -snap_up(-strip_bottom, grid_um) if strip_bottom < 0 else strip_bottom
     top_left = geometry.mim_left(0) + via_enclosure - tm1_enclosure
     top_right = geometry.mim_left(columns - 1) + via_enclosure + vmim + tm1_enclosure
-    array_bottom = geometry.mim_bottom(0) + strip_bottom
-    array_top = geometry.mim_bottom(rows - 1) + strip_bottom + tm1_width
+    extension = array["outer_strip_extension_um"]
+    strips = []   # (bottom, top) of each row's top-plate strip
     for row in range(rows):
         bottom = geometry.mim_bottom(row) + strip_bottom
-        draw.box("TopMetal1.drawing", top_left, bottom, top_right, bottom + tm1_width)
+        strips.append((bottom - (extension if row == 0 else 0.0),
+                       bottom + tm1_width + (extension if row == rows - 1 else 0.0)))
+    array_bottom, array_top = strips[0][0], strips[-1][1]
+    for bottom, top in strips:
+        draw.box("TopMetal1.drawing", top_left, bottom, top_right, top)
     draw.box("TopMetal1.drawing", top_left, array_bottom, top_left + tm1_width, array_top)
     draw.box("TopMetal1.drawing", top_right - tm1_width, array_bottom, top_right, array_top)
 
@@ -304,9 +315,8 @@ def build(record, tech):
     shield_margin = (tm2_width - tm1_width) / 2
     shield_left = top_left - shield_margin
     shield_right = top_right + shield_margin
-    for row in range(rows):
-        bottom = geometry.mim_bottom(row) + strip_bottom - shield_margin
-        draw.box("TopMetal2.drawing", shield_left, bottom, shield_right, bottom + tm2_width)
+    for bottom, top in strips:
+        draw.box("TopMetal2.drawing", shield_left, bottom - shield_margin, shield_right, top + shield_margin)
     pad_low = tv2_tm1 + (tm2_width - tv2 - 2 * tv2_tm1) / 2   # TopVia2 pads grown to the TM2 width
     spine_bottom = geometry.mim_bottom(-1) - dummy_offset + tv2_tm1 - pad_low
     spine_top = geometry.mim_bottom(rows) - dummy_offset + tv2_tm1 + tv2 + pad_low
