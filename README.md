@@ -9,7 +9,7 @@ The first cell carried the whole way is the capacitor array (cdac). Its design, 
 On a fresh machine, from the root of the clone:
 
     make          # installs the package, sizes specs/sar10.toml, writes every netlist and layout into build/
-    make test     # pytest, the own layout rules, then signoff run signoff/sar10.toml
+    make test     # pytest, the own layout rules, the weights of the extracted array, then signoff run signoff/sar10.toml
 
 `rovsar size specs/sar10.toml` is what `make` calls. It writes build/sar10/sizing.json (every size and predicted figure), build/sar10/cdac.spice and build/sar10/cdac.gds. A run that fails writes nothing into build/.
 
