@@ -48,6 +48,7 @@ Every package named by the specification is served by PyPI for Python 3.11 on th
 |---|---|
 | rovsar/ | the tool: spec, kit, sizing, netlist templates, layout generators and rules, ngspice runner, behavioural model |
 | specs/ | specification files for the tool |
+| benches/ | ngspice decks |
 | signoff/ | signoff configuration, the copy of the locked limits, the pending list |
 | tests/ | pytest; tests/cases/ for inputs written here, tests/faults/ for planted faults |
 | doc/ | design notes, the design review table and the measured flow times |

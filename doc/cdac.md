@@ -2,7 +2,7 @@
 
 The cell cdac is one side of the sar10 DAC. It holds 512 cap_cmim units with their top plates on the sampling node TOP, weights 256 to 1 plus one fixed unit whose bottom plate stays on VREF, and a full ring of 100 dummy units with both plates on VSSA. The bits of 256 and 128 units are split into groups of 64 units, each on its own bottom-plate net, so that LVS (which merges parallel devices and compares them within 1%) finds a missing unit in a group (1.6%). Every size comes from build/sar10/sizing.json, which both the netlist template and the layout generator read.
 
-All figures below come from `make build` and `signoff run signoff/sar10.toml` on commit 85332d6, unless a row names another run.
+All figures below come from `make build`, `make weights` and `signoff run signoff/sar10.toml` on commit cd3e11a, unless a paragraph names another run.
 
 ## Ports
 
