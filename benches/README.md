@@ -1,6 +1,6 @@
 # Benches
 
-Each bench is a plain ngspice deck. Signoff or a rovsar module fills in the kit's model folder and the netlist, runs the deck in its own folder with one thread, and reads the `name = value` lines that the deck prints.
+Each bench is a plain ngspice deck. The rovsar module that runs it fills in the kit's model folder and the netlist, runs the deck in its own folder with one thread, and reads the `name = value` lines that the deck prints.
 
 | bench | what it shows | how long it runs | how its result is read |
 |---|---|---|---|
