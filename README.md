@@ -40,7 +40,7 @@ Sign-off is the `signoff` command of the machine, configured in signoff/sar10.to
 | pytest | tests |
 | optuna | the Cb against switch-width search of the bootstrapped switch; not installed yet, because nothing imports it before that search is written |
 
-Every package named by the specification is served by PyPI for Python 3.11 on this machine, so no stand-in is used.
+numpy, scipy, sympy, jinja2, spicelib, klayout, gdstk and pytest install from PyPI for Python 3.11 on this machine, and .ci/run installs them by name, so no stand-in is used for them. optuna has not been asked of the registry yet, because nothing imports it.
 
 ## Repository
 
