@@ -5,7 +5,7 @@ BUILD := build/sar10
 # the sources of this folder, not an installed copy, so a planted fault reaches every view
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all install build rules weights test clean
+.PHONY: all install build rules weights energy ron test clean
 
 all: install build
 
@@ -21,6 +21,12 @@ rules:
 weights:
 	signoff extract signoff/sar10.toml cdac
 	$(PYTHON) -m rovsar.model.weights build/extracted/cdac.spice --budget
+
+energy:
+	$(PYTHON) -m pytest -q tests/test_switching_energy.py
+
+ron:
+	$(PYTHON) -m pytest -q tests/test_bootstrap_ngspice.py -k "ron or boost"
 
 test:
 	$(PYTHON) -m pytest -q

@@ -9,36 +9,64 @@ from pathlib import Path
 from rovsar import kit, netlist
 from rovsar.layout import cdac as cdac_layout
 from rovsar.layout import tech as layout_tech
+from rovsar.sizing.bootstrap import size_bootstrap
 from rovsar.sizing.cdac import size_cdac
+from rovsar.sizing.devices import characterise
+from rovsar.sizing.drivers import size_drivers
 from rovsar.spec import SpecError, load_spec
 
 
-def size(spec_path, build_root="build"):
-    """Sizes one converter and writes its record, netlists and layouts into build_root/NAME."""
+@dataclasses.dataclass
+class Sized:
+    spec: object
+    cmim: object
+    tech: object
+    devices: object
+    record: dict
+
+
+def sizing(spec_path, runs):
+    """Every size and figure of one converter, with its ngspice runs in runs; writes nothing else."""
     spec = load_spec(spec_path)
     facts = kit.cmim_facts()
     tech = layout_tech.load(facts.kit)
 
     cdac = size_cdac(spec, facts)
     cdac["array"] = cdac_layout.plan(cdac, tech)
+    devices = characterise(spec, runs)
+    bootstrap = size_bootstrap(spec, cdac, facts, devices)
+    drivers = size_drivers(spec, cdac, facts, devices, bootstrap["timing"]["t_track_ns"])
     record = {
         "name": spec.name,
         "spec": str(spec_path),
         "kit": dataclasses.asdict(facts),
+        "devices": devices.record(),
         "cdac": cdac,
+        "bootstrap": bootstrap,
+        "drivers": drivers,
     }
+    return Sized(spec, facts, tech, devices, record)
 
+
+def write_views(sized, folder):
+    folder = Path(folder)
+    record = sized.record
+    (folder / "sizing.json").write_text(json.dumps(record, indent=2) + "\n")
+    (folder / "cdac.spice").write_text(netlist.cdac(record["cdac"]))
+    cdac_layout.write(record["cdac"], sized.tech, folder / "cdac.gds")
+    (folder / "bootstrap.spice").write_text(netlist.render("bootstrap", bootstrap=record["bootstrap"]))
+    (folder / "drivers.spice").write_text(netlist.render("drivers", drivers=record["drivers"]))
+
+
+def size(spec_path, build_root="build"):
+    """Sizes one converter and writes its record, netlists and layouts into build_root/NAME."""
     # stage outside build/, so a run that fails leaves build/ as it was
-    staging = Path(tempfile.mkdtemp(prefix=f"rovsar-{spec.name}-"))
+    staging = Path(tempfile.mkdtemp(prefix="rovsar-"))
     staging.chmod(0o755)
     try:
-        (staging / "sizing.json").write_text(json.dumps(record, indent=2) + "\n")
-        ports = ["TOP"] + [plate["net"] for plate in cdac["bottom_plates"]] + ["VSSA"]
-        (staging / "cdac.spice").write_text(netlist.render(
-            "cdac", ports=ports, nets=cdac["bottom_plates"], unit=cdac["unit"],
-            dummies=cdac["array"]["dummies"]))
-        cdac_layout.write(cdac, tech, staging / "cdac.gds")
-        target = Path(build_root) / spec.name
+        sized = sizing(spec_path, staging / "runs")
+        write_views(sized, staging)
+        target = Path(build_root) / sized.spec.name
         target.parent.mkdir(parents=True, exist_ok=True)
         if target.exists():
             shutil.rmtree(target)
@@ -46,7 +74,7 @@ def size(spec_path, build_root="build"):
     finally:
         if staging.exists():
             shutil.rmtree(staging)
-    return record
+    return sized.record
 
 
 def main(argv=None):

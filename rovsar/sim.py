@@ -50,6 +50,24 @@ def run(deck, folder, name="run", kit="ihp-sg13g2", pdk_root=None):
     return parse_figures(text, log_path)
 
 
+VALUE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def run_values(deck, folder, name="run", kit="ihp-sg13g2", pdk_root=None):
+    """Runs a deck that ends in `print all` and returns every `name = value` line, vectors with any name."""
+    run(deck, folder, name, kit, pdk_root)
+    text = (Path(folder) / f"{name}.log").read_text(errors="replace")
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError as error:
+                raise SimError(f"{name}.log: unparsed value line {line.strip()!r}") from error
+    return values
+
+
 def parse_figures(text, source="log"):
     for line in text.splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():

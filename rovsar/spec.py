@@ -52,6 +52,50 @@ class CdacDesign:
 
 
 @dataclass(frozen=True)
+class Corner:
+    name: str
+    role: str           # typical, slow or fast
+    process: str
+    vdda_v: float
+    temp_c: float
+    passives: str       # MIM and resistor corner: typ, bcs or wcs
+
+
+@dataclass(frozen=True)
+class ExtractedLoad:
+    top_ground_ff: float
+    top_wiring_ff: float
+    net_ground_ff: dict
+    net_coupling_ff: dict
+
+
+@dataclass(frozen=True)
+class BootstrapDesign:
+    droop_max: float
+    stress_margin_v: float
+    sfdr_margin_db: float
+    t_track_ns: float
+    track_margin: float
+    fall_max_ns: float
+    loop_drop_v: float
+    search_trials: int
+    search_seed: int
+
+
+@dataclass(frozen=True)
+class DriverDesign:
+    settle_max_ns: float
+    settle_margin: float
+
+
+@dataclass(frozen=True)
+class WakeDesign:
+    rail_rise_ns: float
+    precharge_error: float
+    precharge_margin: float
+
+
+@dataclass(frozen=True)
 class Spec:
     name: str
     resolution_bits: int
@@ -60,6 +104,14 @@ class Spec:
     temperature: Temperature
     limits: Limits
     cdac: CdacDesign
+    corners: tuple
+    cdac_extracted: ExtractedLoad
+    bootstrap: BootstrapDesign
+    drivers: DriverDesign
+    wake: WakeDesign
+
+    def corner(self, role):
+        return next(corner for corner in self.corners if corner.role == role)
 
 
 class _Table:
@@ -115,6 +167,20 @@ class _Table:
         if len(set(value)) != len(value):
             raise SpecError(f"{self.field(key)}: repeated entry in {value!r}")
         return tuple(value)
+
+    def choice(self, key, options):
+        value = self.text(key)
+        if value not in options:
+            raise SpecError(f"{self.field(key)}: {value!r} is not one of {', '.join(options)}")
+        return value
+
+    def numbers(self, key, low=None):
+        value = self.get(key)
+        if not isinstance(value, dict) or not value:
+            raise SpecError(f"{self.field(key)}: expected a table of numbers, got {value!r}")
+        table = _Table(value, self.field(key) + ".")
+        numbers = {name: table.number(name, low=low) for name in value}
+        return numbers
 
     def _bounds(self, key, value, low, high, above):
         if low is not None and value < low:
@@ -209,6 +275,96 @@ def _cdac(table, resolution_bits, limits):
     return design
 
 
+ROLES = ("typical", "slow", "fast")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
+
+
+def _corners(top, supply, temperature):
+    rows = top.get("corner")
+    if not isinstance(rows, list) or not rows or not all(isinstance(row, dict) for row in rows):
+        raise SpecError(f"corner: expected an array of tables, got {rows!r}")
+    corners = []
+    for index, row in enumerate(rows):
+        table = _Table(row, f"corner[{index}].")
+        corner = Corner(
+            name=table.text("name"),
+            role=table.choice("role", ROLES),
+            process=table.choice("process", PROCESSES),
+            vdda_v=table.number("vdda_v", low=supply.vdda_min_v, high=supply.vdda_max_v),
+            temp_c=table.number("temp_c", low=temperature.min_c, high=temperature.max_c),
+            passives=table.choice("passives", PASSIVES),
+        )
+        table.close()
+        corners.append(corner)
+    for key in ("name", "role"):
+        values = [getattr(corner, key) for corner in corners]
+        repeated = sorted({value for value in values if values.count(value) > 1})
+        if repeated:
+            raise SpecError(f"corner: {key} {repeated[0]!r} is given twice")
+    missing = [role for role in ROLES if role not in {corner.role for corner in corners}]
+    if missing:
+        raise SpecError(f"corner: no corner has role {missing[0]!r}")
+    return tuple(corners)
+
+
+def _extracted(table, cdac, resolution_bits):
+    nets = [f"B{bit}_{group}" if bit in cdac.split_bits else f"B{bit}"
+            for bit in range(resolution_bits - 2, -1, -1)
+            for group in range(2**bit // cdac.msb_group_units if bit in cdac.split_bits else 1)]
+    load = ExtractedLoad(
+        top_ground_ff=table.number("top_ground_ff", low=0.0),
+        top_wiring_ff=table.number("top_wiring_ff", low=0.0),
+        net_ground_ff=table.numbers("net_ground_ff", low=0.0),
+        net_coupling_ff=table.numbers("net_coupling_ff", low=0.0),
+    )
+    for key in ("net_ground_ff", "net_coupling_ff"):
+        given = getattr(load, key)
+        missing = [net for net in nets + ["VREF"] if net not in given]
+        if missing:
+            raise SpecError(f"{table.field(key)}.{missing[0]}: missing")
+        unknown = sorted(set(given) - set(nets) - {"VREF"})
+        if unknown:
+            raise SpecError(f"{table.field(key)}.{unknown[0]}: no such bottom-plate net")
+    table.close()
+    return load
+
+
+def _bootstrap(table):
+    design = BootstrapDesign(
+        droop_max=table.number("droop_max", above=0.0, high=0.5),
+        stress_margin_v=table.number("stress_margin_v", low=0.0, high=0.5),
+        sfdr_margin_db=table.number("sfdr_margin_db", low=0.0),
+        t_track_ns=table.number("t_track_ns", above=0.0),
+        track_margin=table.number("track_margin", low=1.0),
+        fall_max_ns=table.number("fall_max_ns", above=0.0),
+        loop_drop_v=table.number("loop_drop_v", above=0.0, high=0.5),
+        search_trials=table.integer("search_trials", low=1, high=10000),
+        search_seed=table.integer("search_seed", low=0),
+    )
+    table.close()
+    return design
+
+
+def _drivers(table):
+    design = DriverDesign(
+        settle_max_ns=table.number("settle_max_ns", above=0.0),
+        settle_margin=table.number("settle_margin", low=1.0),
+    )
+    table.close()
+    return design
+
+
+def _wake(table):
+    design = WakeDesign(
+        rail_rise_ns=table.number("rail_rise_ns", above=0.0),
+        precharge_error=table.number("precharge_error", above=0.0, high=0.5),
+        precharge_margin=table.number("precharge_margin", low=1.0),
+    )
+    table.close()
+    return design
+
+
 def load_spec(path):
     path = Path(path)
     try:
@@ -228,5 +384,11 @@ def load_spec(path):
     temperature = _temperature(top.table("temperature"))
     limits = _limits(top.table("limits"))
     cdac = _cdac(top.table("cdac"), resolution_bits, limits)
+    corners = _corners(top, supply, temperature)
+    extracted = _extracted(top.table("cdac_extracted"), cdac, resolution_bits)
+    bootstrap = _bootstrap(top.table("bootstrap"))
+    drivers = _drivers(top.table("drivers"))
+    wake = _wake(top.table("wake"))
     top.close()
-    return Spec(name, resolution_bits, sample_rate_hz, supply, temperature, limits, cdac)
+    return Spec(name, resolution_bits, sample_rate_hz, supply, temperature, limits, cdac, corners, extracted,
+                bootstrap, drivers, wake)

@@ -15,13 +15,6 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    build = tmp_path_factory.mktemp("build")
-    record = cli.size(ROOT / "specs" / "sar10.toml", build)
-    return build / "sar10", record
-
-
-@pytest.fixture(scope="module")
 def tech():
     return layout_tech.load()
 

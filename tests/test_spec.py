@@ -1,8 +1,9 @@
+import re
 from pathlib import Path
 
 import pytest
 
-from rovsar.spec import SpecError, load_spec
+from rovsar.spec import Corner, SpecError, load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 SAR10 = ROOT / "specs" / "sar10.toml"
@@ -122,7 +123,6 @@ def test_out_of_range(tmp_path, old, new, field):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("resolution_bits = 10", "resolution_bits = 16"),
     ("linearity_yield_min = 0.95", "linearity_yield_min = 0.99"),
     ("mismatch_yield_target = 0.99", "mismatch_yield_target = 0.95"),
     ("sndr_stretch_min_db = 59.0", "sndr_stretch_min_db = 56.0"),
@@ -134,20 +134,226 @@ def test_at_the_limit(tmp_path, old, new):
     load_spec(edited(tmp_path, (old, new)))
 
 
+def with_net_tables(path, nets):
+    """The spec at path with both extracted net tables rewritten for nets, every value 1.0."""
+    text = path.read_text()
+    for table in ("net_ground_ff", "net_coupling_ff"):
+        header = f"[cdac_extracted.{table}]"
+        start = text.index(header)
+        end = text.index("\n\n", start)
+        body = "\n".join(f"{net} = 1.0" for net in nets + ["VREF"])
+        text = text[:start] + header + "\n" + body + text[end:]
+    path.write_text(text)
+    return path
+
+
 def test_smallest_resolution(tmp_path):
-    spec = load_spec(edited(tmp_path, ("resolution_bits = 10", "resolution_bits = 4"),
-                            ("msb_group_units = 64", "msb_group_units = 2"),
-                            ("split_bits = [8, 7]", "split_bits = [2]")))
+    path = edited(tmp_path, ("resolution_bits = 10", "resolution_bits = 4"),
+                  ("msb_group_units = 64", "msb_group_units = 2"), ("split_bits = [8, 7]", "split_bits = [2]"))
+    spec = load_spec(with_net_tables(path, ["B2_0", "B2_1", "B1", "B0"]))
     assert spec.resolution_bits == 4
     assert spec.cdac.split_bits == (2,)
 
 
+def test_largest_resolution(tmp_path):
+    path = edited(tmp_path, ("resolution_bits = 10", "resolution_bits = 16"))
+    nets = [f"B{bit}" for bit in range(14, 8, -1)] + [f"B8_{group}" for group in range(4)] \
+        + [f"B7_{group}" for group in range(2)] + [f"B{bit}" for bit in range(6, -1, -1)]
+    assert load_spec(with_net_tables(path, nets)).resolution_bits == 16
+
+
+def test_net_tables_follow_the_resolution(tmp_path):
+    path = edited(tmp_path, ("resolution_bits = 10", "resolution_bits = 16"))
+    with pytest.raises(SpecError, match="^cdac_extracted.net_ground_ff.B14: missing"):
+        load_spec(path)
+
+
 @pytest.mark.parametrize("old, new, field", [
     ("sample_rate_hz = 100e3", "sample_rate_hz = 100e3\nbits = 10", "bits"),
-    ("vdda_v = 1.2", "vdda_v = 1.2\nvdd_v = 1.2", "supply.vdd_v"),
+    ("vdda_v = 1.2\nvdda_min_v", "vdda_v = 1.2\nvdd_v = 1.2\nvdda_min_v", "supply.vdd_v"),
     ("mismatch_seed = 1", "mismatch_seed = 1\nseed = 2", "cdac.seed"),
     ("[cdac]", "[extra]\nvalue = 1\n\n[cdac]", "extra"),
 ])
 def test_unknown_key(tmp_path, old, new, field):
     with pytest.raises(SpecError, match=f"^{field}: unknown key"):
         load_spec(edited(tmp_path, (old, new)))
+
+
+# CORNERS AND DESIGN SECTIONS
+def test_sar10_corners():
+    spec = load_spec(SAR10)
+    assert spec.corners == (
+        Corner("tt", "typical", "tt", 1.2, 27.0, "typ"),
+        Corner("ss_cold", "slow", "ss", 1.08, -40.0, "wcs"),
+        Corner("ff_hot", "fast", "ff", 1.32, 85.0, "bcs"),
+    )
+    assert [spec.corner(role).name for role in ("typical", "slow", "fast")] == ["tt", "ss_cold", "ff_hot"]
+
+
+def test_sar10_design_sections():
+    spec = load_spec(SAR10)
+    load = spec.cdac_extracted
+    assert (load.top_ground_ff, load.top_wiring_ff) == (82.23, 125.71)
+    nets = ["B8_0", "B8_1", "B8_2", "B8_3", "B7_0", "B7_1", "B6", "B5", "B4", "B3", "B2", "B1", "B0", "VREF"]
+    assert list(load.net_ground_ff) == nets
+    assert list(load.net_coupling_ff) == nets
+    assert (load.net_ground_ff["B5"], load.net_coupling_ff["B0"]) == (15.27, 9.15)
+
+    bootstrap = spec.bootstrap
+    assert (bootstrap.droop_max, bootstrap.stress_margin_v, bootstrap.sfdr_margin_db) == (0.15, 0.05, 10.0)
+    assert (bootstrap.t_track_ns, bootstrap.track_margin, bootstrap.fall_max_ns) == (250.0, 1.5, 0.2)
+    assert (bootstrap.loop_drop_v, bootstrap.search_trials, bootstrap.search_seed) == (0.05, 120, 1)
+    assert (spec.drivers.settle_max_ns, spec.drivers.settle_margin) == (20.0, 1.5)
+    assert (spec.wake.rail_rise_ns, spec.wake.precharge_error, spec.wake.precharge_margin) == (300.0, 0.01, 2.0)
+
+
+@pytest.mark.parametrize("line, field", [
+    ('name = "tt"', "corner[0].name"),
+    ('role = "typical"', "corner[0].role"),
+    ('process = "ss"', "corner[1].process"),
+    ("vdda_v = 1.32", "corner[2].vdda_v"),
+    ("temp_c = -40.0", "corner[1].temp_c"),
+    ('passives = "bcs"', "corner[2].passives"),
+    ("top_ground_ff = 82.23", "cdac_extracted.top_ground_ff"),
+    ("top_wiring_ff = 125.71", "cdac_extracted.top_wiring_ff"),
+    ("B5 = 15.27", "cdac_extracted.net_ground_ff.B5"),
+    ("VREF = 2.59", "cdac_extracted.net_ground_ff.VREF"),
+    ("B0 = 9.15", "cdac_extracted.net_coupling_ff.B0"),
+    ("droop_max = 0.15", "bootstrap.droop_max"),
+    ("stress_margin_v = 0.05", "bootstrap.stress_margin_v"),
+    ("sfdr_margin_db = 10.0", "bootstrap.sfdr_margin_db"),
+    ("t_track_ns = 250.0", "bootstrap.t_track_ns"),
+    ("track_margin = 1.5", "bootstrap.track_margin"),
+    ("fall_max_ns = 0.2", "bootstrap.fall_max_ns"),
+    ("loop_drop_v = 0.05", "bootstrap.loop_drop_v"),
+    ("search_trials = 120", "bootstrap.search_trials"),
+    ("search_seed = 1", "bootstrap.search_seed"),
+    ("settle_max_ns = 20.0", "drivers.settle_max_ns"),
+    ("settle_margin = 1.5", "drivers.settle_margin"),
+    ("rail_rise_ns = 300.0", "wake.rail_rise_ns"),
+    ("precharge_error = 0.01", "wake.precharge_error"),
+    ("precharge_margin = 2.0", "wake.precharge_margin"),
+])
+def test_missing_design_field(tmp_path, line, field):
+    with pytest.raises(SpecError, match="^" + re.escape(field) + ": missing"):
+        load_spec(edited(tmp_path, (line, "")))
+
+
+@pytest.mark.parametrize("changes, field", [
+    ([("[cdac_extracted.net_ground_ff]", "[cdac_extracted.ground_ff]")], "cdac_extracted.net_ground_ff"),
+    ([("[cdac_extracted.net_coupling_ff]", "[cdac_extracted.coupling_ff]")], "cdac_extracted.net_coupling_ff"),
+    ([("[bootstrap]", "[bootstrap_design]")], "bootstrap"),
+    ([("[drivers]", "[driver]")], "drivers"),
+    ([("[wake]", "[wake_up]")], "wake"),
+    ([(f'[[corner]]\nname = "{name}"', f'[[corners]]\nname = "{name}"') for name in ("tt", "ss_cold", "ff_hot")],
+     "corner"),
+])
+def test_missing_design_section(tmp_path, changes, field):
+    with pytest.raises(SpecError, match="^" + re.escape(field) + ": missing"):
+        load_spec(edited(tmp_path, *changes))
+
+
+FF_HOT = '[[corner]]\nname = "ff_hot"\nrole = "fast"\nprocess = "ff"\nvdda_v = 1.32\ntemp_c = 85.0\npassives = "bcs"\n'
+
+
+@pytest.mark.parametrize("changes, message", [
+    ([("vdda_v = 1.08", 'vdda_v = "1.08"')], r"corner\[1\].vdda_v: expected a number"),
+    ([("temp_c = 85.0", 'temp_c = "85"')], r"corner\[2\].temp_c: expected a number"),
+    ([("droop_max = 0.15", 'droop_max = "15%"')], "bootstrap.droop_max: expected a number"),
+    ([("search_trials = 120", "search_trials = 120.0")], "bootstrap.search_trials: expected an integer"),
+    ([("B5 = 15.27", 'B5 = "15.27"')], "cdac_extracted.net_ground_ff.B5: expected a number"),
+    ([("top_wiring_ff = 125.71", "top_wiring_ff = 125.71\nnet_ground_ff = 1.0"),
+      ("[cdac_extracted.net_ground_ff]", "[cdac_extracted.ground_ff]")],
+     "cdac_extracted.net_ground_ff: expected a table"),
+    ([('role = "typical"', 'role = "nominal"')], r"corner\[0\].role: 'nominal' is not one of"),
+    ([('process = "ff"', 'process = "typ"')], r"corner\[2\].process: 'typ' is not one of"),
+    ([('passives = "wcs"', 'passives = "ss"')], r"corner\[1\].passives: 'ss' is not one of"),
+    ([('name = "ss_cold"', 'name = "tt"')], "corner: name 'tt' is given twice"),
+    ([('role = "slow"', 'role = "typical"')], "corner: role 'typical' is given twice"),
+    ([(FF_HOT, "")], "corner: no corner has role 'fast'"),
+    ([('name = "sar10"', 'name = "sar10"\ncorner = "tt"')]
+     + [(f'[[corner]]\nname = "{name}"', f'[[corners]]\nname = "{name}"') for name in ("tt", "ss_cold", "ff_hot")],
+     "corner: expected an array of tables"),
+    ([('passives = "typ"', 'passives = "typ"\nseed = 1')], r"corner\[0\].seed: unknown key"),
+    ([("search_seed = 1", "search_seed = 1\nseed = 1")], "bootstrap.seed: unknown key"),
+    ([("rail_rise_ns = 300.0", "rail_rise_ns = 300.0\nrise_ns = 300.0")], "wake.rise_ns: unknown key"),
+])
+def test_garbled_design_field(tmp_path, changes, message):
+    with pytest.raises(SpecError, match="^" + message):
+        load_spec(edited(tmp_path, *changes))
+
+
+@pytest.mark.parametrize("old, new, field", [
+    ("B0 = 6.98", "B0 = 6.98\nB9 = 1.0", "cdac_extracted.net_ground_ff.B9"),
+    ("B7_1 = 8.24", "B7_1 = 8.24\nB7_2 = 1.0", "cdac_extracted.net_ground_ff.B7_2"),
+    ("B0 = 9.15", "B0 = 9.15\nB8 = 1.0", "cdac_extracted.net_coupling_ff.B8"),
+    ("VREF = 2.45", "VREF = 2.45\nTOP = 1.0", "cdac_extracted.net_coupling_ff.TOP"),
+])
+def test_extra_extracted_net(tmp_path, old, new, field):
+    with pytest.raises(SpecError, match="^" + re.escape(field) + ": no such bottom-plate net"):
+        load_spec(edited(tmp_path, (old, new)))
+
+
+@pytest.mark.parametrize("old, new, field", [
+    ("vdda_v = 1.08", "vdda_v = 1.079", "corner[1].vdda_v"),
+    ("vdda_v = 1.32", "vdda_v = 1.321", "corner[2].vdda_v"),
+    ("vdda_min_v = 1.08", "vdda_min_v = 1.09", "corner[1].vdda_v"),
+    ("temp_c = -40.0", "temp_c = -40.1", "corner[1].temp_c"),
+    ("temp_c = 85.0", "temp_c = 85.1", "corner[2].temp_c"),
+    ("max_c = 85.0", "max_c = 84.9", "corner[2].temp_c"),
+    ("top_ground_ff = 82.23", "top_ground_ff = -0.01", "cdac_extracted.top_ground_ff"),
+    ("B5 = 15.27", "B5 = -0.01", "cdac_extracted.net_ground_ff.B5"),
+    ("droop_max = 0.15", "droop_max = 0.501", "bootstrap.droop_max"),
+    ("droop_max = 0.15", "droop_max = 0.0", "bootstrap.droop_max"),
+    ("stress_margin_v = 0.05", "stress_margin_v = 0.501", "bootstrap.stress_margin_v"),
+    ("stress_margin_v = 0.05", "stress_margin_v = -0.001", "bootstrap.stress_margin_v"),
+    ("sfdr_margin_db = 10.0", "sfdr_margin_db = -0.1", "bootstrap.sfdr_margin_db"),
+    ("t_track_ns = 250.0", "t_track_ns = 0.0", "bootstrap.t_track_ns"),
+    ("track_margin = 1.5", "track_margin = 0.99", "bootstrap.track_margin"),
+    ("fall_max_ns = 0.2", "fall_max_ns = 0.0", "bootstrap.fall_max_ns"),
+    ("loop_drop_v = 0.05", "loop_drop_v = 0.501", "bootstrap.loop_drop_v"),
+    ("loop_drop_v = 0.05", "loop_drop_v = 0.0", "bootstrap.loop_drop_v"),
+    ("search_trials = 120", "search_trials = 0", "bootstrap.search_trials"),
+    ("search_trials = 120", "search_trials = 10001", "bootstrap.search_trials"),
+    ("search_seed = 1", "search_seed = -1", "bootstrap.search_seed"),
+    ("settle_max_ns = 20.0", "settle_max_ns = 0.0", "drivers.settle_max_ns"),
+    ("settle_margin = 1.5", "settle_margin = 0.99", "drivers.settle_margin"),
+    ("rail_rise_ns = 300.0", "rail_rise_ns = 0.0", "wake.rail_rise_ns"),
+    ("precharge_error = 0.01", "precharge_error = 0.501", "wake.precharge_error"),
+    ("precharge_error = 0.01", "precharge_error = 0.0", "wake.precharge_error"),
+    ("precharge_margin = 2.0", "precharge_margin = 0.99", "wake.precharge_margin"),
+])
+def test_design_out_of_range(tmp_path, old, new, field):
+    with pytest.raises(SpecError, match="^" + re.escape(field) + ":"):
+        load_spec(edited(tmp_path, (old, new)))
+
+
+@pytest.mark.parametrize("old, new, attribute, value", [
+    ("vdda_v = 1.2\ntemp_c = 27.0", "vdda_v = 1.08\ntemp_c = 27.0", "vdda_v", 1.08),
+    ("vdda_v = 1.2\ntemp_c = 27.0", "vdda_v = 1.32\ntemp_c = 27.0", "vdda_v", 1.32),
+    ("temp_c = 27.0", "temp_c = -40.0", "temp_c", -40.0),
+    ("temp_c = 27.0", "temp_c = 85.0", "temp_c", 85.0),
+])
+def test_corner_at_the_limit(tmp_path, old, new, attribute, value):
+    spec = load_spec(edited(tmp_path, (old, new)))
+    assert getattr(spec.corner("typical"), attribute) == value
+
+
+@pytest.mark.parametrize("old, new, section, attribute, value", [
+    ("droop_max = 0.15", "droop_max = 0.5", "bootstrap", "droop_max", 0.5),
+    ("stress_margin_v = 0.05", "stress_margin_v = 0.5", "bootstrap", "stress_margin_v", 0.5),
+    ("stress_margin_v = 0.05", "stress_margin_v = 0.0", "bootstrap", "stress_margin_v", 0.0),
+    ("sfdr_margin_db = 10.0", "sfdr_margin_db = 0.0", "bootstrap", "sfdr_margin_db", 0.0),
+    ("track_margin = 1.5", "track_margin = 1.0", "bootstrap", "track_margin", 1.0),
+    ("loop_drop_v = 0.05", "loop_drop_v = 0.5", "bootstrap", "loop_drop_v", 0.5),
+    ("search_trials = 120", "search_trials = 10000", "bootstrap", "search_trials", 10000),
+    ("search_trials = 120", "search_trials = 1", "bootstrap", "search_trials", 1),
+    ("search_seed = 1", "search_seed = 0", "bootstrap", "search_seed", 0),
+    ("settle_margin = 1.5", "settle_margin = 1.0", "drivers", "settle_margin", 1.0),
+    ("precharge_error = 0.01", "precharge_error = 0.5", "wake", "precharge_error", 0.5),
+    ("precharge_margin = 2.0", "precharge_margin = 1.0", "wake", "precharge_margin", 1.0),
+    ("top_ground_ff = 82.23", "top_ground_ff = 0.0", "cdac_extracted", "top_ground_ff", 0.0),
+])
+def test_design_at_the_limit(tmp_path, old, new, section, attribute, value):
+    spec = load_spec(edited(tmp_path, (old, new)))
+    assert getattr(getattr(spec, section), attribute) == value

@@ -11,3 +11,9 @@ ENVIRONMENT = jinja2.Environment(
 
 def render(cell, **values):
     return ENVIRONMENT.get_template(f"{cell}.spice.j2").render(**values)
+
+
+def cdac(record):
+    ports = ["TOP"] + [plate["net"] for plate in record["bottom_plates"]] + ["VSSA"]
+    return render("cdac", ports=ports, nets=record["bottom_plates"], unit=record["unit"],
+                  dummies=record["array"]["dummies"])

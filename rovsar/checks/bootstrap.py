@@ -1,0 +1,184 @@
+import math
+from pathlib import Path
+
+from rovsar import kit, netlist, sim
+
+BENCHES = Path(__file__).resolve().parents[2] / "benches"
+TRACK_BENCH = BENCHES / "bootstrap_track.sp"
+STRESS_BENCH = BENCHES / "bootstrap_stress.sp"
+TIMING_BENCH = BENCHES / "bootstrap_timing.sp"
+LEAKAGE_BENCH = BENCHES / "bootstrap_leakage.sp"
+TIMING_FIGURES = ("precharge_ns", "pd_discharge_ns", "settle_up_ns", "settle_down_ns")
+PORT_NETS = {"VIN": "v(vin)", "TOP": "v(top)", "SAMPLE": "v(sample)", "PD": "v(pd)", "VSW": "v(vsw)",
+             "VDDA": "v(vdda)", "VSSA": "0"}
+PAIRS = (("gs", "gate", "source"), ("gd", "gate", "drain"), ("ds", "drain", "source"))
+
+
+class CheckError(Exception):
+    pass
+
+
+def _write_bootstrap(record, folder, text=None):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "bootstrap.spice"
+    path.write_text(text if text is not None else netlist.render("bootstrap", bootstrap=record["bootstrap"]))
+    return path
+
+
+def _run(deck, folder, name):
+    try:
+        return sim.run(deck, folder, name)
+    except sim.SimError as error:
+        raise CheckError(str(error)) from None
+
+
+def _finite(figures, names, where):
+    lowered = {key.lower(): value for key, value in figures.items()}
+    missing = [name for name in names if name.lower() not in lowered]
+    if missing:
+        raise CheckError(f"{where}: ngspice printed no {missing[0]}")
+    values = [lowered[name.lower()] for name in names]
+    bad = [name for name, value in zip(names, values) if not math.isfinite(value)]
+    if bad:
+        raise CheckError(f"{where}: {bad[0]} is not a finite number")
+    return values
+
+
+# TRACK: RON AND BOOSTED GATE
+def track_inputs(corner):
+    vref = corner.vdda_v
+    return (0.0, vref / 2.0, vref)
+
+
+def run_track(record, corner, folder, bootstrap_text=None):
+    """Ron and gate over input of the switch in track, at VIN = 0, VREF/2 and VREF (VREF = VDDA)."""
+    path = _write_bootstrap(record, folder, bootstrap_text)
+    inputs = track_inputs(corner)
+    deck = TRACK_BENCH.read_text().format(header=kit.corner_header(corner), bootstrap=path, vdd_v=corner.vdda_v,
+                                          vin0_v=inputs[0], vin1_v=inputs[1], vin2_v=inputs[2])
+    figures = _run(deck, folder, "bootstrap_track")
+    return parse_track(figures, inputs, f"{folder}/bootstrap_track")
+
+
+def parse_track(figures, inputs, where="bootstrap_track"):
+    rows = []
+    for index, vin_v in enumerate(inputs):
+        ron, boost = _finite(figures, [f"ron_{index}", f"boost_{index}"], where)
+        if not (ron > 0 and boost > 0):
+            raise CheckError(f"{where}: ron_{index} = {ron} and boost_{index} = {boost} must be positive")
+        rows.append({"vin_v": vin_v, "ron_ohm": ron, "boost_v": boost})
+    return rows
+
+
+def compare(simulated, predicted, tolerance):
+    """Relative difference of each simulated value against its prediction, and whether all are within."""
+    differences = []
+    for value, expected in zip(simulated, predicted, strict=True):
+        if not (math.isfinite(expected) and expected > 0):
+            raise CheckError(f"prediction {expected} is not a positive number")
+        differences.append(value / expected - 1.0)
+    worst = max(differences, key=abs)
+    return differences, abs(worst) <= tolerance
+
+
+# STRESS: DEVICE VOLTAGES
+def _node(name):
+    return PORT_NETS.get(name, f"v(x1.{name.lower()})")
+
+
+def stress_measures(devices):
+    lines = []
+    names = []
+    for device in devices:
+        for label, first, second in PAIRS:
+            figure = f"v{label}_{device['name'].lower()}"
+            difference = f"{_node(device[first])} - {_node(device[second])}"
+            if _node(device[first]) == _node(device[second]):
+                raise CheckError(f"{device['name']}: {first} and {second} are the same net")
+            lines.append(f"let {figure} = vecmax(abs({difference}))")
+            names.append(figure)
+    lines.append("let vgb_ms = vecmax(abs(v(x1.g)))")
+    lines.append("let gate_over_top = vecmax(v(x1.g) - v(top))")
+    names += ["vgb_ms", "gate_over_top"]
+    for start in range(0, len(names), 6):
+        lines.append("print " + " ".join(names[start:start + 6]))
+    return "\n".join(lines), names
+
+
+def run_stress(record, corner, folder, bootstrap_text=None):
+    """Largest |Vgs|, |Vgd| and |Vds| of every bootstrap device over wake, three tracks and power-down."""
+    folder = Path(folder)
+    path = _write_bootstrap(record, folder, bootstrap_text)
+    cdac_path = folder / "cdac.spice"
+    cdac_path.write_text(netlist.cdac(record["cdac"]))
+    nets = [plate["net"] for plate in record["cdac"]["bottom_plates"]]
+    measures, names = stress_measures(record["bootstrap"]["devices"])
+    wake = record["bootstrap"]["wake"]
+    deck = STRESS_BENCH.read_text().format(
+        header=kit.corner_header(corner), bootstrap=path, cdac=cdac_path, vdd_v=corner.vdda_v,
+        rail_ns=wake["rail_rise_ns"], t_wake_ns=wake["t_wake_ns"],
+        t_track_ns=record["bootstrap"]["timing"]["t_track_ns"], bottom_plates=" ".join("VREF" for _ in nets),
+        measures=measures)
+    figures = _run(deck, folder, "bootstrap_stress")
+    return parse_stress(figures, record["bootstrap"]["devices"], names, f"{folder}/bootstrap_stress")
+
+
+def parse_stress(figures, devices, names, where="bootstrap_stress"):
+    values = dict(zip(names, _finite(figures, names, where)))
+    rows = []
+    for device in devices:
+        row = {"name": device["name"]}
+        for label, *_ in PAIRS:
+            row[f"v{label}"] = values[f"v{label}_{device['name'].lower()}"]
+        row["vmax"] = max(row[f"v{label}"] for label, *_ in PAIRS)
+        rows.append(row)
+    return {"devices": rows, "vmax_v": max(row["vmax"] for row in rows),
+            "worst": max(rows, key=lambda row: (row["vmax"], row["name"]))["name"],
+            "switch_gate_to_bulk_v": values["vgb_ms"], "gate_over_top_v": values["gate_over_top"]}
+
+
+# TIMING AT THE SLOW CORNER
+def run_timing(record, corner, folder, bootstrap_text=None):
+    """Cb precharge from empty, Cb emptied in power-down, and top-plate settling for full steps up and down."""
+    folder = Path(folder)
+    path = _write_bootstrap(record, folder, bootstrap_text)
+    cdac_path = folder / "cdac.spice"
+    cdac_path.write_text(netlist.cdac(record["cdac"]))
+    boot = record["bootstrap"]
+    deck = TIMING_BENCH.read_text().format(
+        header=kit.corner_header(corner), bootstrap=path, cdac=cdac_path, vdd_v=corner.vdda_v,
+        error_v=boot["timing"]["error_v"], precharge_error=boot["wake"]["precharge_error"],
+        bottom_plates=" ".join("VREF" for _ in record["cdac"]["bottom_plates"]))
+    figures = _run(deck, folder, "bootstrap_timing")
+    return parse_timing(figures, f"{folder}/bootstrap_timing")
+
+
+def parse_timing(figures, where="bootstrap_timing"):
+    values = dict(zip(TIMING_FIGURES, _finite(figures, TIMING_FIGURES, where)))
+    bad = [name for name, value in values.items() if not value > 0]
+    if bad:
+        raise CheckError(f"{where}: {bad[0]} = {values[bad[0]]} is not a positive time")
+    return values
+
+
+# POWER-DOWN LEAKAGE
+def run_leakage(record, corner, folder, bootstrap_text=None):
+    """VDDA current of one switch in power-down, input and top plate at VSSA."""
+    path = _write_bootstrap(record, folder, bootstrap_text)
+    deck = LEAKAGE_BENCH.read_text().format(header=kit.corner_header(corner), bootstrap=path, vdd_v=corner.vdda_v)
+    figures = _run(deck, folder, "bootstrap_leakage")
+    (current,) = _finite(figures, ["vdda_current_na"], f"{folder}/bootstrap_leakage")
+    if not current > 0:
+        raise CheckError(f"{folder}/bootstrap_leakage: vdda_current_na = {current} is not a positive current")
+    return current
+
+
+def without_rise_control(bootstrap_text):
+    """The netlist with the rise resistor shorted, so the switch gate follows the loop at once."""
+    lines = bootstrap_text.splitlines()
+    matches = [index for index, line in enumerate(lines) if line.split()[:1] == ["XRRISE"]]
+    if len(matches) != 1:
+        raise CheckError(f"expected one XRRISE line, found {len(matches)}")
+    lines[matches[0]] = "VRRISE GF G 0"
+    return "\n".join(lines) + "\n"
