@@ -20,7 +20,7 @@ rules:
 
 weights:
 	signoff extract signoff/sar10.toml cdac
-	$(PYTHON) -m rovsar.model.weights build/extracted/cdac.spice --budget
+	$(PYTHON) -m rovsar.model.weights build/extracted/cdac.spice --budget --loads
 
 energy:
 	$(PYTHON) -m pytest -q tests/test_switching_energy.py

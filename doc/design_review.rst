@@ -76,16 +76,22 @@ First review
      - medium
      - Long channels on PMOS only; NMOS at the least-leaking length of a sweep, stacked where
        needed; leakage budgeted device by device.
-     - rovsar.kit leakage sweep test and the leakage bench. Not built; the driver and bootstrap
-       sizing carries the sweep test.
+     - rovsar.kit measures the off-current per um against length at every corner and the sizing
+       takes the least leaky NMOS length, 0.13 um. ``tests/test_kit_ngspice.py`` holds one point of
+       the curve against a hand-run operating point within 10%, and the leakage budgets of the
+       drivers and the bootstrap are held against ngspice within 10%
+       (``tests/test_drivers_ngspice.py``, ``tests/test_bootstrap_ngspice.py``).
    * - 8
      - With VIN = 1.32 V at ff_hot the boosted gate reaches 2.51 V, so a single lv clamp sees
        2.51 V in every track, and signoff does not judge device voltages.
      - medium
      - Clamps cascoded with gate at VDDA; the stress bench gives block_bootstrap_vmax_v, at most
        1.32 V.
-     - signoff row ``block_bootstrap_vmax_v`` (written, pending) and ``[[fault]]``
-       clamp_without_cascode. Not built; the bootstrap and the stress bench carry them.
+     - The clamps are built cascoded with their gates at VDDA and their middle nodes lifted.
+       ``tests/test_bootstrap_ngspice.py::test_device_voltages`` runs the switch on one cdac side at
+       ff_hot and misses: 1.586 V at the hold edge, listed as
+       ``rovsar:miss:bootstrap_device_voltages`` (see B1 below). The signoff row
+       ``block_bootstrap_vmax_v`` and ``[[fault]]`` clamp_without_cascode wait for the stress bench.
    * - 9
      - The thesis prints 1365.3 C VREF^2 for the conventional average energy at N = 10, where
        enumeration gives 1363.3.
@@ -95,6 +101,9 @@ First review
        a single-ended array of 2^N C gives half of it.
      - ``tests/test_cdac_sizing.py::test_energy`` (1363.3 within 0.05, 255.5 for the monotonic
        scheme) and ``test_energy_forms_agree`` (closed form equals enumeration for N = 6 to 12).
+       ``tests/test_switching_energy.py`` holds the monotonic figure against ngspice on both
+       schematic arrays with their drivers, 32 random inputs, within 10% (0.4% on commit 845cdfa),
+       and ``[[fault]]`` conventional_energy_sum must fail it.
    * - 10
      - The CI time table was a set of guesses; four faults change the layout and each needs its
        own extraction.
@@ -127,3 +136,93 @@ Second review
        bench's sample-and-hold gives each decision its own rms, each held to its own target.
      - ``rovsar:miss:comparator_noise_per_decision`` in signoff/pending. Not built; the comparator
        sizing and the fft bench carry it.
+   * - R2.3
+     - The sampling switch sees nearly 2 VDDA from gate to drain at the start of a track that
+       follows a sample at 0 with an input at VREF: the gate rises to about 2.5 V while the top
+       plate lags.
+     - high
+     - Only the switch gate sits behind a rhigh resistor, sized so that the gate never leads the
+       top plate by more than VDDA - 0.05 V at ff_hot; the tool integrates the top plate through the
+       switch while the gate rises. sizing.json records the rise time constant at every corner, the
+       predicted peak and its margin.
+     - ``tests/test_bootstrap_ngspice.py::test_gate_rise_holds_the_top_plate``: 1.265 V in ngspice
+       against 1.270 V predicted at ff_hot, and
+       ``test_without_the_gate_rise_control_the_switch_is_overstressed``: 2.148 V with the resistor
+       shorted. The stress bench on the macro carries the signoff row later.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3.3
+     - A stress row over any two terminals can never pass: the sampling switch's gate stands about
+       2.5 V above its substrate bulk in every track with VIN near VREF.
+     - medium
+     - The row holds gate to source, gate to drain and drain to source; the switch's gate-to-bulk
+       voltage is printed apart with its reason.
+     - ``tests/test_bootstrap_ngspice.py::test_device_voltages`` prints the gate-to-bulk voltage apart
+       (2.45 V at ff_hot) and ``test_gate_to_bulk_is_apart_and_inherent`` keeps it out of the
+       largest device voltage.
+   * - R3.5
+     - Left to leakage, Cb holds its charge for seconds at ss_cold, so a start-up bench would wake
+       with Cb still charged and pass whatever t_wake is.
+     - medium
+     - In power-down each Cb is emptied by its own cascoded NMOS clamp (MPC, MPD, gate of MPC at
+       VDDA), helped by MCHG once the rail is at VSSA; t_wake is the precharge from empty at
+       ss_cold plus the rail's budget.
+     - ``tests/test_bootstrap_ngspice.py::test_wake_figures_against_ngspice``: emptied to VDDA/10 in
+       6.95 ns against 6.07 ns predicted, precharged from empty in 11.50 against 10.07 ns, both at
+       ss_cold. The start-up half (Cb under VDDA/10 as EN rises) waits for the start-up bench.
+
+Found while building
+--------------------
+
+These cases came up in the ngspice runs of the bootstrap, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - A clamp cascode with its gate at VDDA conducts only while its source is below VDDA - Vth, so
+       when it starts to discharge a gate at VIN + 0.93 VDDA it carries 1.59 V from drain to source
+       at ff_hot, and the lift device of its middle node the same from gate to source.
+     - medium
+     - None yet. The gate must first come down with the bottom of Cb, or the cascode gate must be
+       boosted; both change the sampling edge and are left to a later issue.
+     - ``rovsar:miss:bootstrap_device_voltages`` with the figure reached.
+   * - B2
+     - Between the release of MQGND and the turn-on of MQIN the bottom of Cb floats, and the charge
+       drawn by the fast gate pulls it to -0.2 V, which puts 1.45 to 1.55 V on the devices around Q.
+     - low
+     - An asymmetric SAMPLE inverter that held MQGND until the fast gate had risen was tried: 1.42 V
+       there, but 1.53 V on its own stack, so it was not kept.
+     - Same listed miss.
+   * - B3
+     - A device-voltage bound equal to VDDA leaves no room for the tens of mV by which switching
+       nodes overshoot the rails (1.33 to 1.36 V on the inverter and clamp devices).
+     - low
+     - None in the design; the bound is the specification's.
+     - Same listed miss.
+   * - B4
+     - The kit's lv devices carry 1.6 times the triode conductance per um at 0.15 um that they carry
+       at 1 um, and leak 1.9 times as much, so figures measured at 1 um and scaled mispredicted the
+       drivers' settling by 40% and their leakage by a factor of 1.9.
+     - medium
+     - rovsar.kit measures every figure over widths from 0.15 to 16 um and blends per-um values in
+       log width.
+     - ``tests/test_kit_ngspice.py`` (hand-run points at W = 4 um) and the drivers' settling and
+       leakage checks.

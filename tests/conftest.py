@@ -26,6 +26,16 @@ def built(sized):
     return folder, result.record
 
 
+@pytest.fixture(scope="module")
+def array_views(sized, tmp_path_factory):
+    """The record's array and drivers with their netlists, and a run folder of the module's own."""
+    views, result = sized
+    record = result.record
+    return {"spec": result.spec, "cdac": record["cdac"], "drivers": record["drivers"],
+            "cdac_netlist": views / "cdac.spice", "drivers_netlist": views / "drivers.spice",
+            "folder": tmp_path_factory.mktemp("runs")}
+
+
 def listed_misses(path=PENDING):
     misses = {}
     for line in Path(path).read_text().splitlines():

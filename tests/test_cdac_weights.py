@@ -5,10 +5,12 @@ import pytest
 
 from rovsar import kit, sim
 from rovsar.model import weights
+from rovsar.spec import ExtractedLoad, load_spec
 
 CASES = Path(__file__).parent / "cases"
 TINY = CASES / "cdac_extracted_tiny.spice"
 GARBLED = CASES / "cdac_extracted_garbled.spice"
+SPEC = Path(__file__).parents[1] / "specs" / "sar10.toml"
 VREF_V = 1.2
 UNITS = {"B8_0": 64, "B8_1": 64, "B8_2": 64, "B8_3": 64, "B7_0": 64, "B7_1": 64, "B6": 64, "B5": 32, "B4": 16,
          "B3": 8, "B2": 4, "B1": 2, "B0": 1, "VREF": 1}
@@ -292,3 +294,218 @@ def test_report_budget(tmp_path, capsys):
     assert weights.main(arguments) == 0
     assert weights.main(arguments + ["--budget"]) == 1
     assert "linearity: FAIL systematic |DNL|" in capsys.readouterr().out
+
+
+# EXTRACTED LOAD
+def tiny_load_by_hand():
+    # MIM instances count nowhere, so only the Cw lines of the case file appear here
+    net_ground_ff = dict.fromkeys(weights.BOTTOM_NETS, 0.0)
+    net_coupling_ff = dict.fromkeys(weights.BOTTOM_NETS, 0.0)
+    net_ground_ff["B0"] = 1.0 + 0.4
+    net_coupling_ff["B8_0"] = net_coupling_ff["B8_1"] = 1.0
+    return ExtractedLoad(5.0 + 2.0, 0.5 + 0.3 + 0.8, net_ground_ff, net_coupling_ff)
+
+
+def tiny_load(path=TINY, facts=None):
+    return weights.extracted_load(weights.read_netlist(path, facts))
+
+
+def close(first, second):
+    return (first.top_ground_ff == pytest.approx(second.top_ground_ff, abs=1e-9)
+            and first.top_wiring_ff == pytest.approx(second.top_wiring_ff, abs=1e-9)
+            and first.net_ground_ff == pytest.approx(second.net_ground_ff, abs=1e-9)
+            and first.net_coupling_ff == pytest.approx(second.net_coupling_ff, abs=1e-9))
+
+
+def test_load_of_tiny_case(facts):
+    load = tiny_load(facts=facts)
+    assert close(load, tiny_load_by_hand())
+    assert list(load.net_ground_ff) == list(load.net_coupling_ff) == list(weights.BOTTOM_NETS)
+
+
+def test_load_nets_are_the_spec_nets(facts):
+    load, committed = tiny_load(facts=facts), load_spec(SPEC).cdac_extracted
+    assert set(load.net_ground_ff) == set(committed.net_ground_ff)
+    assert set(load.net_coupling_ff) == set(committed.net_coupling_ff)
+
+
+@pytest.mark.parametrize("line", [
+    "Cw8 VSSA untied_substrate 3e-15",
+    "Cw8 TOP TOP 3e-15",
+    "Cw8 B4 B4 3e-15",
+    "X24 VSSA B2 cap_cmim l=1.145u w=1.145u",
+])
+def test_load_ignores(tmp_path, facts, line):
+    path = edit(tmp_path, ".ends cdac\n", f"{line}\n.ends cdac\n")
+    assert close(tiny_load(path, facts), tiny_load_by_hand())
+
+
+@pytest.mark.parametrize("line, figure, field", [
+    ("Cw8 B3 TOP 2e-15", "top_wiring_ff", None),
+    ("Cw8 untied_substrate TOP 2e-15", "top_ground_ff", None),
+    ("Cw8 VSSA B3 2e-15", "net_ground_ff", "B3"),
+    ("Cw8 B3 untied_substrate 2e-15", "net_ground_ff", "B3"),
+    ("Cw8 B3 VREF 2e-15", "net_coupling_ff", "B3"),
+])
+def test_load_adds_each_kind(tmp_path, facts, line, figure, field):
+    load = tiny_load(edit(tmp_path, ".ends cdac\n", f"{line}\n.ends cdac\n"), facts)
+    before = getattr(tiny_load_by_hand(), figure)
+    after = getattr(load, figure)
+    if field is None:
+        assert after == pytest.approx(before + 2.0, abs=1e-9)
+    else:
+        assert after[field] == pytest.approx(before[field] + 2.0, abs=1e-9)
+        if figure == "net_coupling_ff":
+            assert after["VREF"] == pytest.approx(before["VREF"] + 2.0, abs=1e-9)
+
+
+def test_load_with_floating_metal(tmp_path, facts):
+    path = edit(tmp_path, "Cw7 B0 untied_substrate 4e-16", "Cw7 B0 net_12_3_ 4e-16")
+    with pytest.raises(ValueError, match="NET_12_3_ is neither a port nor the substrate"):
+        tiny_load(path, facts)
+
+
+def committed_load(**figures):
+    net_ground_ff = {net: 10.0 for net in weights.BOTTOM_NETS}
+    net_coupling_ff = {net: 10.0 for net in weights.BOTTOM_NETS}
+    load = {"top_ground_ff": 80.0, "top_wiring_ff": 120.0}
+    for name, value in figures.items():
+        key, _, net = name.partition("__")
+        if net:
+            (net_ground_ff if key == "net_ground_ff" else net_coupling_ff)[net] = value
+        else:
+            load[key] = value
+    return ExtractedLoad(load["top_ground_ff"], load["top_wiring_ff"], net_ground_ff, net_coupling_ff)
+
+
+def test_same_load_passes():
+    assert weights.load_failures(committed_load(), committed_load()) == []
+    committed = load_spec(SPEC).cdac_extracted
+    assert weights.load_failures(committed, committed) == []
+    assert len(weights.load_figures(committed, committed)) == 30
+
+
+# 5% of the committed figure and 0.5 fF; a figure fails only past both
+@pytest.mark.parametrize("committed_ff, extracted_ff, fails", [
+    (20.0, 21.02, True),     # +5.1%, 1.02 fF
+    (20.0, 20.98, False),    # +4.9%, 0.98 fF
+    (20.0, 18.98, True),     # -5.1%
+    (20.0, 19.02, False),    # -4.9%
+    (2.0, 2.48, False),      # +24%, 0.48 fF
+    (2.0, 2.52, True),       # +26%, 0.52 fF
+    (2.0, 1.52, False),      # -24%, 0.48 fF
+    (2.0, 1.48, True),       # -26%, 0.52 fF
+    (0.0, 0.48, False),
+    (0.0, 0.52, True),
+    (20.0, 40.0, True),      # factor of 2
+    (20.0, 10.0, True),
+])
+@pytest.mark.parametrize("figure", ["top_ground_ff", "top_wiring_ff", "net_ground_ff__B5", "net_coupling_ff__VREF"])
+def test_load_limit(figure, committed_ff, extracted_ff, fails):
+    failures = weights.load_failures(committed_load(**{figure: extracted_ff}),
+                                     committed_load(**{figure: committed_ff}))
+    name = figure.replace("__", ".")
+    assert failures == ([f"{name} extracted {extracted_ff:.2f} fF against {committed_ff:.2f} fF committed"]
+                        if fails else [])
+
+
+@pytest.mark.parametrize("first_ff, second_ff, fails", [(20.0, 21.2, True), (20.0, 20.8, False)])
+def test_load_in_both_orders(first_ff, second_ff, fails):
+    first, second = committed_load(net_ground_ff__B2=first_ff), committed_load(net_ground_ff__B2=second_ff)
+    assert bool(weights.load_failures(first, second)) is fails
+    assert bool(weights.load_failures(second, first)) is fails
+
+
+def test_every_failure_listed():
+    failures = weights.load_failures(committed_load(top_wiring_ff=130.0, net_coupling_ff__B8_3=5.0),
+                                     committed_load(net_ground_ff__B1=12.0))
+    assert [failure.split()[0] for failure in failures] == [
+        "top_wiring_ff", "net_ground_ff.B1", "net_coupling_ff.B8_3"]
+
+
+@pytest.mark.parametrize("side", ["extracted", "committed"])
+@pytest.mark.parametrize("key", ["net_ground_ff", "net_coupling_ff"])
+def test_load_missing_net(side, key):
+    short = committed_load()
+    del getattr(short, key)["B6"]
+    extracted, committed = (short, committed_load()) if side == "extracted" else (committed_load(), short)
+    where = "extraction" if side == "extracted" else "spec"
+    assert weights.load_failures(extracted, committed) == [f"{key}.B6 missing in the {where}"]
+
+
+def test_load_extra_net():
+    extracted = committed_load()
+    extracted.net_ground_ff["B9"] = 10.0
+    assert weights.load_failures(extracted, committed_load()) == ["net_ground_ff.B9 missing in the spec"]
+
+
+@pytest.mark.parametrize("value", [float("nan"), -1.0, float("inf"), None, "8.15", True])
+@pytest.mark.parametrize("figure", ["top_ground_ff", "net_ground_ff__B4"])
+def test_garbled_committed_load(figure, value):
+    committed = committed_load(**{figure: value})
+    extracted = committed_load(**{figure: 10.0 if figure.startswith("net") else 80.0})
+    failures = weights.load_failures(extracted, committed)
+    assert len(failures) == 1
+    if value is None:
+        assert "missing in the spec" in failures[0]
+    else:
+        assert f"committed {value!r} is not a capacitance" in failures[0]
+
+
+@pytest.mark.parametrize("value", [float("nan"), -0.5])
+def test_garbled_extracted_load(value):
+    failures = weights.load_failures(committed_load(top_wiring_ff=value), committed_load())
+    assert failures == [f"top_wiring_ff extracted {value!r} is not a capacitance"]
+
+
+def tiny_spec(tmp_path, top_ground_ff=7.0):
+    load = tiny_load_by_hand()
+    section = [f"[cdac_extracted]\ntop_ground_ff = {top_ground_ff}\ntop_wiring_ff = {load.top_wiring_ff}\n"]
+    for key in ("net_ground_ff", "net_coupling_ff"):
+        section.append(f"\n[cdac_extracted.{key}]\n")
+        section += [f"{net} = {value}\n" for net, value in getattr(load, key).items()]
+    text = SPEC.read_text()
+    start, end = text.index("[cdac_extracted]"), text.index("[bootstrap]")
+    path = tmp_path / "spec.toml"
+    path.write_text(text[:start] + "".join(section) + "\n" + text[end:])
+    return path
+
+
+@pytest.fixture
+def hand_run(monkeypatch, facts):
+    def run(path, folder, vref_v):
+        return weights.hand_weights(path, 2.0, facts).fractions
+    monkeypatch.setattr(weights, "run_weights", run)
+
+
+@pytest.mark.parametrize("top_ground_ff, code", [(7.0, 0), (7.7, 1)])
+def test_report_loads(tmp_path, hand_run, capsys, top_ground_ff, code):
+    spec = tiny_spec(tmp_path, top_ground_ff)
+    assert weights.main([str(TINY), "--spec", str(spec), "--unit-c-ff", "2.0", "--loads"]) == code
+    printed = capsys.readouterr().out
+    assert "weights: PASS" in printed
+    assert "top_ground_ff" in printed and "net_coupling_ff.VREF" in printed
+    if code:
+        assert "loads: FAIL top_ground_ff extracted 7.00 fF against 7.70 fF committed" in printed
+    else:
+        assert "loads: PASS 30 wiring figures" in printed
+
+
+def test_report_loads_against_sar10(hand_run, capsys):
+    arguments = [str(TINY), "--spec", str(SPEC), "--unit-c-ff", "2.0"]
+    assert weights.main(arguments) == 0
+    assert "loads:" not in capsys.readouterr().out
+    assert weights.main(arguments + ["--loads"]) == 1
+    assert "loads: FAIL top_ground_ff extracted 7.00 fF against 82.23 fF committed" in capsys.readouterr().out
+
+
+def test_report_loads_without_spec(tmp_path, capsys):
+    arguments = [str(TINY), "--spec", str(tmp_path / "spec.toml"), "--vref-v", "1.2", "--unit-c-ff", "2.0", "--loads"]
+    assert weights.main(arguments) == 2
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_report_loads_with_floating_metal(tmp_path, hand_run, capsys):
+    path = edit(tmp_path, "Cw7 B0 untied_substrate 4e-16", "Cw7 B0 net_12_3_ 4e-16")
+    assert weights.main([str(path), "--spec", str(tiny_spec(tmp_path)), "--unit-c-ff", "2.0", "--loads"]) == 2
+    assert "neither a port nor the substrate" in capsys.readouterr().err

@@ -10,12 +10,8 @@ DROP_MAX_V = 1e-3           # every net sits at VREF in power-down
 
 
 @pytest.fixture(scope="module")
-def built(sized, tmp_path_factory):
-    views, result = sized
-    record = result.record
-    return {"spec": result.spec, "cdac": record["cdac"], "drivers": record["drivers"],
-            "cdac_netlist": views / "cdac.spice", "drivers_netlist": views / "drivers.spice",
-            "folder": tmp_path_factory.mktemp("drivers")}
+def built(array_views):
+    return array_views
 
 
 def slowest_net(drivers):

@@ -12,12 +12,8 @@ TOLERANCE = 0.10    # ngspice mean energy per conversion against the tool's mono
 
 
 @pytest.fixture(scope="module")
-def built(sized, tmp_path_factory):
-    views, result = sized
-    record = result.record
-    return {"spec": result.spec, "cdac": record["cdac"], "drivers": record["drivers"],
-            "cdac_netlist": views / "cdac.spice", "drivers_netlist": views / "drivers.spice",
-            "folder": tmp_path_factory.mktemp("energy")}
+def built(array_views):
+    return array_views
 
 
 @pytest.fixture(scope="module")

@@ -9,7 +9,7 @@ import numpy as np
 
 from rovsar import kit, sim
 from rovsar.model import sar
-from rovsar.spec import SpecError, load_spec
+from rovsar.spec import ExtractedLoad, SpecError, load_spec
 
 BENCH = Path(__file__).resolve().parents[2] / "benches" / "cdac_weights.sp"
 TOP = "TOP"
@@ -17,7 +17,10 @@ GROUND = "VSSA"
 FIXED = "VREF"
 BOTTOM_NETS = ("B8_0", "B8_1", "B8_2", "B8_3", "B7_0", "B7_1", "B6", "B5", "B4", "B3", "B2", "B1", "B0", FIXED)
 PORTS = (TOP,) + BOTTOM_NETS + (GROUND,)
+SUBSTRATE = "UNTIED_SUBSTRATE"   # Magic's name for a substrate without a tap
 TOLERANCE_PCT = 0.5   # simulated against hand fraction, per net
+LOAD_TOLERANCE_PCT = 5.0   # extracted against committed wiring figure
+LOAD_FLOOR_FF = 0.5
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
             "a": 1e-18}
@@ -265,6 +268,73 @@ def budget_failures(linearity, dnl_budget_lsb, inl_budget_lsb):
     return failures
 
 
+# EXTRACTED LOAD
+def extracted_load(capacitors):
+    grounds = {GROUND, SUBSTRATE}
+    top_ground_ff = top_wiring_ff = 0.0
+    net_ground_ff = dict.fromkeys(BOTTOM_NETS, 0.0)
+    net_coupling_ff = dict.fromkeys(BOTTOM_NETS, 0.0)
+    for capacitor in capacitors:
+        if capacitor.mim:
+            continue
+        first, second = capacitor.nodes
+        # floating metal would need a series sum that the load figures have no place for
+        stray = [node for node in capacitor.nodes if node not in grounds and node != TOP and node not in net_ground_ff]
+        if stray:
+            raise ValueError(f"{capacitor.c_ff:.4g} fF between {first} and {second}: {stray[0]} is neither "
+                             f"a port nor the substrate")
+        if first == second or {first, second} <= grounds:
+            continue
+
+        if TOP in capacitor.nodes:
+            other = second if first == TOP else first
+            if other in grounds:
+                top_ground_ff += capacitor.c_ff
+            else:
+                top_wiring_ff += capacitor.c_ff
+            continue
+        for net, other in ((first, second), (second, first)):
+            if net in grounds:
+                continue
+            if other in grounds:
+                net_ground_ff[net] += capacitor.c_ff
+            else:
+                net_coupling_ff[net] += capacitor.c_ff
+    return ExtractedLoad(top_ground_ff, top_wiring_ff, net_ground_ff, net_coupling_ff)
+
+
+def load_figures(extracted, committed):
+    rows = [(key, getattr(extracted, key), getattr(committed, key)) for key in ("top_ground_ff", "top_wiring_ff")]
+    for key in ("net_ground_ff", "net_coupling_ff"):
+        found, given = getattr(extracted, key), getattr(committed, key)
+        for net in list(given) + [net for net in found if net not in given]:
+            rows.append((f"{key}.{net}", found.get(net), given.get(net)))
+    return rows
+
+
+def _capacitance(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return False
+    return math.isfinite(value) and value >= 0
+
+
+def load_failures(extracted, committed, tolerance_pct=LOAD_TOLERANCE_PCT, floor_ff=LOAD_FLOOR_FF):
+    failures = []
+    for name, found_ff, given_ff in load_figures(extracted, committed):
+        if found_ff is None or given_ff is None:
+            failures.append(f"{name} missing in the {'extraction' if found_ff is None else 'spec'}")
+            continue
+        garbled = [f"{side} {value!r}" for side, value in (("extracted", found_ff), ("committed", given_ff))
+                   if not _capacitance(value)]
+        if garbled:
+            failures.append(f"{name} {' and '.join(garbled)} is not a capacitance")
+            continue
+        difference_ff = abs(found_ff - given_ff)
+        if difference_ff > floor_ff and difference_ff > given_ff * tolerance_pct / 100:
+            failures.append(f"{name} extracted {found_ff:.2f} fF against {given_ff:.2f} fF committed")
+    return failures
+
+
 # REPORT
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rovsar.model.weights")
@@ -274,10 +344,12 @@ def main(argv=None):
     parser.add_argument("--vref-v", type=float, help="instead of the spec")
     parser.add_argument("--unit-c-ff", type=float, help="when the array has more than one MIM size")
     parser.add_argument("--budget", action="store_true", help="hold the systematic DNL and INL to the spec's budgets")
+    parser.add_argument("--loads", action="store_true", help="hold the spec's extracted wiring figures to the netlist")
     arguments = parser.parse_args(argv)
 
     try:
-        spec = load_spec(arguments.spec) if arguments.vref_v is None or arguments.budget else None
+        needs_spec = arguments.vref_v is None or arguments.budget or arguments.loads
+        spec = load_spec(arguments.spec) if needs_spec else None
         vref_v = arguments.vref_v if arguments.vref_v is not None else spec.supply.vref_v
         facts = kit.cmim_facts()
         unit_c_ff = arguments.unit_c_ff or facts.capacitance_ff(*unit_size_um(arguments.netlist, facts))
@@ -285,6 +357,7 @@ def main(argv=None):
         simulated = run_weights(arguments.netlist, arguments.folder, vref_v)
         rows = compare(simulated, hand.fractions)
         linearity = {"simulated": systematic_linearity(simulated), "hand": systematic_linearity(hand.fractions)}
+        load = extracted_load(read_netlist(arguments.netlist, facts)) if arguments.loads else None
     except (ValueError, SpecError, sim.SimError, kit.KitError) as error:
         print(f"weights: FAIL {error}", file=sys.stderr)
         return 2
@@ -300,20 +373,41 @@ def main(argv=None):
         print(f"{label:27} {linearity['simulated'][key]:12.6f} {linearity['hand'][key]:12.6f}")
     print("bit weights (LSB), simulated: " + " ".join(f"{weight:.4f}" for weight in linearity["simulated"]["weights_lsb"]))
 
+    if load is not None:
+        print(f"{'wiring figure':24} {'extracted':>10} {'committed':>10} {'diff fF':>8} {'diff %':>8}")
+        for name, found_ff, given_ff in load_figures(load, spec.cdac_extracted):
+            if _capacitance(found_ff) and _capacitance(given_ff):
+                difference_pct = 100.0 * (found_ff / given_ff - 1.0) if given_ff else math.inf
+                print(f"{name:24} {found_ff:10.3f} {given_ff:10.3f} {found_ff - given_ff:+8.3f} {difference_pct:+8.2f}")
+            else:
+                print(f"{name:24} {found_ff!s:>10} {given_ff!s:>10}")
+
+    # every check reports before the exit code is set
+    failed = False
     over = [row[0] for row in rows if not row[4]]
     if over:
         print(f"weights: FAIL {', '.join(over)} differ by more than {TOLERANCE_PCT}%")
-        return 1
-    print(f"weights: PASS every net within {TOLERANCE_PCT}%")
+        failed = True
+    else:
+        print(f"weights: PASS every net within {TOLERANCE_PCT}%")
     if arguments.budget:
         failures = budget_failures(linearity["simulated"], spec.cdac.systematic_dnl_budget_lsb,
                                    spec.cdac.systematic_inl_budget_lsb)
         if failures:
             print("linearity: FAIL " + "; ".join(failures))
-            return 1
-        print(f"linearity: PASS systematic |DNL| and |INL| within {spec.cdac.systematic_dnl_budget_lsb} "
-              f"and {spec.cdac.systematic_inl_budget_lsb} LSB")
-    return 0
+            failed = True
+        else:
+            print(f"linearity: PASS systematic |DNL| and |INL| within {spec.cdac.systematic_dnl_budget_lsb} "
+                  f"and {spec.cdac.systematic_inl_budget_lsb} LSB")
+    if load is not None:
+        failures = load_failures(load, spec.cdac_extracted)
+        if failures:
+            print("loads: FAIL " + "; ".join(failures))
+            failed = True
+        else:
+            print(f"loads: PASS {len(load_figures(load, spec.cdac_extracted))} wiring figures within "
+                  f"{LOAD_TOLERANCE_PCT:g}% or {LOAD_FLOOR_FF} fF of {arguments.spec}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

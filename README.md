@@ -2,7 +2,7 @@
 
 rovsar sizes charge-redistribution SAR ADCs with monotonic capacitor switching and bootstrapped sampling. It turns a specification file into device sizes, netlists and layouts, and every figure it predicts is held against ngspice or a hand calculation in the tests. It is proved on one macro, sar10: an asynchronous 10-bit SAR at 100 kS/s and 1.2 V on IHP SG13G2, for -40 to 85 C.
 
-The first cell carried the whole way is the capacitor array (cdac). Its design, layout and extracted figures are described in [doc/cdac.md](doc/cdac.md).
+The first cell carried the whole way is the capacitor array (cdac). Its design, layout and extracted figures are described in [doc/cdac.md](doc/cdac.md). The bootstrapped input switch and the bottom-plate drivers are sized and netlisted, and every figure the tool predicts for them is held against ngspice ([doc/bootstrap.md](doc/bootstrap.md), [doc/drivers.md](doc/drivers.md)); they have no layout yet.
 
 ## Use
 
@@ -11,7 +11,9 @@ On a fresh machine, from the root of the clone:
     make          # installs the package, sizes specs/sar10.toml, writes every netlist and layout into build/
     make test     # pytest, the own layout rules, the weights of the extracted array, then signoff run signoff/sar10.toml
 
-`rovsar size specs/sar10.toml` is what `make` calls. It writes build/sar10/sizing.json (every size and predicted figure), build/sar10/cdac.spice and build/sar10/cdac.gds. A run that fails writes nothing into build/.
+`rovsar size specs/sar10.toml` is what `make` calls. It measures the kit's lv devices and rhigh in ngspice at every corner of the spec (build/sar10/runs/), sizes the array, the bootstrapped switch and the drivers, and writes build/sar10/sizing.json (every size with the figure that set it, and every predicted figure), build/sar10/cdac.spice, cdac.gds, bootstrap.spice and drivers.spice. A run that fails writes nothing into build/. It takes about 15 s.
+
+`make energy` and `make ron` run the switching-energy and switch-resistance checks alone; the planted tool faults of signoff/sar10.toml call them.
 
 ## Sign-off
 
@@ -38,9 +40,9 @@ Sign-off is the `signoff` command of the machine, configured in signoff/sar10.to
 | klayout | layout generators and rules |
 | gdstk | a second GDS reader in the layout tests |
 | pytest | tests |
-| optuna | the Cb against switch-width search of the bootstrapped switch; not installed yet, because nothing imports it before that search is written |
+| optuna 5.1.0 | the Cb against switch-width search of the bootstrapped switch, pinned so that a fixed seed gives the same trials |
 
-numpy, scipy, sympy, jinja2, spicelib, klayout, gdstk and pytest install from PyPI for Python 3.11 on this machine, and .ci/run installs them by name, so no stand-in is used for them. optuna has not been asked of the registry yet, because nothing imports it.
+numpy, scipy, sympy, jinja2, spicelib, klayout, gdstk, optuna and pytest install from PyPI for Python 3.11 on this machine, and .ci/run installs them by name, so no stand-in is used for them.
 
 ## Repository
 

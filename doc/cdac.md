@@ -68,6 +68,7 @@ The array is drawn by rovsar/layout/cdac.py with klayout.db, from the kit's laye
 | pex | signoff | 466 fF of wiring capacitance (`parasitics = "c"`) |
 | shield | `make rules`: every TOP wire outside a MIM, on any metal, lies under TopMetal2 of VSSA | 1965.3 um2 of TOP wiring, all covered |
 | weights | `make weights`: bench on the extracted netlist, against a hand sum of its capacitors | every net within 0.5%; systematic DNL 0.060 LSB, INL 0.083 LSB, against budgets of 0.1 and 0.2 LSB |
+| loads | `make weights`: the wiring figures of `[cdac_extracted]` in specs/sar10.toml, which the bootstrap and driver sizing take as load, against the new extraction | each within 5% or 0.5 fF; the 30 figures agree to 0.19% on the extraction of commit 845cdfa |
 | fault msb_unit_removed | patch leaves out one unit of B8_0 | lvs fails: B8_0 area 82.595 against 83.906 um2 |
 | fault top_plate_shield_deleted | patch draws no TopMetal2 | the shield rule fails |
 | fault outer_strips_plain | patch sets the outer-strip extension to zero | the weights budget fails (DNL 0.46 LSB) |

@@ -1,0 +1,104 @@
+# Bootstrapped switch (bootstrap)
+
+The cell bootstrap is the sampling switch of one input. It is the classic bootstrapped NMOS switch: in hold the boost capacitor Cb is charged to the switched rail VSW while the switch gate sits at VSSA, and in track Cb is put between the input and the switch gate, so the gate rides at VIN plus nearly VDDA and the switch resistance barely moves with the input (Design of a 10-bit Asynchronous SAR ADC with Monotonic Switching, section 3.2.3). Every size comes from the bootstrap part of build/sar10/sizing.json, which rovsar/netlist/templates/bootstrap.spice.j2 reads.
+
+All figures below come from `make build` on commit 845cdfa and from the runs of rovsar.checks.bootstrap that tests/test_bootstrap_ngspice.py makes, run on that commit by a short script with the same calls.
+
+## Ports
+
+| pin | direction | function |
+|---|---|---|
+| VIN | analog in | input, the switch's source |
+| TOP | analog out | top plate of the array, the switch's drain |
+| SAMPLE | in | high tracks |
+| PD | in | high powers the switch down and empties Cb |
+| VSW | supply | switched rail; charges Cb |
+| VDDA | supply | cascode gates, the SAMPLE inverter, the lift of the Cb clamp |
+| VSSA | supply | ground and the bulk of every NMOS; the switch's bulk is the substrate |
+
+## Circuit
+
+| device | nodes (d g s b) | job |
+|---|---|---|
+| MS | TOP G VIN VSSA | sampling switch |
+| XRRISE (rhigh) | GF to G | gate-rise control: only the switch gate sits behind it |
+| XCB (cap_cmim) | P, Q | boost capacitor, top plate on P |
+| MCHG | P GF VSW P | charges Cb from VSW in hold |
+| MPG | GF N P P | connects Cb to the fast gate GF in track |
+| MQIN, MQGND | Q to VIN, Q to VSSA | bottom of Cb at VIN in track, at VSSA in hold |
+| MNQ, MKICK, MNUP | node N | gate of MPG: at Q in track, at VSW in hold |
+| MINVP, MINVN | SB | SAMPLE inverted, on VDDA so that the clamps also hold in power-down |
+| MGCS, MGDS, MLS | G to VSSA through XS | cascoded clamp of the switch gate; MLS lifts XS to min(VSW, G - Vth) in track |
+| MGCF, MGDF, MLF | GF to VSSA through XF | the same for the fast gate |
+| MPC, MPD, MYL | P to VSSA through Y | cascoded Cb clamp, on in power-down; MYL lifts Y to VDDA otherwise |
+
+Only the switch gate G sits behind the rise resistor. The loop node GF, which drives MQIN, MNQ and the gate of MCHG, rises at once, so MCHG is off before Cb is lifted above VSW and no charge flows back into the rail while the switch gate is still rising.
+
+The middle nodes of the gate clamps are lifted by an NMOS whose gate is the node it protects, so each middle node stays a threshold below its own gate. A PMOS lift to VSW, tried first, fed charge from VSW into G through the cascode during the rise. In a design run it raised the boost by 5% at VIN = 0 in a way that depended on the race between the lift and the loop.
+
+## Sizing
+
+rovsar.kit measures the lv devices in ngspice at every corner of the spec: the off-current per um against length (0.13 to 2 um), and, at the chosen lengths and over widths from 0.15 to 16 um, the triode conductance at 25 bias points (fitted to beta Vov/(1 + theta Vov) with Vth = Vth0 + gamma (sqrt(phi + Vsb) - sqrt(phi)), within 8%), the saturation current, the gate capacitance on and off, the junction capacitance and the off-current. The conductance per um at 0.15 um is 1.6 times that at 1 um in this kit, so every figure is taken at the device's own width. NMOS leakage rises with length here (1.9 nA/um at 0.13 um, 13 nA/um at 0.5 um at ff_hot), so every device keeps 0.13 um.
+
+- Boost. The charge that Cb and every capacitance on P, GF and G hold in hold is shared in track. Each capacitance is counted with the potential of its other end in hold and in track, so the gate in track is a line in VIN: 1.107 V - 0.056 VIN above the input at tt. The plan's form VIN + VDDA Cb/(Cb + Cg) is its value at VIN = 0 with every load to ground; a switch gate that swings from off to on holds the mean of its off and on capacitance.
+- Ron(VIN) is the fitted triode resistance at the boost of that input, with the source at VIN and the bulk at VSSA.
+- Gate rise (R2.3). At the start of a track after a sample at 0 and an input at VREF, the top plate lags the gate. The tool integrates the top plate through the switch (a triode slope near Vds = 0, the saturation current beyond) while the gate rises as 1 - exp(-t/tau), and takes the shortest tau that keeps the gate within VDDA - 0.05 V of the top plate at ff_hot. The rhigh length follows from tau and the gate capacitance, with the switch gate at its off value, because the switch passes through saturation while the top plate lags.
+- Settling. The same integration at ss_cold, for full steps up and down, gives the time to LSB/8 per side.
+- Loop devices. MQIN and MPG carry the current that charges the switch gate through the resistor with at most 0.05 V across them at every corner. The clamps discharge G and GF with a time constant under 0.2 ns at ss_cold.
+- Search. Switch width against Cb, with Cb given as a ratio to the switch's gate capacitance: optuna's TPE sampler, seed 1, 120 trials, least area of the Cb MIM and the resistor, subject to droop at most 0.15 at every corner, the steady boost at most VDDA - 0.05 V at ff_hot, t_track at least 1.5 times the settling, and the Ron-variation SFDR at least the sampling row plus 10 dB. sizing.json keeps every trial. On the grids Cb then grows in 5 nm steps until the droop holds again.
+- Wake and power-down. t_wake is the rail's budget of 300 ns plus twice the precharge of an empty Cb to 1% of VDDA at ss_cold. In power-down the clamp MPC, MPD and MCHG (whose source is then Cb and whose gate is at VSSA) empty Cb (R3.5). Leakage is budgeted device by device at ff_hot from the net levels in power-down.
+
+## Sizes
+
+| quantity | value | set by |
+|---|---|---|
+| switch MS | 3.07 / 0.13 um | search (trial 108 of 120; 39 trials feasible) |
+| Cb | 9.85 um square, 147.1 fF at tt | search and the droop |
+| rise resistor | rhigh 0.5 x 39.54 um: 84 kOhm at ff_hot, 128 at tt, 187 at ss_cold | 1.27 V at ff_hot |
+| MQIN, MPG | 0.77 and 1.13 um | 0.05 V while the gate charges |
+| every other device | 0.15 um | minimum; the clamps meet 0.2 ns with it |
+| area of Cb and resistor | 116.8 um2 | objective |
+
+| corner | Cg on P, GF, G | boost at VIN = 0 / VREF | droop | rise tau | Ron at 0 / VREF/2 / VREF |
+|---|---|---|---|---|---|
+| tt | 12.6 fF | 1.107 / 1.039 V | 0.134 | 0.79 ns | 239 / 296 / 372 Ohm |
+| ss_cold | 12.5 fF | 1.004 / 0.949 V | 0.122 | 1.13 ns | 297 / 399 / 544 Ohm |
+| ff_hot | 12.9 fF | 1.205 / 1.123 V | 0.149 | 0.52 ns | 233 / 270 / 316 Ohm |
+
+The top plate carries 1310 fF at tt (512 units, the extracted wiring of doc/cdac.md and the switch's drain). The settling to LSB/8 takes 8.2 ns at ss_cold against a track of 250 ns. The Ron-variation SFDR is 113 dB at ss_cold and higher at the other corners: at 48 kHz the first-order lag of a 1 ns time constant is far below the row, and it leaves out charge injection and the mismatch between the sides, which the sampling bench will hold. t_wake is 321 ns, the precharge 10.1 ns, the recharge after a track 3.7 ns and the emptying to VDDA/10 in power-down 6.1 ns. The leakage from VDDA in power-down is 1.23 nA (MINVN 0.53 nA and MYL 0.71 nA).
+
+## Checks against ngspice
+
+| check | bench | tolerance | result |
+|---|---|---|---|
+| Ron over VIN in track | bootstrap_track.sp, every corner | 15% | within 3.6% (ss_cold at VREF: 563 against 544 Ohm) |
+| gate minus VIN in track | same runs | 10% | within 1.4% |
+| Cb precharge from empty | bootstrap_timing.sp, ss_cold | 25% | 11.50 against 10.07 ns (+14%) |
+| Cb emptied in power-down | same run | 25% | 6.95 against 6.07 ns (+15%) |
+| top-plate settling | same run, cdac schematic | 25% | 8.77 against 8.19 ns (+7%) |
+| gate over top plate | bootstrap_stress.sp, ff_hot | 0.05 V of the prediction, at most VDDA | 1.265 against 1.270 V |
+| the same without the rise resistor | same bench, resistor shorted | must overstress | 2.148 V from gate to top plate |
+| device voltages | same bench | 1.32 V | missed: 1.586 V (listed) |
+| power-down leakage | bootstrap_leakage.sp, ff_hot | 10% | 1.30 against 1.23 nA (+5%) |
+| fault ron_without_vin | tests/faults/bootstrap_ron_without_vin.patch, `make ron` | must fail | the Ron test fails at every corner |
+
+Each comparison also runs with the prediction doubled or halved and must then fail, and a missing, non-finite or negative figure from ngspice fails its check.
+
+## Device voltages
+
+The stress run takes the switch and one cdac side at ff_hot through a wake from an empty Cb and discharged top plates into a track at VREF, a track at 0, a track at VREF again, and power-down. The switch's gate-to-bulk voltage, 2.45 V, is printed apart (R3.3): its bulk is the substrate, its channel is inverted at VIN, and the oxide sees only Vgs.
+
+| device | largest | when |
+|---|---|---|
+| MGCS (Vds), MLS (Vgs) | 1.586 V | hold edge after a track at VREF |
+| MGCF (Vds), MLF (Vgs) | 1.500 V | same |
+| MKICK, MQIN, MQGND, MNQ, MNUP | 1.45 to 1.55 V | start of track: Q dips to -0.2 V |
+| MGDF, MPD, MINVN, MINVP, MS and the rest | 1.32 to 1.36 V | logic edges and the top plate |
+
+The first two rows come from the clamp itself. A cascode with its gate at VDDA conducts only while its source is below VDDA - Vth, so when it starts to discharge a gate at VIN + 0.93 VDDA it carries that gate minus about 0.7 V from drain to source, 1.59 V at ff_hot. Both lifts that were tried gave 1.56 to 1.59 V. To stay under VDDA the gate must first come down with the bottom of Cb, or the cascode gate must itself be boosted. The third row is the bottom of Cb floating between the release of MQGND and the turn-on of MQIN: the charge drawn by the fast gate pulls the floating pair below VSSA. An asymmetric SAMPLE inverter that held MQGND until the fast gate had risen brought that row to 1.42 V but added 1.53 V on its own stack, so it was not kept. The last row is tens of mV of overshoot on nodes that switch between the rails; a bound equal to VDDA leaves no room for it. The row stays in signoff/pending as rovsar:miss:bootstrap_device_voltages with the figure reached.
+
+## Open
+
+- rovsar:miss:bootstrap_device_voltages, above.
+- The cell has no layout. The wells of MCHG and MPG sit at P, and their capacitance to the substrate will add to the droop once drawn.
+- The sampling distortion from charge injection and from the junction at TOP waits for the sampling bench.
