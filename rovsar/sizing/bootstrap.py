@@ -174,6 +174,10 @@ def least_rise_ns(nmos, w_um, c_top_ff, gate_final_v, vin_v, limit_v, iterations
     """Shortest rise time constant that keeps the gate within limit_v of the top plate."""
     tau_on_ns = ron_ohm(nmos, w_um, gate_final_v - vin_v, vin_v) * c_top_ff * 1e-6
     low, high = 0.01 * tau_on_ns, 0.1 * tau_on_ns
+    while peak_gate_over_top_v(nmos, w_um, c_top_ff, gate_final_v, vin_v, low) <= limit_v:
+        low, high = 0.1 * low, low
+        if low < 1e-6 * tau_on_ns:
+            return high
     while peak_gate_over_top_v(nmos, w_um, c_top_ff, gate_final_v, vin_v, high) > limit_v:
         low, high = high, 2.0 * high
         if high > 1e4 * tau_on_ns:

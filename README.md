@@ -9,7 +9,7 @@ The first cell carried the whole way is the capacitor array (cdac). Its design, 
 On a fresh machine, from the root of the clone:
 
     make          # installs the package, sizes specs/sar10.toml, writes every netlist and layout into build/
-    make test     # pytest, the own layout rules, the weights of the extracted array, then signoff run signoff/sar10.toml
+    make test     # pytest, the own layout rules, the weights and wiring of the extracted array, then signoff run signoff/sar10.toml
 
 `rovsar size specs/sar10.toml` is what `make` calls. It measures the kit's lv devices and rhigh in ngspice at every corner of the spec (build/sar10/runs/), sizes the array, the bootstrapped switch and the drivers, and writes build/sar10/sizing.json (every size with the figure that set it, and every predicted figure), build/sar10/cdac.spice, cdac.gds, bootstrap.spice and drivers.spice. A run that fails writes nothing into build/. It takes about 15 s.
 

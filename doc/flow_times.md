@@ -1,19 +1,33 @@
 # Flow times
 
-The times below were measured on this machine (`nproc` gives 8) in a clean clone of commit cd3e11a, with every command pinned to two cores by `taskset -c 0,1`, as the CI budget assumes. The whole `.ci/run` of the same commit, unpinned and with an empty HOME, took 45 s including the pip installs.
+The stage times below were measured on this machine (`nproc` gives 8) in a clean clone of commit f158460, with every command pinned to two cores by `taskset -c 0,1`, as the CI budget assumes, and HOME empty. The whole `.ci/run` of commit 845cdfa, pinned the same way with an empty HOME, took 5 min 10 s including the pip installs.
 
 | stage | command | wall time | budget on 2 cores |
 |---|---|---|---|
-| build (sizing, cdac netlist and layout) | `make build` | 3.8 s | 2 min |
-| pytest, with ngspice | `python3 -m pytest -q` (256 tests) | 17.3 s | 6 min |
-| own layout rules | `make rules` | 0.5 s | |
-| weights of the extracted cdac | `make weights` (signoff extract and one ngspice run) | 1.9 s | |
-| signoff drc of cdac | `signoff run signoff/sar10.toml` | 13 s | 8 min for drc, lvs and pex |
-| signoff lvs of cdac | same run | 1 s | |
-| signoff pex of cdac | same run | 1 s | |
-| signoff faults (msb_unit_removed, top_plate_shield_deleted, outer_strips_plain) | same run | 12 s | 16 min |
-| whole signoff run | same run | 25.8 s | |
+| install of the package (dependencies already present) | `python3 -m pip install -e .` | 5.7 s | 3 min for all installs |
+| build: kit facts in ngspice, sizing, optuna search, netlists, cdac layout | `make build` | 23.5 s | 2 min |
+| pytest, with ngspice | `python3 -m pytest -q` (640 tests) | 119.5 s | 6 min |
+| own layout rules | `make rules` | 1.4 s | |
+| weights and wiring of the extracted cdac | `make weights` (signoff extract and one ngspice run) | 2.7 s | |
+| signoff drc of cdac | `signoff run signoff/sar10.toml` | 8 s | 8 min for drc, lvs and pex |
+| signoff lvs and pex of cdac | same run | 1 s each | |
+| signoff faults (five) | same run | 148 s | 16 min |
+| whole signoff run | same run | 156.7 s | |
 
-The drc time is KLayout's main and extra rules on the one cell. lvs and pex are short because the array has no transistors and its wiring is extracted as capacitance only (`parasitics = "c"`). Each fault rebuilds the layout in a copy of the project; the shield fault then runs the own rule there, and outer_strips_plain runs `make weights`.
+Most of the build is the ngspice runs of rovsar.kit (three corners: leakage against length, the on-state facts over eight widths, rhigh) and the bootstrap search (120 trials). In unpinned runs while designing they took 8 to 12 s and about 7 s; they were not timed apart in this run.
 
-No bench runs yet, so the bench stages of the budget have no figure.
+The ngspice checks in pytest, from `--durations` of the same run (one thread each):
+
+| check | bench | time |
+|---|---|---|
+| the sizing shared by every ngspice test (session fixture) | `cli.sizing` | about 19 s |
+| switching energy, 32 conversions on both arrays with drivers | switching_energy.sp | 40.9 s |
+| bootstrap device voltages at ff_hot | bootstrap_stress.sp | 12.2 s |
+| the same with the rise resistor shorted | bootstrap_stress.sp | 11.7 s |
+| bootstrap precharge, power-down emptying and settling at ss_cold | bootstrap_timing.sp | 4.8 s |
+| bootstrap Ron and boost, one corner | bootstrap_track.sp | 1.8 s |
+| driver settling, one net | drivers_settle.sp | 1.9 s |
+
+The five faults are run by signoff in copies of the project, each with `make build` first. msb_unit_removed is judged by lvs, top_plate_shield_deleted by `make rules`, outer_strips_plain by `make weights`, ron_without_vin by `make ron` and conventional_energy_sum by `make energy`; the report gives only their total. The build in every fault copy now includes the kit's ngspice runs and the search, which is most of the growth from 12 s for three faults at commit cd3e11a.
+
+No signoff bench runs yet, so the bench stage of the budget has no figure.
