@@ -1,6 +1,6 @@
 # Flow times
 
-The stage times below were measured on this machine (`nproc` gives 8) in a clean clone of commit f158460, with every command pinned to two cores by `taskset -c 0,1`, as the CI budget assumes, and HOME empty. The whole `.ci/run` of commit 845cdfa, pinned the same way with an empty HOME, took 5 min 10 s including the pip installs.
+The stage times below were measured on this machine (`nproc` gives 8) in a clean clone of commit f158460, with every command pinned to two cores by `taskset -c 0,1`, as the CI budget assumes, and HOME empty. The whole `.ci/run` of commit 396bb13 in a clean clone, pinned the same way with an empty HOME, took 4 min 43 s including the pip installs (728 tests in 107.7 s, the five faults in 132 s).
 
 | stage | command | wall time | budget on 2 cores |
 |---|---|---|---|
