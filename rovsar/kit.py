@@ -39,6 +39,13 @@ class CmimFacts:
     def sigma_pct(self, area_um2):
         return self.mismatch_pct_um / math.sqrt(area_um2)
 
+    def corner_factor(self, passives):
+        """Area term of the MIM at a passives corner against typical."""
+        factors = {"typ": 1.0, "bcs": self.corner_factor_bcs, "wcs": self.corner_factor_wcs}
+        if passives not in factors:
+            raise KitError(f"MIM corner {passives!r} is not one of {', '.join(factors)}")
+        return factors[passives]
+
 
 def kit_root(kit=DEFAULT_KIT, pdk_root=None):
     if pdk_root is None:
@@ -519,9 +526,6 @@ class RhighFacts:
 
     def resistance_ohm(self, l_um):
         return self.ohm_ends + self.ohm_per_um * l_um
-
-    def length_um(self, ohm):
-        return (ohm - self.ohm_ends) / self.ohm_per_um
 
 
 def rhigh_facts(corner, folder, kit=DEFAULT_KIT, pdk_root=None):

@@ -26,6 +26,13 @@ def _write_bootstrap(record, folder, text=None):
     return path
 
 
+def _write_cdac(record, folder):
+    """The array netlist in folder, and its bottom-plate ports all on VREF."""
+    path = Path(folder) / "cdac.spice"
+    path.write_text(netlist.cdac(record["cdac"]))
+    return path, " ".join("VREF" for _ in record["cdac"]["bottom_plates"])
+
+
 def _run(deck, folder, name):
     try:
         return sim.run(deck, folder, name)
@@ -110,16 +117,13 @@ def run_stress(record, corner, folder, bootstrap_text=None):
     """Largest |Vgs|, |Vgd| and |Vds| of every bootstrap device over wake, three tracks and power-down."""
     folder = Path(folder)
     path = _write_bootstrap(record, folder, bootstrap_text)
-    cdac_path = folder / "cdac.spice"
-    cdac_path.write_text(netlist.cdac(record["cdac"]))
-    nets = [plate["net"] for plate in record["cdac"]["bottom_plates"]]
+    cdac_path, bottom_plates = _write_cdac(record, folder)
     measures, names = stress_measures(record["bootstrap"]["devices"])
     wake = record["bootstrap"]["wake"]
     deck = STRESS_BENCH.read_text().format(
         header=kit.corner_header(corner), bootstrap=path, cdac=cdac_path, vdd_v=corner.vdda_v,
         rail_ns=wake["rail_rise_ns"], t_wake_ns=wake["t_wake_ns"],
-        t_track_ns=record["bootstrap"]["timing"]["t_track_ns"], bottom_plates=" ".join("VREF" for _ in nets),
-        measures=measures)
+        t_track_ns=record["bootstrap"]["timing"]["t_track_ns"], bottom_plates=bottom_plates, measures=measures)
     figures = _run(deck, folder, "bootstrap_stress")
     return parse_stress(figures, record["bootstrap"]["devices"], names, f"{folder}/bootstrap_stress")
 
@@ -143,13 +147,12 @@ def run_timing(record, corner, folder, bootstrap_text=None):
     """Cb precharge from empty, Cb emptied in power-down, and top-plate settling for full steps up and down."""
     folder = Path(folder)
     path = _write_bootstrap(record, folder, bootstrap_text)
-    cdac_path = folder / "cdac.spice"
-    cdac_path.write_text(netlist.cdac(record["cdac"]))
+    cdac_path, bottom_plates = _write_cdac(record, folder)
     boot = record["bootstrap"]
     deck = TIMING_BENCH.read_text().format(
         header=kit.corner_header(corner), bootstrap=path, cdac=cdac_path, vdd_v=corner.vdda_v,
         error_v=boot["timing"]["error_v"], precharge_error=boot["wake"]["precharge_error"],
-        bottom_plates=" ".join("VREF" for _ in record["cdac"]["bottom_plates"]))
+        bottom_plates=bottom_plates)
     figures = _run(deck, folder, "bootstrap_timing")
     return parse_timing(figures, f"{folder}/bootstrap_timing")
 

@@ -4,11 +4,9 @@ import numpy as np
 import optuna
 from scipy.integrate import solve_ivp
 
-from rovsar.sizing.cdac import smallest_mim_candidate
-from rovsar.sizing.devices import discharge_ns, integrate_ns
+from rovsar.sizing.cdac import smallest_mim_candidate, square_for
+from rovsar.sizing.devices import W_GRID_UM, W_MAX_UM, W_MIN_UM, discharge_ns, integrate_ns, least_width
 
-W_MIN_UM = 0.15
-W_GRID_UM = 0.01
 SEARCH_W_UM = (0.5, 30.0)           # switch width range of the search
 SEARCH_CB_RATIO = (5.0, 60.0)       # boost capacitor over the switch's gate capacitance
 UNSIZED = 1e3                       # constraint value of a trial that could not be sized
@@ -60,12 +58,8 @@ def grid_up(w_um):
 
 
 # TOP PLATE
-def passive_factor(cmim, corner):
-    return {"typ": 1.0, "bcs": cmim.corner_factor_bcs, "wcs": cmim.corner_factor_wcs}[corner.passives]
-
-
 def top_plate_ff(spec, cdac, cmim, corner, switch_w_um, nmos):
-    unit_ff = cmim.capacitance_ff(cdac["unit"]["w_um"], cdac["unit"]["l_um"], passive_factor(cmim, corner))
+    unit_ff = cmim.capacitance_ff(cdac["unit"]["w_um"], cdac["unit"]["l_um"], cmim.corner_factor(corner.passives))
     load = spec.cdac_extracted
     return cdac["units_per_side"] * unit_ff + load.top_wiring_ff + load.top_ground_ff \
         + float(nmos.cjunction_ff(switch_w_um))
@@ -210,29 +204,15 @@ def sfdr_db(nmos, w_um, c_top_ff, boost_of, vref_v, sample_rate_hz):
 
 
 # AUXILIARY WIDTHS
-W_MAX_UM = 100.0
-
-
 def smallest_width(figure_of_width, limit):
     """Least width on the grid whose figure is within the limit, for a figure that falls as the width grows."""
-    def within(steps):
-        figure = figure_of_width(round(steps * W_GRID_UM, 6))
+    def meets(w_um):
+        figure = figure_of_width(w_um)
         if math.isnan(figure):
-            raise ValueError(f"the figure at {steps * W_GRID_UM:.2f} um is not a number")
+            raise ValueError(f"the figure at {w_um:.2f} um is not a number")
         return figure <= limit
 
-    low, high = round(W_MIN_UM / W_GRID_UM), round(W_MAX_UM / W_GRID_UM)
-    if not within(high):
-        raise Unsizable(f"no width under {W_MAX_UM:g} um brings the figure under {limit:.3g}")
-    if within(low):
-        return round(low * W_GRID_UM, 6)
-    while high - low > 1:
-        middle = (low + high) // 2
-        if within(middle):
-            high = middle
-        else:
-            low = middle
-    return round(high * W_GRID_UM, 6)
+    return least_width(meets, Unsizable, f"a figure under {limit:.3g}")
 
 
 def _rise_resistor(rhigh, c_fixed_ff, tau_ns):
@@ -249,8 +229,7 @@ def cb_side_um(cmim, cb_ff):
     """Smallest square MIM on the kit grid with at least cb_ff at typical, and no smaller than the kit allows."""
     if not cb_ff > 0:
         raise ValueError(f"boost capacitor {cb_ff} fF is not a positive capacitance")
-    edge = 4.0 * cmim.perimeter_ff_um
-    side = (-edge + math.sqrt(edge * edge + 4.0 * cmim.density_ff_um2 * cb_ff)) / (2.0 * cmim.density_ff_um2)
+    side = math.sqrt(square_for(cb_ff, cmim))
     side = round(math.ceil(round(side / cmim.grid_um, 6)) * cmim.grid_um, 9)
     return max(side, smallest_mim_candidate(cmim)["w_um"])
 
@@ -264,7 +243,7 @@ class Design:
         self.slow, self.fast = spec.corner("slow"), spec.corner("fast")
         self.switch_w_um = switch_w_um
         self.cb_side_um = cb_side_um
-        self.cb_ff = {name: cmim.capacitance_ff(cb_side_um, cb_side_um, passive_factor(cmim, corner))
+        self.cb_ff = {name: cmim.capacitance_ff(cb_side_um, cb_side_um, cmim.corner_factor(corner.passives))
                       for name, corner in self.corners.items()}
         self.widths = {name: W_MIN_UM for name, *_ in DEVICES}
         self.widths["MS"] = switch_w_um

@@ -13,7 +13,7 @@ def _grid_up(value_um, grid_um):
     return round(math.ceil(round(value_um / grid_um, 6)) * grid_um, 9)
 
 
-def _square_for(c_ff, kit, corner_factor=1.0):
+def square_for(c_ff, kit, corner_factor=1.0):
     # smallest square whose capacitance at the corner reaches c_ff
     area_term = corner_factor * kit.density_ff_um2
     edge_term = 4.0 * kit.perimeter_ff_um
@@ -37,7 +37,7 @@ def ktc_candidate(spec, kit):
 
     # the least MIM density of the corners sets the sampled capacitance
     corner_factor = min(1.0, kit.corner_factor_bcs, kit.corner_factor_wcs)
-    return _candidate(_square_for(unit_min_ff, kit, corner_factor), kit,
+    return _candidate(square_for(unit_min_ff, kit, corner_factor), kit,
                       ctot_min_ff=ctot_min_ff, unit_min_ff=unit_min_ff, temperature_c=spec.temperature.max_c,
                       vref_v=vref_v, corner_factor=corner_factor)
 

@@ -6,6 +6,10 @@ import numpy as np
 
 from rovsar import kit
 
+W_MIN_UM = 0.15         # the models' narrowest device
+W_GRID_UM = 0.01
+W_MAX_UM = 100.0
+
 
 @dataclass(frozen=True)
 class Devices:
@@ -77,3 +81,19 @@ def integrate_ns(current_of_v, c_ff, v_start_v, v_end_v, points=400):
 def discharge_ns(facts, w_um, vgs_v, c_ff, v_start_v, v_end_v, points=400):
     """Time for a device at fixed Vgs to take a capacitor from v_start to v_end (Vds falls to v_end)."""
     return integrate_ns(lambda voltage: facts.current_a(w_um, vgs_v, voltage), c_ff, v_start_v, v_end_v, points)
+
+
+def least_width(meets, error, what):
+    """Least width on the grid, from W_MIN_UM to W_MAX_UM, for which meets(w_um) holds; meets must not fall with w."""
+    low, high = round(W_MIN_UM / W_GRID_UM), round(W_MAX_UM / W_GRID_UM)
+    if meets(round(low * W_GRID_UM, 6)):
+        return round(low * W_GRID_UM, 6)
+    if not meets(round(high * W_GRID_UM, 6)):
+        raise error(f"no width under {W_MAX_UM:g} um meets {what}")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if meets(round(middle * W_GRID_UM, 6)):
+            high = middle
+        else:
+            low = middle
+    return round(high * W_GRID_UM, 6)

@@ -1,10 +1,8 @@
 import math
 
-from rovsar.sizing.devices import discharge_ns
+from rovsar.kit import KitError
+from rovsar.sizing.devices import W_MIN_UM, discharge_ns, least_width
 
-GRID_UM = 0.01
-MIN_WIDTH_UM = 0.15
-MAX_WIDTH_UM = 100.0
 ROUNDS = 20             # NMOS and PMOS widths load each other's net through their drains
 STEP_NS = 0.1           # t_settle grid
 
@@ -15,10 +13,10 @@ class DriverError(ValueError):
 
 # INPUTS
 def _corner_factor(cmim, passives):
-    factors = {"typ": 1.0, "bcs": cmim.corner_factor_bcs, "wcs": cmim.corner_factor_wcs}
-    if passives not in factors:
-        raise DriverError(f"MIM corner {passives!r} is not one of {', '.join(factors)}")
-    return factors[passives]
+    try:
+        return cmim.corner_factor(passives)
+    except KitError as error:
+        raise DriverError(str(error)) from None
 
 
 def _facts(spec, devices, role, device):
@@ -104,20 +102,8 @@ def rise_load_ff(load, junction_ff):
 
 # WIDTH SEARCH
 def smallest_width(meets):
-    """Smallest width on the grid, from MIN_WIDTH_UM up, for which meets(w_um) holds; meets must not fall with w."""
-    low = round(MIN_WIDTH_UM / GRID_UM)
-    high = round(MAX_WIDTH_UM / GRID_UM)
-    if meets(round(low * GRID_UM, 2)):
-        return round(low * GRID_UM, 2)
-    if not meets(round(high * GRID_UM, 2)):
-        raise DriverError(f"no width up to {MAX_WIDTH_UM} um meets the time")
-    while high - low > 1:
-        middle = (low + high) // 2
-        if meets(round(middle * GRID_UM, 2)):
-            high = middle
-        else:
-            low = middle
-    return round(high * GRID_UM, 2)
+    """Smallest width on the grid, from W_MIN_UM up, for which meets(w_um) holds; meets must not fall with w."""
+    return least_width(meets, DriverError, "the time")
 
 
 def step_up_ns(value_ns):
@@ -170,7 +156,7 @@ def size_drivers(spec, cdac, cmim, devices, t_track_ns):
         return discharge_ns(pmos, w_p_um, vgs_v, c_ff, vref_v, v_end[net])
 
     # NMOS and PMOS in turn until neither moves
-    widths = {net: {"nmos": MIN_WIDTH_UM, "pmos": MIN_WIDTH_UM} for net in loads}
+    widths = {net: {"nmos": W_MIN_UM, "pmos": W_MIN_UM} for net in loads}
     for _ in range(ROUNDS):
         moved = False
         for net, width in widths.items():
@@ -202,10 +188,10 @@ def size_drivers(spec, cdac, cmim, devices, t_track_ns):
                      "fall_ff": fall_load_ff(loads[net], junction), "rise_ff": rise_load_ff(loads[net], junction)},
             "v_end_v": v_end[net],
             "nmos": {"name": f"XN_{net}", "w_um": w_n, "l_um": lengths["nmos"],
-                     "set_by": "settling" if w_n > MIN_WIDTH_UM else "minimum width",
+                     "set_by": "settling" if w_n > W_MIN_UM else "minimum width",
                      "settle_ns": settle, "settle_margin_ns": settle * margin, "limit_ns": settle_max_ns},
             "pmos": {"name": f"XP_{net}", "w_um": w_p, "l_um": lengths["pmos"],
-                     "set_by": "reset" if w_p > MIN_WIDTH_UM else "minimum width",
+                     "set_by": "reset" if w_p > W_MIN_UM else "minimum width",
                      "reset_ns": reset, "limit_ns": reset_max_ns},
         })
 
