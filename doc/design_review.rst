@@ -134,8 +134,27 @@ Second review
      - Rule for the comparator and the fft bench: input-referred noise is measured at the common
        mode of each decision; the decision-probability check runs at VREF/2 and near 0 V; the
        bench's sample-and-hold gives each decision its own rms, each held to its own target.
-     - ``rovsar:miss:comparator_noise_per_decision`` in signoff/pending. Not built; the comparator
-       sizing and the fft bench carry it.
+     - rovsar.sizing.comparator holds the noise of every decision at every corner from .noise at
+       that decision's common mode, and the worst sizes the pair.
+       ``tests/test_comparator_ngspice.py::test_noise_near_ground`` and ``test_noise_at_half_vref``
+       run the noisy copy at ff_hot; both miss their 25% (1.92 and 1.35 times the prediction) and
+       stand as ``rovsar:miss:comparator_noise_per_decision`` and
+       ``rovsar:miss:comparator_noise_first_decision``. The fft bench's per-decision source is not
+       built yet.
+   * - R2.2
+     - An offset that moves with the common mode under mismatch is held by no row. 2% current-factor
+       mismatch moves it by about 3.5 mV from the first decision to the last, and linearity uses
+       capacitor weights only.
+     - high
+     - The behavioural loop takes an offset per decision; the tool gives each of 40 mismatch samples
+       its offset at every decision's common mode and predicts the DNL and INL yield with drawn
+       capacitor weights.
+     - ``tests/test_sar_model.py`` (a common offset leaves DNL unchanged; a 1 LSB step after the first
+       decision gives 1 LSB of DNL at mid-scale); ``tests/test_comparator_ngspice.py``:
+       ``test_offset_at_the_first_decision`` and ``test_offset_at_the_last_decision`` hold the tool's
+       offsets of one sample against a trip-point search, and ``test_linearity_yield_with_offsets``
+       misses: yield 0.10 against 0.99, ``rovsar:miss:comparator_offset_yield``. In this kit the drift
+       comes from the latch's cross-coupled PMOS, not the pair (doc/comparator.md).
    * - R2.3
      - The sampling switch sees nearly 2 VDDA from gate to drain at the start of a track that
        follows a sample at 0 with an input at VREF: the gate rises to about 2.5 V while the top
@@ -162,6 +181,25 @@ Review of the changed plan
      - severity
      - fix
      - covered by
+   * - R3.1
+     - The comparator noise check reads zero noise: ngspice puts no device noise into a transient.
+     - high
+     - A noisy copy of the comparator with a held Gaussian current across each channel, 4kT gamma gm
+       from each device's gm at the decision's common mode, and the decision probability over 1000
+       decisions at VREF/2 and near 0 V.
+     - ``tests/test_comparator_ngspice.py::test_noisy_copy_sees_noise`` and the two noise cases of
+       R2.1, which miss by 1.35 and 1.92 times. The sources are trrandom, because ngspice 45 takes
+       no seed for trnoise.
+   * - R3.2
+     - trnoise is interpolated linearly, so a value held at an asynchronous CKC edge has 0.82 of its
+       rms, and 64 values per decision give an 8.8% standard error.
+     - medium
+     - Every source read at an instant is a held trrandom source; the per-decision sample-and-hold is
+       held in a static run of 1000 values per decision.
+     - ``tests/test_noise_sources_ngspice.py``: trnoise into an RC against .noise within 10%, trnoise
+       read at instants at 0.80 to 0.83 of its rms against trrandom at 1.01, and the bench-only
+       sample-and-hold within 10% at every decision, for a test list and for the comparator's own
+       per-decision noise.
    * - R3.3
      - A stress row over any two terminals can never pass: the sampling switch's gate stands about
        2.5 V above its substrate bulk in every track with VIN near VREF.

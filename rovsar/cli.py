@@ -10,7 +10,9 @@ from rovsar import kit, netlist
 from rovsar.layout import cdac as cdac_layout
 from rovsar.layout import tech as layout_tech
 from rovsar.sizing.bootstrap import size_bootstrap
+from rovsar.sizing import budget
 from rovsar.sizing.cdac import size_cdac
+from rovsar.sizing.comparator import size_comparator
 from rovsar.sizing.devices import characterise
 from rovsar.sizing.drivers import size_drivers
 from rovsar.spec import SpecError, load_spec
@@ -36,6 +38,7 @@ def sizing(spec_path, runs):
     devices = characterise(spec, runs)
     bootstrap = size_bootstrap(spec, cdac, facts, devices)
     drivers = size_drivers(spec, cdac, facts, devices, bootstrap["timing"]["t_track_ns"])
+    comparator = size_comparator(spec, cdac, facts, bootstrap, devices, runs)
     record = {
         "name": spec.name,
         "spec": str(spec_path),
@@ -44,6 +47,8 @@ def sizing(spec_path, runs):
         "cdac": cdac,
         "bootstrap": bootstrap,
         "drivers": drivers,
+        "comparator": comparator,
+        "budget": budget.record(spec, comparator),
     }
     return Sized(spec, facts, tech, devices, record)
 
@@ -56,6 +61,7 @@ def write_views(sized, folder):
     cdac_layout.write(record["cdac"], sized.tech, folder / "cdac.gds")
     (folder / "bootstrap.spice").write_text(netlist.render("bootstrap", bootstrap=record["bootstrap"]))
     (folder / "drivers.spice").write_text(netlist.render("drivers", drivers=record["drivers"]))
+    (folder / "comparator.spice").write_text(netlist.render("comparator", comparator=record["comparator"]))
 
 
 def size(spec_path, build_root="build"):

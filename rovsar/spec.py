@@ -96,6 +96,18 @@ class WakeDesign:
 
 
 @dataclass(frozen=True)
+class ComparatorDesign:
+    noise_share: float
+    offset_sigma_max_mv: float
+    pair_aspect: float
+    decision_max_ns: float
+    mismatch_samples: int
+    mismatch_seed: int
+    coefficient_samples: int
+    noise_check_decisions: int
+
+
+@dataclass(frozen=True)
 class Spec:
     name: str
     resolution_bits: int
@@ -109,6 +121,7 @@ class Spec:
     bootstrap: BootstrapDesign
     drivers: DriverDesign
     wake: WakeDesign
+    comparator: ComparatorDesign
 
     def corner(self, role):
         return next(corner for corner in self.corners if corner.role == role)
@@ -365,6 +378,21 @@ def _wake(table):
     return design
 
 
+def _comparator(table):
+    design = ComparatorDesign(
+        noise_share=table.number("noise_share", above=0.0, high=1.0),
+        offset_sigma_max_mv=table.number("offset_sigma_max_mv", above=0.0),
+        pair_aspect=table.number("pair_aspect", above=0.0),
+        decision_max_ns=table.number("decision_max_ns", above=0.0),
+        mismatch_samples=table.integer("mismatch_samples", low=40, high=10000),
+        mismatch_seed=table.integer("mismatch_seed", low=1),
+        coefficient_samples=table.integer("coefficient_samples", low=100, high=10000),
+        noise_check_decisions=table.integer("noise_check_decisions", low=1000, high=100000),
+    )
+    table.close()
+    return design
+
+
 def load_spec(path):
     path = Path(path)
     try:
@@ -389,6 +417,7 @@ def load_spec(path):
     bootstrap = _bootstrap(top.table("bootstrap"))
     drivers = _drivers(top.table("drivers"))
     wake = _wake(top.table("wake"))
+    comparator = _comparator(top.table("comparator"))
     top.close()
     return Spec(name, resolution_bits, sample_rate_hz, supply, temperature, limits, cdac, corners, extracted,
-                bootstrap, drivers, wake)
+                bootstrap, drivers, wake, comparator)

@@ -205,6 +205,10 @@ def test_sar10_design_sections():
     assert (bootstrap.loop_drop_v, bootstrap.search_trials, bootstrap.search_seed) == (0.05, 120, 1)
     assert (spec.drivers.settle_max_ns, spec.drivers.settle_margin) == (20.0, 1.5)
     assert (spec.wake.rail_rise_ns, spec.wake.precharge_error, spec.wake.precharge_margin) == (300.0, 0.01, 2.0)
+    comparator = spec.comparator
+    assert (comparator.noise_share, comparator.offset_sigma_max_mv, comparator.pair_aspect) == (0.5, 1.0, 32.0)
+    assert (comparator.decision_max_ns, comparator.mismatch_samples, comparator.mismatch_seed) == (20.0, 40, 7)
+    assert (comparator.coefficient_samples, comparator.noise_check_decisions) == (120, 1000)
 
 
 @pytest.mark.parametrize("line, field", [
@@ -233,6 +237,14 @@ def test_sar10_design_sections():
     ("rail_rise_ns = 300.0", "wake.rail_rise_ns"),
     ("precharge_error = 0.01", "wake.precharge_error"),
     ("precharge_margin = 2.0", "wake.precharge_margin"),
+    ("noise_share = 0.5", "comparator.noise_share"),
+    ("offset_sigma_max_mv = 1.0", "comparator.offset_sigma_max_mv"),
+    ("pair_aspect = 32.0", "comparator.pair_aspect"),
+    ("decision_max_ns = 20.0", "comparator.decision_max_ns"),
+    ("mismatch_samples = 40", "comparator.mismatch_samples"),
+    ("mismatch_seed = 7", "comparator.mismatch_seed"),
+    ("coefficient_samples = 120", "comparator.coefficient_samples"),
+    ("noise_check_decisions = 1000", "comparator.noise_check_decisions"),
 ])
 def test_missing_design_field(tmp_path, line, field):
     with pytest.raises(SpecError, match="^" + re.escape(field) + ": missing"):
@@ -245,6 +257,7 @@ def test_missing_design_field(tmp_path, line, field):
     ([("[bootstrap]", "[bootstrap_design]")], "bootstrap"),
     ([("[drivers]", "[driver]")], "drivers"),
     ([("[wake]", "[wake_up]")], "wake"),
+    ([("[comparator]", "[comparators]")], "comparator"),
     ([(f'[[corner]]\nname = "{name}"', f'[[corners]]\nname = "{name}"') for name in ("tt", "ss_cold", "ff_hot")],
      "corner"),
 ])
@@ -322,6 +335,15 @@ def test_extra_extracted_net(tmp_path, old, new, field):
     ("precharge_error = 0.01", "precharge_error = 0.501", "wake.precharge_error"),
     ("precharge_error = 0.01", "precharge_error = 0.0", "wake.precharge_error"),
     ("precharge_margin = 2.0", "precharge_margin = 0.99", "wake.precharge_margin"),
+    ("noise_share = 0.5", "noise_share = 0.0", "comparator.noise_share"),
+    ("noise_share = 0.5", "noise_share = 1.001", "comparator.noise_share"),
+    ("offset_sigma_max_mv = 1.0", "offset_sigma_max_mv = 0.0", "comparator.offset_sigma_max_mv"),
+    ("pair_aspect = 32.0", "pair_aspect = 0.0", "comparator.pair_aspect"),
+    ("decision_max_ns = 20.0", "decision_max_ns = 0.0", "comparator.decision_max_ns"),
+    ("mismatch_samples = 40", "mismatch_samples = 39", "comparator.mismatch_samples"),
+    ("mismatch_seed = 7", "mismatch_seed = 0", "comparator.mismatch_seed"),
+    ("coefficient_samples = 120", "coefficient_samples = 99", "comparator.coefficient_samples"),
+    ("noise_check_decisions = 1000", "noise_check_decisions = 999", "comparator.noise_check_decisions"),
 ])
 def test_design_out_of_range(tmp_path, old, new, field):
     with pytest.raises(SpecError, match="^" + re.escape(field) + ":"):
@@ -353,6 +375,11 @@ def test_corner_at_the_limit(tmp_path, old, new, attribute, value):
     ("precharge_error = 0.01", "precharge_error = 0.5", "wake", "precharge_error", 0.5),
     ("precharge_margin = 2.0", "precharge_margin = 1.0", "wake", "precharge_margin", 1.0),
     ("top_ground_ff = 82.23", "top_ground_ff = 0.0", "cdac_extracted", "top_ground_ff", 0.0),
+    ("noise_share = 0.5", "noise_share = 1.0", "comparator", "noise_share", 1.0),
+    ("mismatch_samples = 40", "mismatch_samples = 40", "comparator", "mismatch_samples", 40),
+    ("coefficient_samples = 120", "coefficient_samples = 100", "comparator", "coefficient_samples", 100),
+    ("noise_check_decisions = 1000", "noise_check_decisions = 1000", "comparator", "noise_check_decisions",
+     1000),
 ])
 def test_design_at_the_limit(tmp_path, old, new, section, attribute, value):
     spec = load_spec(edited(tmp_path, (old, new)))

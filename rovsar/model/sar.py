@@ -23,6 +23,21 @@ def _parasitic(value, name):
     return value
 
 
+def _offsets(offsets_v, resolution_bits):
+    try:
+        values = np.asarray(offsets_v)
+    except (ValueError, TypeError) as error:
+        raise ValueError(f"offsets_v is not an array of numbers: {error}") from None
+    if values.dtype.kind not in "iuf":
+        raise ValueError(f"offsets_v must be numbers in volts, got {offsets_v!r}")
+    values = values.astype(float)
+    if values.ndim < 1 or values.shape[-1] != resolution_bits:
+        raise ValueError(f"offsets_v: expected {resolution_bits} offsets per conversion, got shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("offsets_v must be finite")
+    return values
+
+
 def unit_bits(resolution_bits):
     resolution_bits = _check_resolution(resolution_bits)
     bits = [np.full(2**bit, bit) for bit in range(resolution_bits - 2, -1, -1)]
@@ -62,16 +77,23 @@ def _one_array_per_side(caller, weights_p, weights_n, vref_v, resolution_bits, p
     return caps_p, caps_n, vref_v, total_p, total_n
 
 
-def convert(vdiff_v, weights_p, weights_n, vref_v=1.2, resolution_bits=10, parasitic_p=0.0, parasitic_n=0.0):
+def convert(vdiff_v, weights_p, weights_n, vref_v=1.2, resolution_bits=10, parasitic_p=0.0, parasitic_n=0.0,
+            offsets_v=None):
     caps_p, caps_n, vref_v, total_p, total_n = _one_array_per_side(
         "convert", weights_p, weights_n, vref_v, resolution_bits, parasitic_p, parasitic_n)
     top = np.array(vdiff_v, dtype=float)
     if not np.all(np.isfinite(top)):
         raise ValueError("vdiff_v must be finite")
+    if offsets_v is None:
+        offsets_v = np.zeros(resolution_bits)
+    else:
+        offsets_v = _offsets(offsets_v, resolution_bits)
+        if offsets_v.ndim != 1:
+            raise ValueError(f"offsets_v: convert takes one offset per decision, got shape {offsets_v.shape}")
 
     code = np.zeros(top.shape, dtype=np.int64)
     for decision in range(resolution_bits):
-        higher = top > 0
+        higher = top > offsets_v[decision]
         code = 2 * code + higher
         if decision < resolution_bits - 1:
             top = np.where(higher, top - vref_v * caps_p[decision] / total_p,
@@ -80,12 +102,21 @@ def convert(vdiff_v, weights_p, weights_n, vref_v=1.2, resolution_bits=10, paras
 
 
 # TRANSITIONS
-def transitions(weights_p, weights_n, vref_v=1.2, resolution_bits=10, parasitic_p=0.0, parasitic_n=0.0):
+def transitions(weights_p, weights_n, vref_v=1.2, resolution_bits=10, parasitic_p=0.0, parasitic_n=0.0,
+                offsets_v=None):
     caps_p = bit_caps(weights_p, resolution_bits, "weights_p")
     caps_n = bit_caps(weights_n, resolution_bits, "weights_n")
     vref_v = _positive(vref_v, "vref_v")
     total_p = caps_p.sum(-1) + _parasitic(parasitic_p, "parasitic_p")
     total_n = caps_n.sum(-1) + _parasitic(parasitic_n, "parasitic_n")
+    if offsets_v is not None:
+        offsets_v = _offsets(offsets_v, resolution_bits)
+        samples = np.broadcast_shapes(caps_p.shape[:-1], caps_n.shape[:-1])
+        try:
+            np.broadcast_shapes(samples, offsets_v.shape[:-1])
+        except ValueError:
+            raise ValueError(f"offsets_v of shape {offsets_v.shape} does not match weights for {samples} samples") \
+                from None
 
     # threshold of every decision on the path of every code
     bits = _code_bits(resolution_bits)
@@ -96,6 +127,8 @@ def transitions(weights_p, weights_n, vref_v=1.2, resolution_bits=10, parasitic_
     before_n = np.concatenate([np.zeros(switched_n.shape[:-1] + (1,)), switched_n], axis=-1)
     threshold = vref_v * (before_p / np.asarray(total_p)[..., None, None]
                           - before_n / np.asarray(total_n)[..., None, None])
+    if offsets_v is not None:
+        threshold = threshold + offsets_v[..., None, :]
 
     # code >= c above every 1-bit threshold of c, or above a 0-bit threshold and the 1-bits before it
     ones = bits.astype(bool)
@@ -152,8 +185,7 @@ def dnl_inl(transitions_v):
     return dnl, inl
 
 
-def mismatch_linearity(unit_sigma_rel, samples, seed, resolution_bits=10, chunk=100):
-    resolution_bits = _check_resolution(resolution_bits)
+def _drawn_units(unit_sigma_rel, samples, seed, resolution_bits):
     sigma = float(unit_sigma_rel)
     if not np.isfinite(sigma) or sigma < 0:
         raise ValueError(f"unit_sigma_rel must be finite and not negative, got {unit_sigma_rel}")
@@ -162,21 +194,59 @@ def mismatch_linearity(unit_sigma_rel, samples, seed, resolution_bits=10, chunk=
 
     # the same normals for every sigma, so yield is monotone in sigma
     normals = np.random.default_rng(seed).standard_normal((samples, 2, 2 ** (resolution_bits - 1)))
-    weights = 1.0 + sigma * normals
+    return 1.0 + sigma * normals
+
+
+def _worst_linearity(weights, offsets_v, vref_v, resolution_bits, parasitic_p, parasitic_n, chunk):
+    samples = len(weights)
     dnl_max = np.empty(samples)
     inl_max = np.empty(samples)
     for start in range(0, samples, chunk):
         part = weights[start:start + chunk]
-        dnl, inl = dnl_inl(transitions(part[:, 0], part[:, 1], 1.0, resolution_bits))
+        part_offsets = None if offsets_v is None else offsets_v[start:start + chunk]
+        edges = transitions(part[:, 0], part[:, 1], vref_v, resolution_bits, parasitic_p, parasitic_n, part_offsets)
+        dnl, inl = dnl_inl(edges)
         dnl_max[start:start + chunk] = np.abs(dnl).max(axis=-1)
         inl_max[start:start + chunk] = np.abs(inl).max(axis=-1)
     return dnl_max, inl_max
+
+
+def mismatch_linearity(unit_sigma_rel, samples, seed, resolution_bits=10, chunk=100):
+    resolution_bits = _check_resolution(resolution_bits)
+    weights = _drawn_units(unit_sigma_rel, samples, seed, resolution_bits)
+    return _worst_linearity(weights, None, 1.0, resolution_bits, 0.0, 0.0, chunk)
 
 
 def linearity_yield(unit_sigma_rel, samples, seed, dnl_limit_lsb, inl_limit_lsb, resolution_bits=10):
     dnl_limit_lsb = _positive(dnl_limit_lsb, "dnl_limit_lsb")
     inl_limit_lsb = _positive(inl_limit_lsb, "inl_limit_lsb")
     dnl_max, inl_max = mismatch_linearity(unit_sigma_rel, samples, seed, resolution_bits)
+    return float(np.mean((dnl_max <= dnl_limit_lsb) & (inl_max <= inl_limit_lsb)))
+
+
+def offset_linearity(unit_sigma_rel, offsets_v, seed, vref_v=1.2, resolution_bits=10, parasitic_p=0.0,
+                     parasitic_n=0.0, chunk=100):
+    resolution_bits = _check_resolution(resolution_bits)
+    offsets_v = _offsets(offsets_v, resolution_bits)
+    if offsets_v.ndim != 2:
+        raise ValueError(f"offsets_v: expected (samples, {resolution_bits}), got shape {offsets_v.shape}")
+    vref_v = _positive(vref_v, "vref_v")
+    for value, name in ((parasitic_p, "parasitic_p"), (parasitic_n, "parasitic_n")):
+        if _parasitic(value, name).ndim:
+            raise ValueError(f"{name} must be one value for every sample")
+
+    # sample i takes draw i of mismatch_linearity
+    weights = _drawn_units(unit_sigma_rel, len(offsets_v), seed, resolution_bits)
+    return _worst_linearity(weights, offsets_v, vref_v, resolution_bits, float(parasitic_p), float(parasitic_n),
+                            chunk)
+
+
+def offset_linearity_yield(unit_sigma_rel, offsets_v, seed, dnl_limit_lsb, inl_limit_lsb, vref_v=1.2,
+                           resolution_bits=10, parasitic_p=0.0, parasitic_n=0.0):
+    dnl_limit_lsb = _positive(dnl_limit_lsb, "dnl_limit_lsb")
+    inl_limit_lsb = _positive(inl_limit_lsb, "inl_limit_lsb")
+    dnl_max, inl_max = offset_linearity(unit_sigma_rel, offsets_v, seed, vref_v, resolution_bits, parasitic_p,
+                                        parasitic_n)
     return float(np.mean((dnl_max <= dnl_limit_lsb) & (inl_max <= inl_limit_lsb)))
 
 

@@ -1,0 +1,59 @@
+import math
+
+
+class BudgetError(ValueError):
+    pass
+
+
+def full_scale_rms_v(corner, attenuation_ratio):
+    """Full-scale differential sine at the top plates: peak VREF times the attenuation, VREF tied to VDDA."""
+    return corner.vdda_v * attenuation_ratio / math.sqrt(2.0)
+
+
+def lsb_v(spec, corner, attenuation_ratio):
+    return 2.0 * corner.vdda_v * attenuation_ratio / 2**spec.resolution_bits
+
+
+def comparator_noise_v(spec, corner, attenuation_ratio):
+    """Comparator noise allowed at one corner, as an rms voltage at the top plates.
+
+    The noise power left at sndr_min after quantisation, kT/C at its design fraction and a sampling spur at
+    the sampling SFDR limit, times the comparator's share.
+    """
+    signal = full_scale_rms_v(corner, attenuation_ratio)
+    total = (signal / 10 ** (spec.limits.sndr_min_db / 20)) ** 2
+    quantisation = lsb_v(spec, corner, attenuation_ratio) ** 2 / 12
+    sampled = spec.cdac.ktc_noise_fraction * quantisation
+    spur = (signal / 10 ** (spec.limits.sfdr_sampling_min_db / 20)) ** 2
+    left = total - quantisation - sampled - spur
+    if left <= 0:
+        raise BudgetError(f"{corner.name}: quantisation, kT/C and the sampling spur leave no noise for the "
+                          f"comparator at {spec.limits.sndr_min_db} dB")
+    return math.sqrt(spec.comparator.noise_share * left)
+
+
+def comparator_charge_fc(charges_c):
+    """Charge per conversion from the comparator's supply: the sum over its decisions, as a positive figure."""
+    charges = [float(value) for value in charges_c]
+    if not charges or not all(math.isfinite(value) for value in charges):
+        raise BudgetError(f"decision charges {charges_c!r} are not all numbers")
+    # ngspice gives the supply source's current into its positive node, so a drawn charge is negative
+    if any(value > 0 for value in charges):
+        raise BudgetError("a decision returned charge to the supply")
+    return -sum(charges) * 1e15
+
+
+def record(spec, comparator):
+    """Per-corner budget figures of the blocks sized so far."""
+    corners = [corner.name for corner in spec.corners]
+    try:
+        charge = {name: float(comparator["charge_per_conversion_fc"][name]) for name in corners}
+        noise = {name: {"allowed_uv": float(comparator["noise_budget_uv"][name]),
+                        "worst_uv": float(comparator["noise_worst_uv"][name])} for name in corners}
+    except (KeyError, TypeError, ValueError) as error:
+        raise BudgetError(f"the comparator record lacks a corner figure ({error!r})") from None
+    return {
+        "comparator_charge_fc": charge,
+        "comparator_current_ua": {name: charge[name] * 1e-15 * spec.sample_rate_hz * 1e6 for name in corners},
+        "comparator_noise": noise,
+    }

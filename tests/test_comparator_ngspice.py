@@ -1,0 +1,153 @@
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+import pytest
+
+from rovsar import kit, sim
+from rovsar.checks import comparator as checks
+from rovsar.sizing import comparator as sizing
+
+NOISE_TOLERANCE = 0.25          # fitted sigma of the noisy copy against the prediction
+OFFSET_TOLERANCE = 0.20         # tool offset against the trip-point search, or OFFSET_FLOOR_V if larger
+OFFSET_FLOOR_V = 0.3e-3
+
+
+def _worst_noise_corner(result):
+    record = result.record["comparator"]
+    name = max(record["noise_worst_uv"], key=lambda corner: record["noise_worst_uv"][corner])
+    return next(corner for corner in result.spec.corners if corner.name == name)
+
+
+@pytest.fixture(scope="module")
+def noise_runs(sized, tmp_path_factory):
+    _, result = sized
+    corner = _worst_noise_corner(result)
+    folder = tmp_path_factory.mktemp("noisy")
+    last = result.spec.resolution_bits - 1
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = pool.map(lambda decision: checks.noise_check(result.record["comparator"], result.spec, corner,
+                                                            decision, folder / f"decision_{decision}"), (0, last))
+        return dict(zip(("first", "last"), runs))
+
+
+def _noise_case(run, name, miss):
+    assert run["decisions"] >= 1000
+    ratio = run["fitted_uv"] / run["predicted_uv"]
+    miss(name, checks.within(run["fitted_uv"], run["predicted_uv"], NOISE_TOLERANCE), f"{ratio:.2f} times")
+
+
+def test_noise_at_half_vref(noise_runs, miss):
+    assert noise_runs["first"]["common_mode_v"] > 0.5
+    _noise_case(noise_runs["first"], "comparator_noise_first_decision", miss)
+
+
+def test_noise_near_ground(noise_runs, miss):
+    assert noise_runs["last"]["common_mode_v"] < 0.15
+    _noise_case(noise_runs["last"], "comparator_noise_per_decision", miss)
+
+
+def test_noisy_copy_sees_noise(noise_runs):
+    # a transient without the sources would give a step and no sigma at all
+    for run in noise_runs.values():
+        assert run["fitted_uv"] > 0.2 * run["predicted_uv"]
+
+
+# OFFSET OF ONE MISMATCH SAMPLE
+@pytest.fixture(scope="module")
+def trips(sized, tmp_path_factory):
+    _, result = sized
+    record = result.record["comparator"]
+    corner = next(corner for corner in result.spec.corners if corner.name == record["offsets"]["corner"])
+    cell = checks.design(record)
+    modes = [row["common_mode_v"] for row in record["decisions"][corner.name]]
+    evaluate = 3.0 * max(row["delay_ns"] for row in record["decisions"][corner.name]) * 1e-9
+    folder = tmp_path_factory.mktemp("trips")
+    last = len(modes) - 1
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = pool.map(lambda decision: checks.trip_point_v(corner, cell, record["offsets"]["seed"],
+                                                              modes[decision], evaluate,
+                                                              folder / f"decision_{decision}"), (0, last))
+        found = dict(zip((0, last), found))
+    predicted = np.array(record["offsets"]["offset_mv"])[0] * 1e-3
+    return {"found": found, "predicted": {0: predicted[0], last: predicted[last]}, "record": record, "cell": cell}
+
+
+def test_search_runs_on_the_tool_s_sample(trips):
+    # copy 0 of the sizing's mismatch run and the single copy here draw the same devices
+    draws = np.array(trips["record"]["offsets"]["draws_sample_0"])
+    _, figures = next(iter(trips["found"].values()))
+    for row, name in enumerate(sizing.MATCHED):
+        for side, device in enumerate((name, name[:-1] + "B")):
+            for column, parameter in enumerate(sizing.PARAMETERS):
+                value = figures[f"{device.lower()}_{parameter}"] - (1.0 if parameter == "factuo" else 0.0)
+                assert value == pytest.approx(draws[row, side, column], rel=1e-6, abs=1e-12)
+
+
+def _offset_case(trips, decision, name, miss):
+    found, _ = trips["found"][decision]
+    predicted = trips["predicted"][decision]
+    allowed = max(OFFSET_TOLERANCE * abs(found), OFFSET_FLOOR_V)
+    miss(name, abs(predicted - found) <= allowed,
+         f"{predicted * 1e3:.2f} mV against {found * 1e3:.2f} mV")
+
+
+def test_offset_at_the_first_decision(trips, miss):
+    _offset_case(trips, 0, "comparator_offset_first_decision", miss)
+
+
+def test_offset_at_the_last_decision(trips, miss):
+    _offset_case(trips, max(trips["found"]), "comparator_offset_last_decision", miss)
+
+
+def test_offset_check_breaks_on_a_doubled_offset(trips):
+    for decision, (found, _) in trips["found"].items():
+        if abs(found) > 2 * OFFSET_FLOOR_V:
+            assert abs(2 * found - found) > max(OFFSET_TOLERANCE * abs(found), OFFSET_FLOOR_V)
+
+
+def test_offset_moves_with_the_common_mode(trips):
+    # the search itself, without the tool: the sample's offset is not the same at both ends
+    found = [value for value, _ in trips["found"].values()]
+    assert abs(found[1] - found[0]) > 20e-6
+
+
+def test_linearity_yield_with_offsets(built, miss):
+    _, record = built
+    offsets = record["comparator"]["offsets"]
+    assert offsets["samples"] >= 40 and len(offsets["offset_mv"]) == offsets["samples"]
+    figure = offsets["linearity_yield"]
+    miss("comparator_offset_yield", figure >= offsets["yield_target"],
+         f"{figure:.3f} of {offsets['samples']} samples")
+
+
+# CELL
+def test_power_down_state(sized, tmp_path):
+    _, result = sized
+    corner = result.spec.corner("fast")
+    cell = checks.design(result.record["comparator"])
+    deck = (f"* comparator powered down\n{kit.corner_header(corner)}{cell.netlist()}"
+            "VDD VDDS 0 0\nVCK CKC 0 0\nVP INP 0 0.6\nVN INN 0 0.59\n"
+            "X1 INP INN CKC OUTP OUTN RDY VDDS 0 comparator\n"
+            ".control\nop\nlet outp = v(OUTP)\nlet outn = v(OUTN)\nlet rdy = v(RDY)\nlet supply = i(VDD)\n"
+            "print outp outn rdy supply\n.endc\n.end\n")
+    outp, outn, ready, supply = sim.require(sim.run(deck, tmp_path, "pd"), ["outp", "outn", "rdy", "supply"])
+    assert max(abs(outp), abs(outn), abs(ready)) < 1e-3
+    assert abs(supply) < 1e-9
+
+
+def test_decides_both_ways_at_every_corner(built):
+    _, record = built
+    for corner, rows in record["comparator"]["decisions"].items():
+        # the sizing's quarter-LSB run decides OUTP at every decision and common mode
+        assert all(row["delay_ns"] > 0 for row in rows), corner
+    assert record["comparator"]["delay_worst_ns"]["ss_cold"] <= 20.0
+
+
+def test_charge_per_conversion_in_the_budget(built):
+    _, record = built
+    charge = record["budget"]["comparator_charge_fc"]
+    assert set(charge) == {"tt", "ss_cold", "ff_hot"}
+    for corner, value in charge.items():
+        decisions = record["comparator"]["decisions"][corner]
+        assert value == pytest.approx(sum(row["charge_fc"] for row in decisions))
+        assert 100 < value < 20000

@@ -2,7 +2,7 @@
 
 rovsar sizes charge-redistribution SAR ADCs with monotonic capacitor switching and bootstrapped sampling. It turns a specification file into device sizes, netlists and layouts, and every figure it predicts is held against ngspice or a hand calculation in the tests. It is proved on one macro, sar10: an asynchronous 10-bit SAR at 100 kS/s and 1.2 V on IHP SG13G2, for -40 to 85 C.
 
-The first cell carried the whole way is the capacitor array (cdac). Its design, layout and extracted figures are described in [doc/cdac.md](doc/cdac.md). The bootstrapped input switch and the bottom-plate drivers are sized and netlisted, and every figure the tool predicts for them is held against ngspice ([doc/bootstrap.md](doc/bootstrap.md), [doc/drivers.md](doc/drivers.md)); they have no layout yet.
+The first cell carried the whole way is the capacitor array (cdac). Its design, layout and extracted figures are described in [doc/cdac.md](doc/cdac.md). The bootstrapped input switch and the bottom-plate drivers are sized and netlisted, and every figure the tool predicts for them is held against ngspice ([doc/bootstrap.md](doc/bootstrap.md), [doc/drivers.md](doc/drivers.md)); they have no layout yet. The comparator is sized from .noise and the kit's mismatch model decision by decision and netlisted ([doc/comparator.md](doc/comparator.md)); its noise prediction and its offset drift at the lowest common modes are listed misses in signoff/pending.
 
 ## Use
 

@@ -12,7 +12,17 @@ Each bench is a plain ngspice deck. The rovsar module that runs it fills in the 
 | bootstrap_stress.sp | one switch on a cdac schematic at ff_hot: wake from an empty Cb and discharged top plate, tracks at VREF, 0 and VREF, then power-down | about 2 us, 9 s | rovsar.checks.bootstrap writes one `vecmax(abs(...))` per device and pair of terminals (`vgs_ms`, `vgd_ms`, `vds_ms`, ...), `vgb_ms` for the switch's gate to bulk apart, and `gate_over_top` for the largest lead of the switch gate over the top plate |
 | bootstrap_leakage.sp | one switch in power-down at ff_hot, operating point | 0.1 s | `vdda_current_na`, held within 10% of the record's device-by-device budget |
 | drivers_leakage.sp | the drivers of one side in power-down at ff_hot, every input low, operating point | 0.1 s | `vref_current_na` is held within 10% of the record's leakage total, and `net_drop_max_v` (the largest drop of a net below VREF) must stay under 1 mV |
+| noise_rc_noise.sp | .noise of a 50 kOhm resistor into 1 pF | 241 frequencies, milliseconds | `density_v2_hz` is the input-referred density at 1 Hz (4kTR) and `total_v` the output noise from 1 Hz to 1 THz (kT/C). rovsar.checks.noise_sources sizes the trnoise source of noise_rc_tran.sp from the density |
+| noise_rc_tran.sp | the same RC without resistor noise, driven by trnoise(NA, NT) with NT = RC/25 = 2 ns and NA = sqrt(S/(2 NT)) from the one-sided density S | 2520 RC (126 us), about 282000 time points, 0.7 s | `rms_v` is the capacitor voltage over the last 2500 RC. tests/test_noise_sources_ngspice.py holds it within 10% of `total_v`, and a run with NT doubled must miss |
+| noise_read.sp | trnoise(NA, NT) as sized above and a Gaussian trrandom with the same NA and step, each read through noise_hold.spice once inside every decision of 200 irregular conversions (2000 reads) | 10 us, about 212000 time points, 2 s | rovsar reads both outputs from the raw file at the read instants. The rms over NA must lie within 8% of sqrt(2/3) = 0.82 for trnoise and of 1 for trrandom |
+| noise_hold.sp | noise_hold.spice over 1000 conversions with irregular SAMPLE and CKC, each decision scaled to its own rms (a list of ten, in volts) | 33 us, about 625000 time points, 6 s | rovsar reads OUT and SAMPLE from the raw file. The rms of every decision at one instant inside it must lie within 10% of its target, neighbouring decisions must correlate by less than 0.2, OUT must move by less than 0.3 uV inside a hold and stay below 1 nV while SAMPLE is high |
 
 In cdac_weights.sp each net steps from 0 to VREF in its own 1 ns slot, and the step is read in the middle of the slots before and after the edge. The array is purely capacitive, so it settles in well under a picosecond. The slots are kept short because with the 55 mOhm in series with every MIM the floating top plate drifts in ngspice by about 1e-5 of its voltage per 100 ns, which gave 0.46% on the LSB nets with 100 ns slots.
 
 switching_energy.sp needs no comparator. The codes come from the behavioural loop on ideal weights, and each decision raises DP or DN of its bit at its place in the sequence, with one t_settle wait of the sizing record after each. Bench-only ideal switches hold the top plates on the inputs during the track phase and open 1 ns before the first switching. The charge that resets the bottom plates in track is not counted. With a largest step of 0.2 ns the figure moves by 0.1% when the step is halved, and by 1% with a 1 ns step.
+
+The times of the noise benches are the setup times that `pytest --durations` gave for tests/test_noise_sources_ngspice.py on commit 61d02b1 with these files added, unpinned on the shared 8-core machine.
+
+noise_hold.spice is the bench-only sample-and-hold for the comparator noise. Its input is a Gaussian trrandom source of unit rms. A 50 ps take pulse after each rising CKC connects the input to a 1 pF capacitor through 1 Ohm, so the capacitor takes the value of that instant and holds it exactly until the next take. A synchronous counter of XSPICE flip-flops counts the rising CKC and is cleared while SAMPLE is high, and the output is the held value times the rms of the decision that the count selects. With SAMPLE high the capacitor is shorted and the count is zero, so the output sits at ground. The step of the trrandom source must be shorter than the shortest spacing of rising CKC, or two decisions can take the same value (1.5 ns against 2 ns in noise_hold.sp). The value is held at volt level and scaled only at the output, because values of a few hundred microvolts inside the hold would sit close to vntol.
+
+A trnoise source is joined by straight lines between its values, so read at a uniform instant it gives sqrt(2/3) of its rms. Every source that is read at an instant is therefore a held trrandom source. `.options seed` fixes trrandom in ngspice 45, but no seed setting reaches trnoise: its Gaussian pool is filled from the process id when ngspice starts, and `.options seed`, `set rndseed` and `setseed` all leave it alone. The trnoise benches are therefore sized so that 10% and 8% lie more than five standard errors away. Breakpoints of two sources that nearly coincide cost ngspice dozens of steps each, so the trrandom grid of noise_read.sp sits NT/2 off the trnoise grid.
