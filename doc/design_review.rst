@@ -137,7 +137,7 @@ Second review
      - rovsar.sizing.comparator holds the noise of every decision at every corner from .noise at
        that decision's common mode, and the worst sizes the pair.
        ``tests/test_comparator_ngspice.py::test_noise_near_ground`` and ``test_noise_at_half_vref``
-       run the noisy copy at ff_hot; both miss their 25% (1.92 and 1.35 times the prediction) and
+       run the noisy copy at ff_hot; both miss their 25% (2.07 and 1.47 times the prediction) and
        stand as ``rovsar:miss:comparator_noise_per_decision`` and
        ``rovsar:miss:comparator_noise_first_decision``. The fft bench's per-decision source is not
        built yet.
@@ -188,7 +188,7 @@ Review of the changed plan
        from each device's gm at the decision's common mode, and the decision probability over 1000
        decisions at VREF/2 and near 0 V.
      - ``tests/test_comparator_ngspice.py::test_noisy_copy_sees_noise`` and the two noise cases of
-       R2.1, which miss by 1.35 and 1.92 times. The sources are trrandom, because ngspice 45 takes
+       R2.1, which miss by 1.47 and 2.07 times. The sources are trrandom, because ngspice 45 takes
        no seed for trnoise.
    * - R3.2
      - trnoise is interpolated linearly, so a value held at an asynchronous CKC edge has 0.82 of its

@@ -438,16 +438,17 @@ def _top_plate(spec, cdac, cmim, bootstrap, corner):
     return fixed, total - fixed
 
 
-def characterise_corner(spec, design, corner, modes, hold_v, folder):
+def characterise_corner(design, corner, modes, hold_v, lsb_v, folder):
     """.noise and ten decisions at one corner: noise, window, delay and charge of each decision.
 
-    hold_v holds the integration nodes in the .noise run, halfway to the cross pair's turn-on.
+    hold_v holds the integration nodes in the .noise run, halfway to the cross pair's turn-on; the
+    decisions run at a quarter of lsb_v.
     """
     folder = Path(folder) / corner.name
     noise = sim.run(noise_deck(corner, design, modes, round(hold_v, 4)), folder / "noise", "noise")
     cross_vth = sim.require(noise, ["vth_cross_0"], "noise run")[0]
-    lsb = 2.0 * corner.vdda_v / 2**spec.resolution_bits
-    decisions = sim.run(decision_deck(corner, design, modes, lsb / 4, cross_vth), folder / "decisions", "decisions")
+    decisions = sim.run(decision_deck(corner, design, modes, lsb_v / 4, cross_vth), folder / "decisions",
+                        "decisions")
     rows = []
     for index in range(len(modes)):
         gm, ids, cgg, cgs, cgd = sim.require(noise, [f"{name}_{index}" for name in
@@ -523,8 +524,9 @@ def size_comparator(spec, cdac, cmim, bootstrap, devices, folder):
         w_um, l_um = pair_size(area, spec.comparator.pair_aspect)
         design = design_with_pair(w_um, l_um)
         rows = dict(zip(corners, _parallel([
-            (lambda name=name: characterise_corner(spec, design, corners[name], modes[name],
-                                                     vth[name]["pmos"] / 2, folder / "rounds"))
+            (lambda name=name: characterise_corner(design, corners[name], modes[name], vth[name]["pmos"] / 2,
+                                                     budget.lsb_v(spec, corners[name], ratio[name]),
+                                                     folder / "rounds"))
             for name in corners])))
         allowed = {name: budget.comparator_noise_v(spec, corners[name], ratio[name]) * 1e6 for name in corners}
         excess = max(row["noise_uv"] / allowed[name] for name in corners for row in rows[name])
@@ -540,8 +542,8 @@ def size_comparator(spec, cdac, cmim, bootstrap, devices, folder):
     ratio = {name: attenuation(fixed, parasitic, gate_ff) for name, (fixed, parasitic) in plates.items()}
     modes = {name: trajectory(corner.vdda_v, spec.resolution_bits, ratio[name]) for name, corner in corners.items()}
     rows = dict(zip(corners, _parallel([
-        (lambda name=name: characterise_corner(spec, design, corners[name], modes[name],
-                                                     vth[name]["pmos"] / 2, folder / "final"))
+        (lambda name=name: characterise_corner(design, corners[name], modes[name], vth[name]["pmos"] / 2,
+                                               budget.lsb_v(spec, corners[name], ratio[name]), folder / "final"))
         for name in corners])))
     allowed = {name: budget.comparator_noise_v(spec, corners[name], ratio[name]) * 1e6 for name in corners}
     slow = spec.corner("slow").name

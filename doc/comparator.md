@@ -19,23 +19,23 @@ Each switching drops one side by VREF times the bit's share of the top plate, so
 
 ## Noise
 
-A .noise run holds the integration phase still (tail on, DA and DB at half the PMOS threshold, LA and LB at ground) at the common mode of each decision and gives the input-referred density. A transient of ten decisions at a quarter-LSB input gives, for each decision, the integration window (CKC rising to DA and DB reaching the cross pair's threshold), the delay to RDY and the charge drawn from VDDS. The noise of a decision is the density through a sinc of that window. The budget (rovsar.sizing.budget) is half the noise power that the 56 dB SNDR row leaves after quantisation, kT/C at its design fraction and a sampling spur at the 70 dB SFDR row: 0.61 to 0.73 mV over the corners.
+A .noise run holds the integration phase still (tail on, DA and DB at half the PMOS threshold, LA and LB at ground) at the common mode of each decision and gives the input-referred density. A transient of ten decisions at a quarter of the LSB seen at the comparator (the LSB times the attenuation of the array) gives, for each decision, the integration window (CKC rising to DA and DB reaching the cross pair's threshold), the delay to RDY and the charge drawn from VDDS. The noise of a decision is the density through a sinc of that window. The budget (rovsar.sizing.budget) is half the noise power that the 56 dB SNDR row leaves after quantisation, kT/C at its design fraction and a sampling spur at the 70 dB SFDR row: 0.61 to 0.73 mV over the corners.
 
 | corner | noise, decision 0 to 9 (uV) | delay (ns) | charge per conversion (fC) |
 |---|---|---|---|
-| tt | 296 to 305 | 1.9 to 2.5 | 2269 |
-| ss_cold | 216 to 239 | 3.4 to 4.9 | 1733 |
+| tt | 296 to 305 | 2.0 to 2.5 | 2269 |
+| ss_cold | 216 to 239 | 3.5 to 5.0 | 1733 |
 | ff_hot | 350 to 360 | 1.3 to 1.6 | 2889 |
 
-These are the figures of the sizing run of this issue. The charge per conversion, 2.3 pC at tt, is 0.23 uA at 100 kS/s.
+These are the figures of `rovsar size specs/sar10.toml` run on 2026-12-25 (1 min 40 s on 8 cores). The charge per conversion, 2.3 pC at tt, is 0.23 uA at 100 kS/s.
 
-The check runs a noisy copy at ff_hot, the corner with the most predicted noise: every device gets a held Gaussian current (trrandom, seeded) across its channel, sized as 4kT gamma gm from its gm at the same held operating point, with gamma taken from the pair's .noise density. A fit of the decision probability over 1000 decisions at 11 input levels gives the sigma. It comes out 1.35 times the prediction at VREF/2 and 1.92 times near 0 V, so both cases stand as listed misses. A diagnostic run near 0 V, with an earlier timing of the check (2 ns reset, ten held values per window), gave 0.76 mV with sources on the input pair alone against 0.67 mV with every source, so the excess is the pair's own noise and the window is too long: the pair nears triode before DA and DB reach the cross pair's threshold, and the noise that comes late weighs more than a flat window gives. The next step is to take the window from the pair's impulse response to the latch, as the sensitivity runs below already do for the offset.
+The check runs a noisy copy at ff_hot, the corner with the most predicted noise: every device gets a held Gaussian current (trrandom, seeded) across its channel, sized as 4kT gamma gm from its gm at the same held operating point, with gamma taken from the pair's .noise density. A fit of the decision probability over 1000 decisions at 11 input levels gives the sigma. In a run of tests/test_comparator_ngspice.py on the same day (5 min 24 s on 8 cores) it comes out 1.47 times the prediction at VREF/2 and 2.07 times near 0 V, so both cases stand as listed misses. A diagnostic run near 0 V, with an earlier timing of the check (2 ns reset, ten held values per window), gave 0.76 mV with sources on the input pair alone against 0.67 mV with every source, so the excess is the pair's own noise and the window is too long: the pair nears triode before DA and DB reach the cross pair's threshold, and the noise that comes late weighs more than a flat window gives. The next step is to take the window from the pair's impulse response to the latch, as the sensitivity runs below already do for the offset.
 
 ## Offset
 
 The kit's statistical model draws `delvto` and `factuo` for every device (σ 2.2 mV um and 0.33 % um for PMOS). A Monte Carlo of 120 pairs (11.32 x 0.36 um, tt, seed 7), each device's current read at two gate drives, gives A_vt = 2.36 mV um and A_beta = 1.0 % um per device; the larger current-factor figure includes the drawn width and length. The pair's area follows from 1 mV of offset at the first decision.
 
-For the offset at each decision the tool steps `delvto` and `factuo` of one device of each matched pair (MINA, MCRA, MLTA, MRDA, MRLA) and reads the latch difference at the instant where a 0.2 mV input has grown it to 20 mV; the mirror device gives the opposite sign. The kit's mismatch run of 40 comparator copies (seed 7) supplies each sample's draws, and the offsets follow by superposition. The check decides one sample (copy 0, whose draws a single-copy run reproduces exactly) by bisection over transients at the first and the last decision's common mode. Both agree with the tool within the check's 20% or 0.3 mV in the run of this issue.
+For the offset at each decision the tool steps `delvto` and `factuo` of one device of each matched pair (MINA, MCRA, MLTA, MRDA, MRLA) and reads the latch difference at the instant where a 0.2 mV input has grown it to 20 mV; the mirror device gives the opposite sign. The kit's mismatch run of 40 comparator copies (seed 7) supplies each sample's draws, and the offsets follow by superposition. The check decides one sample (copy 0, whose draws a single-copy run reproduces exactly) by bisection over transients at the first and the last decision's common mode. Both agree with the tool within the check's 20% or 0.3 mV in that run.
 
 The input pair's threshold passes to the input at 1.01 to 1.02 at every decision. The cross pair's passes at 0.09 at VREF/2 and at 0.39 at 0.08 V, because there DA and DB cannot rise far past the pair's source before the cross pair turns on, and the pair's gain collapses. With the cross pair's area, this drifts the offset by up to 8.2 mV (sigma over 40 samples) between the first decision and the last, and the behavioural loop with each sample's drawn capacitors and offsets gives a linearity yield of 0.10 against the target of 0.99. It stands as `rovsar:miss:comparator_offset_yield`.
 
