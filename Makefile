@@ -5,15 +5,47 @@ BUILD := build/sar10
 # the sources of this folder, not an installed copy, so a planted fault reaches every view
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all install build rules weights energy ron test clean
+.PHONY: all install build logic rules weights energy ron test clean
 
-all: install build
+all: install build logic
 
 install:
 	$(PYTHON) -m pip install -e .
 
 build:
 	$(PYTHON) -m rovsar size $(SPEC)
+
+# d_cosim library of the SAR logic, built by the vlnggen script of the ngspice on PATH
+NGSPICE_SCRIPTS = $(abspath $(dir $(realpath $(shell command -v ngspice)))../share/ngspice/scripts)
+LOGIC := $(abspath $(BUILD))
+
+logic: $(LOGIC)/sar_logic.so
+
+$(LOGIC)/sar_timing.vh:
+	@echo "make: no $@; make build writes it" >&2; exit 1
+
+# ngspice 45's verilator_shim.cpp frees the Verilator context when Cosim_setup returns, and every later
+# step reads it (valgrind: invalid reads and writes in step). The library is built from a copy of the
+# shim that keeps the context, found first on the sourcepath that the run folder's .spiceinit sets.
+SHIM_FREED := const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};
+SHIM_KEPT := VerilatedContext *contextp{new VerilatedContext};
+
+# vlnggen refuses a folder that holds an inputs.h, and it exits with 0 when Verilator fails, so the
+# library is removed first and looked for afterwards.
+$(LOGIC)/sar_logic.so: rtl/sar_logic.v $(LOGIC)/sar_timing.vh
+	@test -f $(NGSPICE_SCRIPTS)/vlnggen || { echo "make: no vlnggen beside the ngspice on PATH" >&2; exit 1; }
+	rm -rf $(LOGIC)/logic $@
+	mkdir -p $(LOGIC)/logic/shim
+	cp -r $(NGSPICE_SCRIPTS)/src $(LOGIC)/logic/shim/src
+	@grep -qF '$(SHIM_FREED)' $(LOGIC)/logic/shim/src/verilator_shim.cpp || \
+	    { echo "make: verilator_shim.cpp of this ngspice does not hold the known context line" >&2; exit 1; }
+	sed -i -e 's/$(SHIM_FREED)/$(SHIM_KEPT)/' -e 's/contextp\.get()/contextp/' \
+	    $(LOGIC)/logic/shim/src/verilator_shim.cpp
+	echo 'set sourcepath = ( $(LOGIC)/logic/shim $$sourcepath )' > $(LOGIC)/logic/.spiceinit
+	cd $(LOGIC)/logic && ngspice $(NGSPICE_SCRIPTS)/vlnggen -- --timing -j 2 -I$(LOGIC) $(CURDIR)/rtl/sar_logic.v
+	@grep -qF '$(SHIM_KEPT)' $(LOGIC)/logic/shim/src/verilator_shim.cpp
+	@test -f $(LOGIC)/logic/sar_logic.so || { echo "make: vlnggen built no sar_logic.so" >&2; exit 1; }
+	cp $(LOGIC)/logic/sar_logic.so $@
 
 rules:
 	$(PYTHON) -m rovsar.layout.rules shield $(BUILD)/cdac.gds --cell cdac

@@ -89,7 +89,7 @@ First review
        1.32 V.
      - The clamps are built cascoded with their gates at VDDA and their middle nodes lifted.
        ``tests/test_bootstrap_ngspice.py::test_device_voltages`` runs the switch on one cdac side at
-       ff_hot and misses: 1.586 V at the hold edge, listed as
+       ff_hot and misses: 1.816 V at the hold edge (1.586 V before design review B5), listed as
        ``rovsar:miss:bootstrap_device_voltages`` (see B1 below). The signoff row
        ``block_bootstrap_vmax_v`` and ``[[fault]]`` clamp_without_cascode wait for the stress bench.
    * - 9
@@ -137,7 +137,7 @@ Second review
      - rovsar.sizing.comparator holds the noise of every decision at every corner from .noise at
        that decision's common mode, and the worst sizes the pair.
        ``tests/test_comparator_ngspice.py::test_noise_near_ground`` and ``test_noise_at_half_vref``
-       run the noisy copy at ff_hot; both miss their 25% (2.07 and 1.47 times the prediction) and
+       run the noisy copy at ff_hot; both miss their 25% (2.04 and 1.44 times the prediction) and
        stand as ``rovsar:miss:comparator_noise_per_decision`` and
        ``rovsar:miss:comparator_noise_first_decision``. The fft bench's per-decision source is not
        built yet.
@@ -168,6 +168,16 @@ Second review
        against 1.270 V predicted at ff_hot, and
        ``test_without_the_gate_rise_control_the_switch_is_overstressed``: 2.148 V with the resistor
        shorted. The stress bench on the macro carries the signoff row later.
+   * - R2.4
+     - DONE is undefined through sleep and wake, so a host can take the code from before the sleep
+       as its first result.
+     - medium
+     - DONE falls when EN falls and at every accepted CLK, before any wake wait; DOUT holds until the
+       next result is loaded.
+     - ``tests/test_sar_logic.py::test_host_never_reads_the_old_code_after_wake`` (CLK with EN and
+       inside the wake wait: no rising DONE shows the old code, and DONE stays low from EN until
+       the new code) and ``test_en_falls_during_a_conversion`` (EN falling in each phase: DONE low,
+       DOUT kept). The start-up bench, which starts with an earlier result held, is not built yet.
 
 Review of the changed plan
 --------------------------
@@ -188,7 +198,7 @@ Review of the changed plan
        from each device's gm at the decision's common mode, and the decision probability over 1000
        decisions at VREF/2 and near 0 V.
      - ``tests/test_comparator_ngspice.py::test_noisy_copy_sees_noise`` and the two noise cases of
-       R2.1, which miss by 1.47 and 2.07 times. The sources are trrandom, because ngspice 45 takes
+       R2.1, which miss by 1.44 and 2.04 times. The sources are trrandom, because ngspice 45 takes
        no seed for trnoise.
    * - R3.2
      - trnoise is interpolated linearly, so a value held at an asynchronous CKC edge has 0.82 of its
@@ -209,6 +219,16 @@ Review of the changed plan
      - ``tests/test_bootstrap_ngspice.py::test_device_voltages`` prints the gate-to-bulk voltage apart
        (2.45 V at ff_hot) and ``test_gate_to_bulk_is_apart_and_inherent`` keeps it out of the
        largest device voltage.
+   * - R3.4
+     - DOUT changes on the same edge as DONE, so a host that latches on the rising DONE can capture
+       the code from before the sleep or a mix of bits.
+     - medium
+     - DOUT is loaded first and DONE rises t_setup (20 ns, logic.t_setup_ns of the spec) later; the
+       benches read DOUT at the rising DONE.
+     - The trace checker of ``tests/test_sar_logic.py`` holds DOUT stable for t_setup before every
+       rising DONE in every case, and ``test_planted_timing_bug_is_caught`` applies
+       tests/cases/sar_logic_done_with_dout.patch (DONE on the DOUT edge) to a copy, which the
+       checker must report. benches/convert.py reads DOUT at the rising DONE.
    * - R3.5
      - Left to leakage, Cb holds its charge for seconds at ss_cold, so a start-up bench would wake
        with Cb still charged and pass whatever t_wake is.
@@ -236,7 +256,7 @@ These cases came up in the ngspice runs of the bootstrap, not from a review.
      - covered by
    * - B1
      - A clamp cascode with its gate at VDDA conducts only while its source is below VDDA - Vth, so
-       when it starts to discharge a gate at VIN + 0.93 VDDA it carries 1.59 V from drain to source
+       when it starts to discharge a gate at VIN + 0.93 VDDA it carries 1.59 V from drain to source (1.82 V since B5)
        at ff_hot, and the lift device of its middle node the same from gate to source.
      - medium
      - None yet. The gate must first come down with the bottom of Cb, or the cascode gate must be
@@ -264,3 +284,13 @@ These cases came up in the ngspice runs of the bootstrap, not from a review.
        log width.
      - ``tests/test_kit_ngspice.py`` (hand-run points at W = 4 um) and the drivers' settling and
        leakage checks.
+   * - B5
+     - The lift of a gate clamp's middle node has the boosted gate as its own gate, so at the
+       sampling edge it holds the middle node up against the clamp's pull-down and the switch stays
+       on. Seen in the convert bench of the whole macro at tt (gate at 2.1 V 1 ns after SAMPLE fell,
+       the MSB step lost to VIN) and at ss_cold with VIN at VDDA (gate held at 1.88 V for good).
+     - high
+     - The lifts MLS and MLF are drawn 1 um long, and the logic's hold gap is 1.5 times the gate-off
+       time that ``rovsar size`` measures at every corner with VIN at VDDA (0.75 ns at ss_cold).
+     - rovsar.sizing.hold (``tests/test_hold.py`` for the reading and the rounding) and
+       ``tests/test_convert_bench.py``, whose codes missed by up to 5 LSB before the change.

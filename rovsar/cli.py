@@ -9,13 +9,16 @@ from pathlib import Path
 from rovsar import kit, netlist
 from rovsar.layout import cdac as cdac_layout
 from rovsar.layout import tech as layout_tech
-from rovsar.sizing.bootstrap import size_bootstrap
+from rovsar.sizing.bootstrap import size_bootstrap, wake_with_rail
 from rovsar.sizing import budget
 from rovsar.sizing.cdac import size_cdac
 from rovsar.sizing.comparator import size_comparator
 from rovsar.sizing.devices import characterise
 from rovsar.sizing.drivers import size_drivers
+from rovsar.sizing.hold import size_hold
+from rovsar.sizing.powerdown import size_powerdown
 from rovsar.spec import SpecError, load_spec
+from rovsar.views import timing as timing_view
 
 
 @dataclasses.dataclass
@@ -39,6 +42,10 @@ def sizing(spec_path, runs):
     bootstrap = size_bootstrap(spec, cdac, facts, devices)
     drivers = size_drivers(spec, cdac, facts, devices, bootstrap["timing"]["t_track_ns"])
     comparator = size_comparator(spec, cdac, facts, bootstrap, devices, runs)
+    powerdown = size_powerdown(spec, facts, devices, bootstrap, comparator, drivers, runs)
+    bootstrap["wake"] = wake_with_rail(spec, bootstrap["wake"], powerdown["rise"]["rise_ns"],
+                                       "powerdown.rise.rise_ns")
+    logic = size_hold(spec, bootstrap, comparator, netlist.render("bootstrap", bootstrap=bootstrap), runs)
     record = {
         "name": spec.name,
         "spec": str(spec_path),
@@ -48,7 +55,10 @@ def sizing(spec_path, runs):
         "bootstrap": bootstrap,
         "drivers": drivers,
         "comparator": comparator,
-        "budget": budget.record(spec, comparator),
+        "powerdown": powerdown,
+        "logic": logic,
+        "budget": {**budget.record(spec, comparator),
+                   "powerdown_leakage": budget.powerdown_leakage(spec, drivers, bootstrap, powerdown)},
     }
     return Sized(spec, facts, tech, devices, record)
 
@@ -62,6 +72,11 @@ def write_views(sized, folder):
     (folder / "bootstrap.spice").write_text(netlist.render("bootstrap", bootstrap=record["bootstrap"]))
     (folder / "drivers.spice").write_text(netlist.render("drivers", drivers=record["drivers"]))
     (folder / "comparator.spice").write_text(netlist.render("comparator", comparator=record["comparator"]))
+    (folder / "powerdown.spice").write_text(netlist.render("powerdown", powerdown=record["powerdown"]))
+    cells = [(folder / f"{cell}.spice").read_text() for cell in ("cdac", "drivers", "bootstrap", "comparator",
+                                                                  "powerdown")]
+    (folder / "sar10.spice").write_text(netlist.sar10(record, cells))
+    (folder / "sar_timing.vh").write_text(timing_view.include(record, sized.spec))
 
 
 def size(spec_path, build_root="build"):

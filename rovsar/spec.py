@@ -96,6 +96,14 @@ class WakeDesign:
 
 
 @dataclass(frozen=True)
+class PowerdownDesign:
+    rail_drop_max_v: float
+    header_leakage_max_na: float
+    empty_max_ns: float
+    rise_min_ns: float
+
+
+@dataclass(frozen=True)
 class ComparatorDesign:
     noise_share: float
     offset_sigma_max_mv: float
@@ -105,6 +113,11 @@ class ComparatorDesign:
     mismatch_seed: int
     coefficient_samples: int
     noise_check_decisions: int
+
+
+@dataclass(frozen=True)
+class LogicDesign:
+    t_setup_ns: float
 
 
 @dataclass(frozen=True)
@@ -122,6 +135,8 @@ class Spec:
     drivers: DriverDesign
     wake: WakeDesign
     comparator: ComparatorDesign
+    logic: LogicDesign
+    powerdown: PowerdownDesign
 
     def corner(self, role):
         return next(corner for corner in self.corners if corner.role == role)
@@ -378,6 +393,21 @@ def _wake(table):
     return design
 
 
+def _powerdown(table, limits, wake):
+    design = PowerdownDesign(
+        rail_drop_max_v=table.number("rail_drop_max_v", above=0.0, high=0.5),
+        header_leakage_max_na=table.number("header_leakage_max_na", above=0.0,
+                                           high=limits.powerdown_current_max_na),
+        empty_max_ns=table.number("empty_max_ns", above=0.0),
+        rise_min_ns=table.number("rise_min_ns", above=0.0),
+    )
+    if design.rise_min_ns >= wake.rail_rise_ns:
+        raise SpecError(f"{table.field('rise_min_ns')}: {design.rise_min_ns} is not below wake.rail_rise_ns "
+                        f"{wake.rail_rise_ns}")
+    table.close()
+    return design
+
+
 def _comparator(table):
     design = ComparatorDesign(
         noise_share=table.number("noise_share", above=0.0, high=1.0),
@@ -389,6 +419,12 @@ def _comparator(table):
         coefficient_samples=table.integer("coefficient_samples", low=100, high=10000),
         noise_check_decisions=table.integer("noise_check_decisions", low=1000, high=100000),
     )
+    table.close()
+    return design
+
+
+def _logic(table):
+    design = LogicDesign(t_setup_ns=table.number("t_setup_ns", above=0.0))
     table.close()
     return design
 
@@ -417,7 +453,9 @@ def load_spec(path):
     bootstrap = _bootstrap(top.table("bootstrap"))
     drivers = _drivers(top.table("drivers"))
     wake = _wake(top.table("wake"))
+    powerdown = _powerdown(top.table("powerdown"), limits, wake)
     comparator = _comparator(top.table("comparator"))
+    logic = _logic(top.table("logic"))
     top.close()
     return Spec(name, resolution_bits, sample_rate_hz, supply, temperature, limits, cdac, corners, extracted,
-                bootstrap, drivers, wake, comparator)
+                bootstrap, drivers, wake, comparator, logic, powerdown)

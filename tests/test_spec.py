@@ -209,6 +209,10 @@ def test_sar10_design_sections():
     assert (comparator.noise_share, comparator.offset_sigma_max_mv, comparator.pair_aspect) == (0.5, 1.0, 32.0)
     assert (comparator.decision_max_ns, comparator.mismatch_samples, comparator.mismatch_seed) == (20.0, 40, 7)
     assert (comparator.coefficient_samples, comparator.noise_check_decisions) == (120, 1000)
+    assert spec.logic.t_setup_ns == 20.0
+    powerdown = spec.powerdown
+    assert (powerdown.rail_drop_max_v, powerdown.header_leakage_max_na, powerdown.empty_max_ns) == (0.03, 50.0, 20.0)
+    assert powerdown.rise_min_ns == 2.0
 
 
 @pytest.mark.parametrize("line, field", [
@@ -245,6 +249,11 @@ def test_sar10_design_sections():
     ("mismatch_seed = 7", "comparator.mismatch_seed"),
     ("coefficient_samples = 120", "comparator.coefficient_samples"),
     ("noise_check_decisions = 1000", "comparator.noise_check_decisions"),
+    ("t_setup_ns = 20.0", "logic.t_setup_ns"),
+    ("rail_drop_max_v = 0.03", "powerdown.rail_drop_max_v"),
+    ("header_leakage_max_na = 50.0", "powerdown.header_leakage_max_na"),
+    ("empty_max_ns = 20.0", "powerdown.empty_max_ns"),
+    ("rise_min_ns = 2.0", "powerdown.rise_min_ns"),
 ])
 def test_missing_design_field(tmp_path, line, field):
     with pytest.raises(SpecError, match="^" + re.escape(field) + ": missing"):
@@ -258,6 +267,8 @@ def test_missing_design_field(tmp_path, line, field):
     ([("[drivers]", "[driver]")], "drivers"),
     ([("[wake]", "[wake_up]")], "wake"),
     ([("[comparator]", "[comparators]")], "comparator"),
+    ([("[logic]", "[logic_design]")], "logic"),
+    ([("[powerdown]", "[power_down]")], "powerdown"),
     ([(f'[[corner]]\nname = "{name}"', f'[[corners]]\nname = "{name}"') for name in ("tt", "ss_cold", "ff_hot")],
      "corner"),
 ])
@@ -290,6 +301,12 @@ FF_HOT = '[[corner]]\nname = "ff_hot"\nrole = "fast"\nprocess = "ff"\nvdda_v = 1
     ([('passives = "typ"', 'passives = "typ"\nseed = 1')], r"corner\[0\].seed: unknown key"),
     ([("search_seed = 1", "search_seed = 1\nseed = 1")], "bootstrap.seed: unknown key"),
     ([("rail_rise_ns = 300.0", "rail_rise_ns = 300.0\nrise_ns = 300.0")], "wake.rise_ns: unknown key"),
+    ([("t_setup_ns = 20.0", 't_setup_ns = "20 ns"')], "logic.t_setup_ns: expected a number"),
+    ([("t_setup_ns = 20.0", "t_setup_ns = nan")], "logic.t_setup_ns: expected a finite number"),
+    ([("t_setup_ns = 20.0", "t_setup_ns = 20.0\nt_hold_ns = 1.0")], "logic.t_hold_ns: unknown key"),
+    ([("empty_max_ns = 20.0", 'empty_max_ns = "10 ns"')], "powerdown.empty_max_ns: expected a number"),
+    ([("rail_drop_max_v = 0.03", "rail_drop_max_v = inf")], "powerdown.rail_drop_max_v: expected a finite number"),
+    ([("empty_max_ns = 20.0", "empty_max_ns = 20.0\nrise_max_ns = 1.0")], "powerdown.rise_max_ns: unknown key"),
 ])
 def test_garbled_design_field(tmp_path, changes, message):
     with pytest.raises(SpecError, match="^" + message):
@@ -344,6 +361,15 @@ def test_extra_extracted_net(tmp_path, old, new, field):
     ("mismatch_seed = 7", "mismatch_seed = 0", "comparator.mismatch_seed"),
     ("coefficient_samples = 120", "coefficient_samples = 99", "comparator.coefficient_samples"),
     ("noise_check_decisions = 1000", "noise_check_decisions = 999", "comparator.noise_check_decisions"),
+    ("t_setup_ns = 20.0", "t_setup_ns = 0.0", "logic.t_setup_ns"),
+    ("t_setup_ns = 20.0", "t_setup_ns = -20.0", "logic.t_setup_ns"),
+    ("rail_drop_max_v = 0.03", "rail_drop_max_v = 0.0", "powerdown.rail_drop_max_v"),
+    ("rail_drop_max_v = 0.03", "rail_drop_max_v = 0.501", "powerdown.rail_drop_max_v"),
+    ("header_leakage_max_na = 50.0", "header_leakage_max_na = 0.0", "powerdown.header_leakage_max_na"),
+    ("header_leakage_max_na = 50.0", "header_leakage_max_na = 200.001", "powerdown.header_leakage_max_na"),
+    ("empty_max_ns = 20.0", "empty_max_ns = 0.0", "powerdown.empty_max_ns"),
+    ("rise_min_ns = 2.0", "rise_min_ns = 0.0", "powerdown.rise_min_ns"),
+    ("rise_min_ns = 2.0", "rise_min_ns = 300.0", "powerdown.rise_min_ns"),
 ])
 def test_design_out_of_range(tmp_path, old, new, field):
     with pytest.raises(SpecError, match="^" + re.escape(field) + ":"):
@@ -380,6 +406,10 @@ def test_corner_at_the_limit(tmp_path, old, new, attribute, value):
     ("coefficient_samples = 120", "coefficient_samples = 100", "comparator", "coefficient_samples", 100),
     ("noise_check_decisions = 1000", "noise_check_decisions = 1000", "comparator", "noise_check_decisions",
      1000),
+    ("t_setup_ns = 20.0", "t_setup_ns = 0.001", "logic", "t_setup_ns", 0.001),
+    ("rail_drop_max_v = 0.03", "rail_drop_max_v = 0.5", "powerdown", "rail_drop_max_v", 0.5),
+    ("header_leakage_max_na = 50.0", "header_leakage_max_na = 200.0", "powerdown", "header_leakage_max_na", 200.0),
+    ("rise_min_ns = 2.0", "rise_min_ns = 299.999", "powerdown", "rise_min_ns", 299.999),
 ])
 def test_design_at_the_limit(tmp_path, old, new, section, attribute, value):
     spec = load_spec(edited(tmp_path, (old, new)))

@@ -26,16 +26,21 @@ DEVICES = (
     ("MINVP", "pmos", "SB", "SAMPLE", "VDDA", "VDDA", "minimum"),
     ("MINVN", "nmos", "SB", "SAMPLE", "VSSA", "VSSA", "minimum"),
     ("MGCS", "nmos", "G", "VDDA", "XS", "VSSA", "fall"),
-    ("MLS", "nmos", "VSW", "G", "XS", "VSSA", "minimum"),
+    ("MLS", "nmos", "VSW", "G", "XS", "VSSA", "lift"),
     ("MGDS", "nmos", "XS", "SB", "VSSA", "VSSA", "fall"),
     ("MGCF", "nmos", "GF", "VDDA", "XF", "VSSA", "fall"),
-    ("MLF", "nmos", "VSW", "GF", "XF", "VSSA", "minimum"),
+    ("MLF", "nmos", "VSW", "GF", "XF", "VSSA", "lift"),
     ("MGDF", "nmos", "XF", "SB", "VSSA", "VSSA", "fall"),
     ("MPC", "nmos", "P", "VDDA", "Y", "VSSA", "discharge"),
     ("MPD", "nmos", "Y", "PD", "VSSA", "VSSA", "discharge"),
     ("MYL", "pmos", "Y", "PD", "VDDA", "VDDA", "minimum"),
 )
 BOOSTED = ("G", "GF", "P")
+
+# A lift device at the kit's shortest length keeps its middle node up against the clamp's pull-down at the
+# sampling edge, because its gate is the boosted node that the clamp is to empty; at ss_cold with VIN at
+# VDDA the two held the switch gate at 1.88 V. At 1 um the pull-down wins and the gate is off in 0.8 ns.
+LIFT_L_UM = 1.0
 ON_IN_TRACK = ("MS", "MQIN", "MNQ", "MPG")
 
 # net levels in power-down, in units of VDDA; VIN and TOP are outside sources, taken at VSSA
@@ -77,11 +82,13 @@ def boosted_loads(widths, rise_c_ff, facts):
     and on capacitance; the resistor's line capacitance goes half to each end."""
     loads = [("G", 0.5 * rise_c_ff, (0, 0), 0.5 * rise_c_ff, (0, 0)),
              ("GF", 0.5 * rise_c_ff, (0, 0), 0.5 * rise_c_ff, (0, 0))]
-    for name, kind, drain, gate, source, bulk, _ in DEVICES:
+    for name, kind, drain, gate, source, bulk, job in DEVICES:
         mos = facts[kind]
         w_um = widths[name]
-        c_off = float(mos.cgate_off_ff(w_um))
-        c_swing = 0.5 * (c_off + float(mos.cgate_on_ff(w_um)))
+        # a lift device's gate, taken as its shortest-length gate scaled by area
+        scale = LIFT_L_UM / mos.l_um if job == "lift" else 1.0
+        c_off = scale * float(mos.cgate_off_ff(w_um))
+        c_swing = 0.5 * (c_off + scale * float(mos.cgate_on_ff(w_um)))
         if gate in BOOSTED:
             # the share of the gate capacitance to a terminal that is boosted too carries no charge
             ends = [terminal for terminal in (drain, source) if terminal not in BOOSTED]
@@ -464,6 +471,8 @@ def _devices(design):
         "precharge": ("minimum width; the precharge time is recorded under wake", None),
         "discharge": ("minimum width; the power-down discharge time is recorded under wake", None),
         "minimum": ("minimum width; its node carries no timing of its own", None),
+        "lift": (f"minimum width at {LIFT_L_UM} um, so that the clamp's pull-down overcomes it at the "
+                 "sampling edge", None),
     }
     figures = {
         "MGCS": _tau_ns(slow["nmos"], design.widths["MGCS"], vdd, 0.0, 2.0 * nodes["G"]),
@@ -476,7 +485,8 @@ def _devices(design):
     for name, kind, drain, gate, source, bulk, job in DEVICES:
         set_by, limit = jobs[job]
         row = {"name": name, "type": kind, "drain": drain, "gate": gate, "source": source, "bulk": bulk,
-               "w_um": design.widths[name], "l_um": design.devices.lengths_um[kind], "set_by": set_by}
+               "w_um": design.widths[name],
+               "l_um": LIFT_L_UM if job == "lift" else design.devices.lengths_um[kind], "set_by": set_by}
         if name in figures:
             row["tau_ns"] = figures[name]
             row["limit_ns"] = limit
@@ -507,12 +517,29 @@ def _wake(design):
     return {
         "corner": name,
         "rail_rise_ns": spec.wake.rail_rise_ns,
+        "rail_rise_from": "the budget of the power-down switch, spec wake.rail_rise_ns",
         "precharge_ns": precharge_ns,
         "precharge_error": spec.wake.precharge_error,
-        "t_wake_ns": math.ceil(spec.wake.rail_rise_ns + spec.wake.precharge_margin * precharge_ns),
+        "t_wake_ns": t_wake_ns(spec, spec.wake.rail_rise_ns, precharge_ns),
         "recharge_in_hold_ns": recharge_ns,
         "pd_discharge_to_tenth_ns": discharge,
     }
+
+
+def t_wake_ns(spec, rail_rise_ns, precharge_ns):
+    return math.ceil(rail_rise_ns + spec.wake.precharge_margin * precharge_ns)
+
+
+def wake_with_rail(spec, wake, rail_rise_ns, source):
+    """The wake entry with the switched rail's predicted rise in place of its budget, which stays its limit."""
+    if isinstance(rail_rise_ns, bool) or not isinstance(rail_rise_ns, (int, float)) \
+            or not math.isfinite(rail_rise_ns) or rail_rise_ns <= 0:
+        raise ValueError(f"rail rise {rail_rise_ns!r} ns is not a positive time")
+    if rail_rise_ns > spec.wake.rail_rise_ns:
+        raise ValueError(f"the switched rail rises in {rail_rise_ns:.4g} ns, over its budget of "
+                         f"{spec.wake.rail_rise_ns:g} ns")
+    return {**wake, "rail_rise_ns": rail_rise_ns, "rail_rise_budget_ns": spec.wake.rail_rise_ns,
+            "rail_rise_from": source, "t_wake_ns": t_wake_ns(spec, rail_rise_ns, wake["precharge_ns"])}
 
 
 def _leakage(design):

@@ -57,3 +57,43 @@ def record(spec, comparator):
         "comparator_current_ua": {name: charge[name] * 1e-15 * spec.sample_rate_hz * 1e6 for name in corners},
         "comparator_noise": noise,
     }
+
+
+# POWER-DOWN LEAKAGE
+COMPARATOR_LEAKAGE = ("zero: in power-down the clamp holds VDDS at VSSA and the logic holds CKC low, so every "
+                      "node of the comparator sits at VSSA and no device has a voltage across it")
+
+
+def _block_na(name, block, corner):
+    try:
+        leakage = block["leakage"]
+        if leakage["corner"] != corner:
+            raise BudgetError(f"{name} leakage is given at {leakage['corner']}, not {corner}")
+        rows = [(str(row["name"]), float(row["i_na"])) for row in leakage["devices"]]
+    except (KeyError, TypeError, ValueError) as error:
+        raise BudgetError(f"the {name} record lacks its device leakage ({error!r})") from None
+    if not rows or not all(math.isfinite(current) and current >= 0 for _, current in rows):
+        raise BudgetError(f"{name} leakage holds a current that is not a number of at least zero")
+    return rows
+
+
+def powerdown_leakage(spec, drivers, bootstrap, powerdown):
+    """Current from the supplies with PD high at the fast corner, summed device by device over the macro."""
+    corner = spec.corner("fast").name
+    blocks = [("drivers", 2, _block_na("drivers", drivers, corner)),
+              ("bootstrap", 2, _block_na("bootstrap", bootstrap, corner)),
+              ("comparator", 1, []),
+              ("powerdown", 1, _block_na("powerdown", powerdown, corner))]
+    rows = []
+    for name, count, devices in blocks:
+        each = sum(current for _, current in devices)
+        rows.append({"block": name, "count": count, "each_na": each, "total_na": count * each,
+                     "devices": [{"name": device, "i_na": current} for device, current in devices]})
+    total = sum(row["total_na"] for row in rows)
+    for row in rows:
+        row["share"] = row["total_na"] / total if total > 0 else 0.0
+    rows[2]["note"] = COMPARATOR_LEAKAGE
+    limit = spec.limits.powerdown_current_max_na
+    if total > limit:
+        raise BudgetError(f"power-down leakage {total:.4g} nA at {corner} exceeds the limit of {limit:g} nA")
+    return {"corner": corner, "blocks": rows, "total_na": total, "limit_na": limit, "margin_na": limit - total}

@@ -83,6 +83,17 @@ def discharge_ns(facts, w_um, vgs_v, c_ff, v_start_v, v_end_v, points=400):
     return integrate_ns(lambda voltage: facts.current_a(w_um, vgs_v, voltage), c_ff, v_start_v, v_end_v, points)
 
 
+def bisect_grid(meets, low, high, grid_um):
+    """Least grid index from low to high whose width meets, where meets(high) holds and meets(low) does not."""
+    while high - low > 1:
+        middle = (low + high) // 2
+        if meets(round(middle * grid_um, 6)):
+            high = middle
+        else:
+            low = middle
+    return round(high * grid_um, 6)
+
+
 def least_width(meets, error, what):
     """Least width on the grid, from W_MIN_UM to W_MAX_UM, for which meets(w_um) holds; meets must not fall with w."""
     low, high = round(W_MIN_UM / W_GRID_UM), round(W_MAX_UM / W_GRID_UM)
@@ -90,10 +101,4 @@ def least_width(meets, error, what):
         return round(low * W_GRID_UM, 6)
     if not meets(round(high * W_GRID_UM, 6)):
         raise error(f"no width under {W_MAX_UM:g} um meets {what}")
-    while high - low > 1:
-        middle = (low + high) // 2
-        if meets(round(middle * W_GRID_UM, 6)):
-            high = middle
-        else:
-            low = middle
-    return round(high * W_GRID_UM, 6)
+    return bisect_grid(meets, low, high, W_GRID_UM)

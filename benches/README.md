@@ -12,6 +12,10 @@ Each bench is a plain ngspice deck. The rovsar module that runs it fills in the 
 | bootstrap_stress.sp | one switch on a cdac schematic at ff_hot: wake from an empty Cb and discharged top plate, tracks at VREF, 0 and VREF, then power-down | about 2 us, 9 s | rovsar.checks.bootstrap writes one `vecmax(abs(...))` per device and pair of terminals (`vgs_ms`, `vgd_ms`, `vds_ms`, ...), `vgb_ms` for the switch's gate to bulk apart, and `gate_over_top` for the largest lead of the switch gate over the top plate |
 | bootstrap_leakage.sp | one switch in power-down at ff_hot, operating point | 0.1 s | `vdda_current_na`, held within 10% of the record's device-by-device budget |
 | drivers_leakage.sp | the drivers of one side in power-down at ff_hot, every input low, operating point | 0.1 s | `vref_current_na` is held within 10% of the record's leakage total, and `net_drop_max_v` (the largest drop of a net below VREF) must stay under 1 mV |
+| convert.py | signoff command bench: the sar10 schematic with the d_cosim logic converts DC inputs from wake at transistor level, each its own transient: near both ends, on each major-carry transition, and a quarter LSB below and above each | one conversion of about 0.36 us each, 11 conversions on two threads, 2 min 45 s (doc/flow_times.md) | DOUT is read at the rising DONE. `code_<input>` and `expected_<input>` are the code and the behavioural loop's code for unit weights at the attenuation of the run's own MSB step, `code_error_max_lsb` their largest difference. `first_difference_error_pct` holds the top-plate difference before the first decision against the input at both ends, and `attenuation_error_pct` the MSB step of the mid-scale run against the array over the array plus the switch junction and the pair's gate in reset (`gate_reset_ff`, an operating point of the comparator alone). tests/test_convert_bench.py runs it through `signoff sim --schematic` at tt |
+| powerdown_rise.sp | the power-down switch with both bootstraps and the comparator on the switched rail: PD falls and the header charges VSW | about 2.3 s at each of ss_cold and ff_hot | `rise_ns` from PD falling to VSW at 90% of VDDA. tests/test_powerdown_ngspice.py holds it within 15% of the record's rise |
+| powerdown_empty.sp | the same cells with the rail up: PD rises and the clamp empties VSW | 1.6 s at ss_cold | `empty_ns` to VDDA/10, between half the record's upper bound and the bound |
+| powerdown_leakage.sp | the power-down switch in power-down at ff_hot, operating point | 1 s | `header_na`, the header's off-current, and `rail_uv`, VSW against the clamp, each within 10% of the record |
 | noise_rc_noise.sp | .noise of a 50 kOhm resistor into 1 pF | 241 frequencies, milliseconds | `density_v2_hz` is the input-referred density at 1 Hz (4kTR) and `total_v` the output noise from 1 Hz to 1 THz (kT/C). rovsar.checks.noise_sources sizes the trnoise source of noise_rc_tran.sp from the density |
 | noise_rc_tran.sp | the same RC without resistor noise, driven by trnoise(NA, NT) with NT = RC/25 = 2 ns and NA = sqrt(S/(2 NT)) from the one-sided density S | 2520 RC (126 us), about 282000 time points, 0.7 s | `rms_v` is the capacitor voltage over the last 2500 RC. tests/test_noise_sources_ngspice.py holds it within 10% of `total_v`, and a run with NT doubled must miss |
 | noise_read.sp | trnoise(NA, NT) as sized above and a Gaussian trrandom with the same NA and step, each read through noise_hold.spice once inside every decision of 200 irregular conversions (2000 reads) | 10 us, about 212000 time points, 2 s | rovsar reads both outputs from the raw file at the read instants. The rms over NA must lie within 8% of sqrt(2/3) = 0.82 for trnoise and of 1 for trrandom |
@@ -26,3 +30,5 @@ The times of the noise benches are the setup times that `pytest --durations` gav
 noise_hold.spice is the bench-only sample-and-hold for the comparator noise. Its input is a Gaussian trrandom source of unit rms. A 50 ps take pulse after each rising CKC connects the input to a 1 pF capacitor through 1 Ohm, so the capacitor takes the value of that instant and holds it exactly until the next take. A synchronous counter of XSPICE flip-flops counts the rising CKC and is cleared while SAMPLE is high, and the output is the held value times the rms of the decision that the count selects. With SAMPLE high the capacitor is shorted and the count is zero, so the output sits at ground. The step of the trrandom source must be shorter than the shortest spacing of rising CKC, or two decisions can take the same value (1.5 ns against 2 ns in noise_hold.sp). The value is held at volt level and scaled only at the output, because values of a few hundred microvolts inside the hold would sit close to vntol.
 
 A trnoise source is joined by straight lines between its values, so read at a uniform instant it gives sqrt(2/3) of its rms. Every source that is read at an instant is therefore a held trrandom source. `.options seed` fixes trrandom in ngspice 45, but no seed setting reaches trnoise: its Gaussian pool is filled from the process id when ngspice starts, and `.options seed`, `set rndseed` and `setseed` all leave it alone. The trnoise benches are therefore sized so that 10% and 8% lie more than five standard errors away. Breakpoints of two sources that nearly coincide cost ngspice dozens of steps each, so the trrandom grid of noise_read.sp sits NT/2 off the trnoise grid.
+
+sar_logic.spice wraps the d_cosim model of rtl/sar_logic.v for any deck: adc_bridge inputs at VDD/2, the library built by `make logic`, and dac_bridge outputs from 0 to VDD with 100 ps edges. The d_cosim ports follow the Verilator model, which lists the one-bit ports before the vectors. A deck's largest time step must stay at or below the model's delay (100 ps), because d_cosim can otherwise schedule an output late and prints "output scheduled with impossible delay".

@@ -34,7 +34,7 @@ All figures below come from `make build` on commit 845cdfa and from the runs of 
 
 Only the switch gate G sits behind the rise resistor. The loop node GF, which drives MQIN, MNQ and the gate of MCHG, rises at once, so MCHG is off before Cb is lifted above VSW and no charge flows back into the rail while the switch gate is still rising.
 
-The middle nodes of the gate clamps are lifted by an NMOS whose gate is the node it protects, so each middle node stays a threshold below its own gate. A PMOS lift to VSW, tried first, fed charge from VSW into G through the cascode during the rise. In a design run it raised the boost by 5% at VIN = 0 in a way that depended on the race between the lift and the loop.
+The middle nodes of the gate clamps are lifted by an NMOS whose gate is the node it protects, so each middle node stays a threshold below its own gate. A PMOS lift to VSW, tried first, fed charge from VSW into G through the cascode during the rise. In a design run it raised the boost by 5% at VIN = 0 in a way that depended on the race between the lift and the loop. The lift is drawn 1 um long. At the kit's shortest length it held its middle node up against the clamp's pull-down at the sampling edge, because its own gate is the node that the clamp must empty, and in the convert bench of the whole macro at tt the switch gate was still at 2.1 V when the first decision came, 1 ns after SAMPLE fell. At ss_cold with VIN at VDDA the two held the gate at 1.88 V for good. With the long lift the gate falls below half the NMOS threshold in 0.75 ns at ss_cold, and `rovsar size` measures that time at every corner and sets the logic's hold gap from it (doc/sar10.md).
 
 ## Sizing
 
@@ -78,7 +78,7 @@ The top plate carries 1310 fF at tt (512 units, the extracted wiring of doc/cdac
 | top-plate settling | same run, cdac schematic | 25% | 8.77 against 8.19 ns (+7%) |
 | gate over top plate | bootstrap_stress.sp, ff_hot | 0.05 V of the prediction, at most VDDA | 1.265 against 1.270 V |
 | the same without the rise resistor | same bench, resistor shorted | must overstress | 2.148 V from gate to top plate |
-| device voltages | same bench | 1.32 V | missed: 1.586 V (listed) |
+| device voltages | same bench | 1.32 V | missed: 1.816 V (listed) |
 | power-down leakage | bootstrap_leakage.sp, ff_hot | 10% | 1.30 against 1.23 nA (+5%) |
 | fault ron_without_vin | tests/faults/bootstrap_ron_without_vin.patch, `make ron` | must fail | the Ron test fails at every corner |
 
@@ -90,12 +90,15 @@ The stress run takes the switch and one cdac side at ff_hot through a wake from 
 
 | device | largest | when |
 |---|---|---|
-| MGCS (Vds), MLS (Vgs) | 1.586 V | hold edge after a track at VREF |
-| MGCF (Vds), MLF (Vgs) | 1.500 V | same |
-| MKICK, MQIN, MQGND, MNQ, MNUP | 1.45 to 1.55 V | start of track: Q dips to -0.2 V |
-| MGDF, MPD, MINVN, MINVP, MS and the rest | 1.32 to 1.36 V | logic edges and the top plate |
+| MGCS (Vds), MLS (Vgs) | 1.816 V | hold edge after a track at VREF |
+| MGCF (Vds), MLF (Vgs) | 1.750 V | same |
+| MGDF (Vgd, Vds) | 1.71 V | same |
+| MKICK, MQIN, MQGND, MNQ, MNUP, MGDS | 1.42 to 1.57 V | start of track: Q dips below VSSA |
+| MPD, MINVN, MINVP, MS and the rest | 1.32 to 1.34 V | logic edges and the top plate |
 
-The first two rows come from the clamp itself. A cascode with its gate at VDDA conducts only while its source is below VDDA - Vth, so when it starts to discharge a gate at VIN + 0.93 VDDA it carries that gate minus about 0.7 V from drain to source, 1.59 V at ff_hot. Both lifts that were tried gave 1.56 to 1.59 V. To stay under VDDA the gate must first come down with the bottom of Cb, or the cascode gate must itself be boosted. The third row is the bottom of Cb floating between the release of MQGND and the turn-on of MQIN: the charge drawn by the fast gate pulls the floating pair below VSSA. An asymmetric SAMPLE inverter that held MQGND until the fast gate had risen brought that row to 1.42 V but added 1.53 V on its own stack, so it was not kept. The last row is tens of mV of overshoot on nodes that switch between the rails; a bound equal to VDDA leaves no room for it. The row stays in signoff/pending as rovsar:miss:bootstrap_device_voltages with the figure reached.
+These are the figures of tests/test_bootstrap_ngspice.py::test_device_voltages with the lifts at 1 um (see above). With the lifts at the shortest length the first two rows were 1.586 and 1.500 V, but the switch then did not turn off at the sampling edge in time, or at all at ss_cold with VIN at VDDA.
+
+The first two rows come from the clamp itself. A cascode with its gate at VDDA conducts only while its source is below VDDA - Vth, so when it starts to discharge a gate at VIN + 0.93 VDDA it carries a large part of that gate from drain to source, 1.82 V at ff_hot now that the middle node is pulled down at once. Both lifts that were tried at the shortest length gave 1.56 to 1.59 V. To stay under VDDA the gate must first come down with the bottom of Cb, or the cascode gate must itself be boosted. The third row is the bottom of Cb floating between the release of MQGND and the turn-on of MQIN: the charge drawn by the fast gate pulls the floating pair below VSSA. An asymmetric SAMPLE inverter that held MQGND until the fast gate had risen brought that row to 1.42 V but added 1.53 V on its own stack, so it was not kept. The last row is tens of mV of overshoot on nodes that switch between the rails; a bound equal to VDDA leaves no room for it. The row stays in signoff/pending as rovsar:miss:bootstrap_device_voltages with the figure reached.
 
 ## Open
 

@@ -23,13 +23,13 @@ A .noise run holds the integration phase still (tail on, DA and DB at half the P
 
 | corner | noise, decision 0 to 9 (uV) | delay (ns) | charge per conversion (fC) |
 |---|---|---|---|
-| tt | 296 to 305 | 2.0 to 2.5 | 2269 |
+| tt | 296 to 305 | 2.0 to 2.5 | 2270 |
 | ss_cold | 216 to 239 | 3.5 to 5.0 | 1733 |
 | ff_hot | 350 to 360 | 1.3 to 1.6 | 2889 |
 
-These are the figures of `rovsar size specs/sar10.toml` run on 2026-12-25 (1 min 40 s on 8 cores). The charge per conversion, 2.3 pC at tt, is 0.23 uA at 100 kS/s.
+These are the figures of `make build` run on 2026-12-25 with the power-down switch and the 1 um clamp lifts of the bootstrap (3 min 9 s on the shared 8-core machine). The charge per conversion, 2.3 pC at tt, is 0.23 uA at 100 kS/s.
 
-The check runs a noisy copy at ff_hot, the corner with the most predicted noise: every device gets a held Gaussian current (trrandom, seeded) across its channel, sized as 4kT gamma gm from its gm at the same held operating point, with gamma taken from the pair's .noise density. A fit of the decision probability over 1000 decisions at 11 input levels gives the sigma. In a run of tests/test_comparator_ngspice.py on the same day (5 min 24 s on 8 cores) it comes out 1.47 times the prediction at VREF/2 and 2.07 times near 0 V, so both cases stand as listed misses. A diagnostic run near 0 V, with an earlier timing of the check (2 ns reset, ten held values per window), gave 0.76 mV with sources on the input pair alone against 0.67 mV with every source, so the excess is the pair's own noise and the window is too long: the pair nears triode before DA and DB reach the cross pair's threshold, and the noise that comes late weighs more than a flat window gives. The next step is to take the window from the pair's impulse response to the latch, as the sensitivity runs below already do for the offset.
+The check runs a noisy copy at ff_hot, the corner with the most predicted noise: every device gets a held Gaussian current (trrandom, seeded) across its channel, sized as 4kT gamma gm from its gm at the same held operating point, with gamma taken from the pair's .noise density. A fit of the decision probability over 1000 decisions at 11 input levels gives the sigma. In the whole pytest run of that build (13 min 23 s on the shared 8-core machine) it comes out 1.44 times the prediction at VREF/2 and 2.04 times near 0 V, so both cases stand as listed misses. A diagnostic run near 0 V, with an earlier timing of the check (2 ns reset, ten held values per window), gave 0.76 mV with sources on the input pair alone against 0.67 mV with every source, so the excess is the pair's own noise and the window is too long: the pair nears triode before DA and DB reach the cross pair's threshold, and the noise that comes late weighs more than a flat window gives. The next step is to take the window from the pair's impulse response to the latch, as the sensitivity runs below already do for the offset.
 
 ## Offset
 

@@ -1,6 +1,6 @@
 # Flow times
 
-The stage times below were measured on this machine (`nproc` gives 8) in a clean clone of commit f158460, with every command pinned to two cores by `taskset -c 0,1`, as the CI budget assumes, and HOME empty. The whole `.ci/run` of commit 396bb13 in a clean clone, pinned the same way with an empty HOME, took 4 min 43 s including the pip installs (728 tests in 107.7 s, the five faults in 132 s).
+The stage times in the first table were measured on this machine (`nproc` gives 8) in a clean clone of commit f158460, with every command pinned to two cores by `taskset -c 0,1`, as the CI budget assumes, and HOME empty. The whole `.ci/run` of commit 396bb13 in a clean clone, pinned the same way with an empty HOME, took 4 min 43 s including the pip installs (728 tests in 107.7 s, the five faults in 132 s).
 
 | stage | command | wall time | budget on 2 cores |
 |---|---|---|---|
@@ -30,4 +30,20 @@ The ngspice checks in pytest, from `--durations` of the same run (one thread eac
 
 The five faults are run by signoff in copies of the project, each with `make build` first. msb_unit_removed is judged by lvs, top_plate_shield_deleted by `make rules`, outer_strips_plain by `make weights`, ron_without_vin by `make ron` and conventional_energy_sum by `make energy`; the report gives only their total. The build in every fault copy now includes the kit's ngspice runs and the search, which is most of the growth from 12 s for three faults at commit cd3e11a.
 
-No signoff bench runs yet, so the bench stage of the budget has no figure.
+No signoff bench runs in `signoff run` yet, so the bench stage of the budget has no figure.
+
+## Later runs
+
+The whole `.ci/run` of commit 0b253b7 (the comparator) in a clean clone with HOME empty, pinned by `taskset -c 6,7` while other work ran on the six other cores, took 26 min 58 s: 901 tests in 750 s and the five faults in 684 s. Each fault copy runs `make build` or a pytest module with the session's sizing, and the sizing now holds the comparator's ngspice runs, so the faults take about five times as long as at commit 396bb13.
+
+The times below were measured unpinned on the shared 8-core machine while other runs were going, for the work of the SAR logic and the macro schematic.
+
+| stage | command | wall time |
+|---|---|---|
+| sizing with the comparator, the power-down switch and the hold gap | `python3 -m rovsar size specs/sar10.toml` | 3 min 21 s |
+| d_cosim library of the SAR logic (Verilator, two jobs) | `make logic` | about 14 s |
+| the logic's tests in Icarus and Verilator and through d_cosim, with the session's sizing (105 s of it) | `pytest tests/test_spec.py tests/test_timing_view.py tests/test_sar_logic.py tests/test_sar_logic_dcosim.py` | 134 s |
+| one d_cosim run with a behavioural array, 4.9 us | tests/test_sar_logic_dcosim.py | 2.3 s |
+| the convert bench at tt, 11 conversions of the sar10 schematic on two threads | `signoff sim signoff/sar10.toml convert --schematic --corner tt` | 2 min 45 s |
+| one conversion of the sar10 schematic from wake, about 0.35 us, on one thread | the same bench | 30 to 51 s |
+

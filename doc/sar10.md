@@ -1,0 +1,55 @@
+# sar10 schematic and SAR logic
+
+The macro is netlisted as build/sar10/sar10.spice by `rovsar size`, from the same sizing record as its cells. The file holds every cell's subcircuit ahead of the top, so a deck needs nothing else from build/.
+
+| instance | cell | nets |
+|---|---|---|
+| XPD | powerdown | PD, the switched rail VSW, VDDA, VSSA |
+| XSWP, XSWN | bootstrap | VINP to TOPP and VINN to TOPN, SAMPLE, PD, VSW |
+| XCDACP, XCDACN | cdac | TOPP or TOPN, the bottom plates PB8_0 ... PB0 or NB8_0 ... NB0, VREF for the fixed unit |
+| XDRVP, XDRVN | drivers | DP8 ... DP0 or DN8 ... DN0 to their side's bottom plates, between VREF and VSSA |
+| XCMP | comparator | TOPP to INP and TOPN to INN, CKC, OUTP, OUTN, RDY, supplied from VSW |
+
+The ports are those of the plan, with DP[8:0] and DN[8:0] written out as DP8 ... DP0 and DN8 ... DN0. OUTP rises when TOPP is the higher top plate, so a high OUTP is a 1 of the code and switches DP of that decision's bit.
+
+## Logic
+
+rtl/sar_logic.v is self-timed. A rising CLK with EN high and no conversion under way is accepted: DONE falls, every DP and DN returns low, SAMPLE is high for t_track, and after a hold gap CKC rises for the first decision. Each decision waits for RDY, stores OUTP as the next bit, lowers CKC and raises DP or DN of its bit. CKC rises again when t_settle of that bit has passed and RDY has fallen. After the tenth decision DOUT takes the code, and DONE rises t_setup later. DOUT holds until the next result.
+
+EN low holds PD high. PD high abandons a conversion, holds SAMPLE, CKC, DP and DN low, drops DONE and keeps DOUT. After EN rises, the logic waits t_wake before any track, and a CLK that comes with EN or during the wait is taken when it ends. So a host that waits for DONE after a wake-up never reads the code from before the sleep.
+
+The delays come from build/sar10/sar_timing.vh, which `rovsar size` writes from the sizing record, each rounded up to whole picoseconds:
+
+| delay | source in the sizing record | value |
+|---|---|---|
+| t_wake | bootstrap.wake.t_wake_ns (rail rise of the power-down switch plus the Cb precharge) | 28 ns |
+| t_track | bootstrap.timing.t_track_ns | 250 ns |
+| hold gap | logic.hold_gap_ns: 1.5 times the slowest fall of the switch gate below half the NMOS threshold, VIN at VDDA (0.75 ns at ss_cold) | 1.2 ns |
+| t_settle, bits 8 to 0 | drivers.bits, at ss_cold with 1.5 times margin | 9.3, 9.2, 9.3, 5.3, 3.2, 2.1, 1.5, 1.1, 0.6 ns |
+| t_setup | logic.t_setup_ns of the spec | 20 ns |
+
+The logic runs in Icarus Verilog for its own tests and in ngspice through d_cosim. `make logic` builds build/sar10/sar_logic.so with ngspice's vlnggen script, run from the command line with Verilator's `--timing`, so the delays act inside ngspice. ngspice 45's verilator_shim.cpp frees the Verilator context at the end of its setup call and reads it at every step afterwards (valgrind counted 8182 invalid reads and writes in a short deck). The Makefile therefore builds from a copy of the shim that keeps the context, and the same deck then shows no invalid read or write. benches/sar_logic.spice wraps the library with bridges for any deck.
+
+The logic tests (tests/test_sar_logic.py) run full conversions of the codes 0, 1, 255, 256, 511, 512, 767, 768, 1022 and 1023 against a behavioural comparator and array, a CLK edge during a conversion, EN falling in each phase of a conversion, and a convert, sleep and wake sequence. A checker reads the trace and holds every wait against the record: the wake, the track, each t_settle and the setup time of DOUT before every rising DONE. Two planted patches, a t_settle 1 ps short and DONE on the same edge as DOUT, must each be reported. Verilator runs the same bench and gives the same trace. tests/test_sar_logic_dcosim.py converts three inputs through d_cosim with a behavioural array.
+
+## Conversion at transistor level
+
+benches/convert.py is a signoff command bench. Each input is its own transient of the sar10 schematic with the d_cosim logic, from EN and CLK rising together to the rising DONE, where DOUT is read. The first runs take the two ends (codes 16 and 1007) and one input on each major-carry transition (255/256, 511/512 and 767/768). The attenuation of each run follows from its MSB step, the move of the top-plate difference between the first and the second decision. The runs that follow sit a quarter LSB below and above each transition, at the attenuation found there. Every code is compared with the behavioural loop for unit weights at the run's own attenuation.
+
+`signoff sim signoff/sar10.toml convert --schematic --corner tt` took 2 min 45 s on two threads of the shared machine, at most 51 s for one conversion, with a 35 um header in the power-down switch. The same bench in the whole pytest run of the final build (42.2 um header) gave the same codes and figures:
+
+| input | code | behavioural loop |
+|---|---|---|
+| end_16 | 12 | 8 |
+| at_256, below_256, above_256 | 252, 256, 256 | 251, 255, 256 |
+| at_512, below_512, above_512 | 510, 510, 513 | 511, 511, 512 |
+| at_768, below_768, above_768 | 771, 767, 767 | 772, 767, 768 |
+| end_1007 | 1011 | 1015 |
+
+Every code on a carry lies within 1 LSB of the loop, so the weights, the drivers and the logic's order of switching are right. At both ends the codes are 4 LSB off, which stands as `rovsar:miss:convert_codes`. The schematic has no wiring on its top plates, so a step reaches them with an attenuation of 0.966 instead of the 0.875 that the extracted wiring gives, and the common mode falls to about 0.02 V by the last decisions. There the comparator took a difference of -8.7 mV as positive in the run near code 8 (read from the top plates at each rising CKC). The plate that stays put also moves up by about 1 mV while the far one falls by 1.1 V, through the gates of the pair, whose common source floats in reset.
+
+The first difference lies within 0.13% of the input at both ends. The MSB step of the mid-scale run gives an attenuation of 0.9658 against 0.9815 by hand (1.6%).
+
+The top plates hold the input at the first decision, because no bottom plate has moved yet. The array's attenuation first acts on the MSB step, and it is set by the load on the top plate while the bottom plates switch. The comparator is then in reset, with its tail off, so the pair's gate adds only 19.9 fF (an operating point of the comparator alone in reset), against 85 fF in evaluation. The bench's hand check therefore holds the first difference against the input, and the MSB step against the array over the array plus the switch's junction and the pair's gate in reset. The code needs only the step, because each decision compares the sign of the difference. The noise budget of the comparator uses the attenuation with the pair in evaluation, which is what the comparator sees at the instant of its decision.
+
+Not run yet: the bench at ss_cold and ff_hot, on an extracted netlist, with noise sources or with mismatch.
