@@ -41,9 +41,9 @@ $(LOGIC)/sar_logic.so: rtl/sar_logic.v $(LOGIC)/sar_timing.vh
 	    { echo "make: verilator_shim.cpp of this ngspice does not hold the known context line" >&2; exit 1; }
 	sed -i -e 's/$(SHIM_FREED)/$(SHIM_KEPT)/' -e 's/contextp\.get()/contextp/' \
 	    $(LOGIC)/logic/shim/src/verilator_shim.cpp
+	@grep -qF '$(SHIM_KEPT)' $(LOGIC)/logic/shim/src/verilator_shim.cpp
 	echo 'set sourcepath = ( $(LOGIC)/logic/shim $$sourcepath )' > $(LOGIC)/logic/.spiceinit
 	cd $(LOGIC)/logic && ngspice $(NGSPICE_SCRIPTS)/vlnggen -- --timing -j 2 -I$(LOGIC) $(CURDIR)/rtl/sar_logic.v
-	@grep -qF '$(SHIM_KEPT)' $(LOGIC)/logic/shim/src/verilator_shim.cpp
 	@test -f $(LOGIC)/logic/sar_logic.so || { echo "make: vlnggen built no sar_logic.so" >&2; exit 1; }
 	cp $(LOGIC)/logic/sar_logic.so $@
 

@@ -9,6 +9,7 @@ from rovsar import kit, sim
 from rovsar.checks import convert, logic
 from rovsar.sizing.comparator import model_vector
 from rovsar.spec import load_spec
+from rovsar.views import timing
 
 WORKERS = 2                         # ngspice runs at a time, one thread each
 SPEC = "specs/sar10.toml"
@@ -33,7 +34,7 @@ def main():
     if corner is None:
         raise convert.ConvertError(f"corner {corner_name} is not one of the spec's")
     bits = spec.resolution_bits
-    settle = {row["bit"]: row["t_settle_ns"] for row in record["drivers"]["bits"]}
+    settle = timing.settle_times(record, bits)
     stop = convert.stop_ns(record["bootstrap"]["wake"]["t_wake_ns"], record["bootstrap"]["timing"]["t_track_ns"],
                            [settle[bit] for bit in range(bits - 2, -1, -1)], spec.logic.t_setup_ns,
                            record["comparator"]["delay_worst_ns"][corner.name], bits)
@@ -86,9 +87,10 @@ def main():
     print(f"attenuation_error_pct = {convert.error_pct(middle, hand, 'attenuation'):.3f}")
     print(f"conversion_seconds_max = {max(row['seconds'] for row in runs.values()):.1f}")
 
+
 if __name__ == "__main__":
     try:
         main()
-    except (convert.ConvertError, logic.LogicError, sim.SimError, OSError, KeyError, ValueError) as error:
+    except (convert.ConvertError, logic.LogicError, timing.TimingError, sim.SimError, OSError, KeyError, ValueError) as error:
         print(f"convert: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,6 @@
 import math
 
+
 class TimingError(ValueError):
     pass
 
