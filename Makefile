@@ -5,7 +5,7 @@ BUILD := build/sar10
 # the sources of this folder, not an installed copy, so a planted fault reaches every view
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all install build logic rules weights energy ron test clean
+.PHONY: all install build views logic rules weights energy ron test clean
 
 all: install build logic
 
@@ -14,6 +14,11 @@ install:
 
 build:
 	$(PYTHON) -m rovsar size $(SPEC)
+
+# every netlist, layout and the logic's include again from the sizing record that build wrote
+views:
+	@test -f $(BUILD)/sizing.json || { echo "make: no $(BUILD)/sizing.json; make build writes it" >&2; exit 1; }
+	$(PYTHON) -m rovsar views $(BUILD)/sizing.json
 
 # d_cosim library of the SAR logic, built by the vlnggen script of the ngspice on PATH
 NGSPICE_SCRIPTS = $(abspath $(dir $(realpath $(shell command -v ngspice)))../share/ngspice/scripts)

@@ -1,44 +1,26 @@
-import json
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from rovsar import kit, sim
-from rovsar.checks import convert, logic
+from rovsar.checks import bench, convert, logic
 from rovsar.sizing.comparator import model_vector
-from rovsar.spec import load_spec
 from rovsar.views import timing
 
 WORKERS = 2                         # ngspice runs at a time, one thread each
-SPEC = "specs/sar10.toml"
-RECORD = "build/sar10/sizing.json"
-BRIDGE = "benches/sar_logic.spice"
-LIBRARY = "build/sar10/sar_logic.so"
-
-
-def environment():
-    try:
-        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"])
-    except (KeyError, ValueError) as error:
-        raise convert.ConvertError(f"signoff's environment lacks {error}") from None
 
 
 def main():
-    folder, header, netlist, vdd_v, corner_name = environment()
-    spec = load_spec(SPEC)
-    record = json.loads(Path(RECORD).read_text())
-    corner = next((corner for corner in spec.corners if corner.name == corner_name), None)
-    if corner is None:
-        raise convert.ConvertError(f"corner {corner_name} is not one of the spec's")
+    setup = bench.environment()
+    folder, header, netlist, vdd_v = setup.folder, setup.header, setup.netlist, setup.vdd_v
+    corner, spec, record = setup.corner, setup.spec, setup.record
     bits = spec.resolution_bits
     settle = timing.settle_times(record, bits)
     stop = convert.stop_ns(record["bootstrap"]["wake"]["t_wake_ns"], record["bootstrap"]["timing"]["t_track_ns"],
                            [settle[bit] for bit in range(bits - 2, -1, -1)], spec.logic.t_setup_ns,
                            record["comparator"]["delay_worst_ns"][corner.name], bits)
-    bridge, library = Path(BRIDGE).resolve(), Path(LIBRARY).resolve()
+    bridge, library = Path(bench.BRIDGE).resolve(), Path(bench.LIBRARY).resolve()
 
     def run(item):
         name, vdiff = item
@@ -91,6 +73,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (convert.ConvertError, logic.LogicError, timing.TimingError, sim.SimError, OSError, KeyError, ValueError) as error:
+    except (bench.BenchError, convert.ConvertError, logic.LogicError, timing.TimingError, sim.SimError, OSError, KeyError, ValueError) as error:
         print(f"convert: {error}", file=sys.stderr)
         sys.exit(1)

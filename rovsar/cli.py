@@ -1,6 +1,8 @@
 import argparse
 import dataclasses
+import hashlib
 import json
+import pickle
 import shutil
 import sys
 import tempfile
@@ -79,14 +81,39 @@ def write_views(sized, folder):
     (folder / "sar_timing.vh").write_text(timing_view.include(record, sized.spec))
 
 
+def sources_digest(spec_path):
+    """Digest of the spec file and every source of the package, so a changed line gives another one."""
+    package = Path(__file__).resolve().parent
+    digest = hashlib.sha256(Path(spec_path).read_bytes())
+    for path in sorted(package.rglob("*")):
+        if path.suffix in (".py", ".j2", ".toml") and "__pycache__" not in path.parts:
+            digest.update(str(path.relative_to(package)).encode())
+            digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def reuse(spec_path, build_root="build"):
+    """The sizing that `size` left in build_root, if the spec and the sources are still those that made it."""
+    spec = load_spec(spec_path)
+    path = Path(build_root) / spec.name / "sized.pickle"
+    if not path.is_file():
+        return None
+    with open(path, "rb") as stream:
+        saved = pickle.load(stream)
+    return saved["sized"] if saved.get("digest") == sources_digest(spec_path) else None
+
+
 def size(spec_path, build_root="build"):
     """Sizes one converter and writes its record, netlists and layouts into build_root/NAME."""
     # stage outside build/, so a run that fails leaves build/ as it was
     staging = Path(tempfile.mkdtemp(prefix="rovsar-"))
     staging.chmod(0o755)
     try:
+        digest = sources_digest(spec_path)
         sized = sizing(spec_path, staging / "runs")
         write_views(sized, staging)
+        with open(staging / "sized.pickle", "wb") as stream:
+            pickle.dump({"digest": digest, "sized": sized}, stream)
         target = Path(build_root) / sized.spec.name
         target.parent.mkdir(parents=True, exist_ok=True)
         if target.exists():
@@ -98,14 +125,39 @@ def size(spec_path, build_root="build"):
     return sized.record
 
 
+def views(record_path):
+    """Writes every netlist, layout and include of the record's folder again from the record alone.
+
+    The layout plan of the array is drawn again from the record's sizes, so a changed generator reaches the
+    record and the GDS together.
+    """
+    record_path = Path(record_path)
+    try:
+        record = json.loads(record_path.read_text())
+        spec = load_spec(record["spec"])
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ValueError(f"{record_path} is no sizing record: {error!r}") from None
+    facts = kit.cmim_facts()
+    tech = layout_tech.load(facts.kit)
+    record["cdac"]["array"] = cdac_layout.plan(record["cdac"], tech)
+    write_views(Sized(spec, facts, tech, None, record), record_path.parent)
+    return record
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rovsar")
     commands = parser.add_subparsers(dest="command", required=True)
     sizing = commands.add_parser("size", help="size a converter and build its views")
     sizing.add_argument("spec")
     sizing.add_argument("--build", default="build")
+    rendering = commands.add_parser("views", help="write the views of a sizing record again")
+    rendering.add_argument("record")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.command == "views":
+            record = views(arguments.record)
+            print(f"rovsar: {record['name']}: views written again from {arguments.record}")
+            return 0
         record = size(arguments.spec, arguments.build)
     except (SpecError, kit.KitError, layout_tech.TechError, ValueError) as error:
         print(f"rovsar: {error}", file=sys.stderr)

@@ -12,9 +12,14 @@ MISS = "rovsar:miss:"
 
 @pytest.fixture(scope="session")
 def sized(tmp_path_factory):
-    """One sizing of sar10 for the whole session, with its devices and views written to a folder."""
+    """One sizing of sar10 for the whole session, with its devices and views written to a folder.
+
+    The sizing that `make build` left in build/ is taken when the spec and every source of the package are
+    those that made it (a planted fault changes a source, so its copy sizes afresh).
+    """
     folder = tmp_path_factory.mktemp("sar10")
-    result = cli.sizing(ROOT / "specs" / "sar10.toml", folder / "runs")
+    spec = ROOT / "specs" / "sar10.toml"
+    result = cli.reuse(spec, ROOT / "build") or cli.sizing(spec, folder / "runs")
     cli.write_views(result, folder)
     return folder, result
 

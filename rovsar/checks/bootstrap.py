@@ -2,6 +2,7 @@ import math
 from pathlib import Path
 
 from rovsar import kit, netlist, sim
+from rovsar.checks import stress
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
 TRACK_BENCH = BENCHES / "bootstrap_track.sp"
@@ -11,7 +12,6 @@ LEAKAGE_BENCH = BENCHES / "bootstrap_leakage.sp"
 TIMING_FIGURES = ("precharge_ns", "pd_discharge_ns", "settle_up_ns", "settle_down_ns")
 PORT_NETS = {"VIN": "v(vin)", "TOP": "v(top)", "SAMPLE": "v(sample)", "PD": "v(pd)", "VSW": "v(vsw)",
              "VDDA": "v(vdda)", "VSSA": "0"}
-PAIRS = (("gs", "gate", "source"), ("gd", "gate", "drain"), ("ds", "drain", "source"))
 
 
 class CheckError(Exception):
@@ -41,15 +41,7 @@ def _run(deck, folder, name):
 
 
 def _finite(figures, names, where):
-    lowered = {key.lower(): value for key, value in figures.items()}
-    missing = [name for name in names if name.lower() not in lowered]
-    if missing:
-        raise CheckError(f"{where}: ngspice printed no {missing[0]}")
-    values = [lowered[name.lower()] for name in names]
-    bad = [name for name, value in zip(names, values) if not math.isfinite(value)]
-    if bad:
-        raise CheckError(f"{where}: {bad[0]} is not a finite number")
-    return values
+    return stress.finite(figures, names, where, CheckError)
 
 
 # TRACK: RON AND BOOSTED GATE
@@ -95,16 +87,10 @@ def _node(name):
 
 
 def stress_measures(devices):
-    lines = []
-    names = []
-    for device in devices:
-        for label, first, second in PAIRS:
-            figure = f"v{label}_{device['name'].lower()}"
-            difference = f"{_node(device[first])} - {_node(device[second])}"
-            if _node(device[first]) == _node(device[second]):
-                raise CheckError(f"{device['name']}: {first} and {second} are the same net")
-            lines.append(f"let {figure} = vecmax(abs({difference}))")
-            names.append(figure)
+    try:
+        lines, names = stress.device_measures(devices, _node)
+    except stress.StressError as error:
+        raise CheckError(str(error)) from None
     lines.append("let vgb_ms = vecmax(abs(v(x1.g)))")
     lines.append("let gate_over_top = vecmax(v(x1.g) - v(top))")
     names += ["vgb_ms", "gate_over_top"]
@@ -130,15 +116,11 @@ def run_stress(record, corner, folder, bootstrap_text=None):
 
 def parse_stress(figures, devices, names, where="bootstrap_stress"):
     values = dict(zip(names, _finite(figures, names, where)))
-    rows = []
-    for device in devices:
-        row = {"name": device["name"]}
-        for label, *_ in PAIRS:
-            row[f"v{label}"] = values[f"v{label}_{device['name'].lower()}"]
-        row["vmax"] = max(row[f"v{label}"] for label, *_ in PAIRS)
-        rows.append(row)
-    return {"devices": rows, "vmax_v": max(row["vmax"] for row in rows),
-            "worst": max(rows, key=lambda row: (row["vmax"], row["name"]))["name"],
+    try:
+        rows, worst = stress.device_rows(values, devices)
+    except stress.StressError as error:
+        raise CheckError(str(error)) from None
+    return {"devices": rows, "vmax_v": worst["vmax"], "worst": worst["name"],
             "switch_gate_to_bulk_v": values["vgb_ms"], "gate_over_top_v": values["gate_over_top"]}
 
 

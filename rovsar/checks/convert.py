@@ -1,7 +1,6 @@
-import math
-
 import numpy as np
 
+from rovsar.checks import bench
 from rovsar.model import sar
 
 END_CODES = (16, 1007)              # near both ends, mid-code
@@ -15,13 +14,7 @@ class ConvertError(RuntimeError):
 
 
 def _finite(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise ConvertError(f"{name}: {value!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ConvertError(f"{name} is not finite")
-    return value
+    return bench.number(value, name, ConvertError)
 
 
 # INPUTS
@@ -167,10 +160,6 @@ def gate_deck(header, netlist, vdd_v, vector):
 
 def deck(header, netlist, bridge, library, vdd_v, vdiff_v, stop, resolution_bits):
     """One conversion from wake: EN and CLK rise together, DOUT is read at the rising DONE."""
-    bits = range(resolution_bits - 2, -1, -1)
-    dp = " ".join(f"DP{bit}" for bit in bits)
-    dn = " ".join(f"DN{bit}" for bit in bits)
-    dout = " ".join(f"DOUT{bit}" for bit in range(resolution_bits - 1, -1, -1))
     lines = [
         "* convert: sar10 schematic and the d_cosim logic, one DC input\n",
         f".include {header}\n", f".include {netlist}\n", f".include {bridge}\n",
@@ -179,8 +168,7 @@ def deck(header, netlist, bridge, library, vdd_v, vdiff_v, stop, resolution_bits
         f"VINP VINP 0 {vdd_v / 2 + vdiff_v / 2:.9f}\n", f"VINN VINN 0 {vdd_v / 2 - vdiff_v / 2:.9f}\n",
         f"VEN EN 0 PWL(0 0 5n 0 5.1n {vdd_v})\n", f"VCLK CLK 0 PWL(0 0 5n 0 5.1n {vdd_v})\n",
         "\n* DUT\n",
-        f"XDUT VINP VINN VREF VDDA 0 PD SAMPLE CKC {dp} {dn} OUTP OUTN RDY sar10\n",
-        f"XLOGIC CLK EN RDY OUTP OUTN SAMPLE CKC PD {dp} {dn} {dout} DONE sar_logic_bridge vdd={vdd_v} library=\"{library}\"\n",
+        *bench.macro_lines(resolution_bits, vdd_v, library),
         "\n* CONTROL\n",
         ".control\n",
         f"tran 0.05n {stop:.1f}n\n",

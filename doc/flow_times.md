@@ -36,6 +36,8 @@ No signoff bench runs in `signoff run` yet, so the bench stage of the budget has
 
 The whole `.ci/run` of commit 0b253b7 (the comparator) in a clean clone with HOME empty, pinned by `taskset -c 6,7` while other work ran on the six other cores, took 26 min 58 s: 901 tests in 750 s and the five faults in 684 s. Each fault copy runs `make build` or a pytest module with the session's sizing, and the sizing now holds the comparator's ngspice runs, so the faults take about five times as long as at commit 396bb13.
 
+The whole `.ci/run` of commit da5af04 (the SAR logic and the sar10 schematic) in a clean clone with HOME empty, pinned by `taskset` to two cores while other work ran on the others, took 33 min 52 s: 1144 tests in 833 s and the five faults in 954 s. The convert bench runs inside pytest at tt (no spec row uses it yet).
+
 The times below were measured unpinned on the shared 8-core machine while other runs were going, for the work of the SAR logic and the macro schematic.
 
 | stage | command | wall time |

@@ -1,0 +1,71 @@
+# Power-down leakage bench (leakage)
+
+The leakage bench holds the sar10 macro in power-down and reads what it draws from its supply and reference pins. It is a signoff command bench: benches/leakage.py runs one operating point, and rovsar/checks/leakage.py writes the deck and turns the printed values into figures. Signoff supplies the models, the temperature and the netlist of every cell.
+
+## Testbench
+
+The deck instantiates the sar10 schematic as XDUT with every input held by a source, as the logic holds them with PD high.
+
+| pin | source |
+|---|---|
+| VDDA | VDDA of the corner |
+| VREF | its own source, at the value of VDDA |
+| PD | VDDA |
+| SAMPLE, CKC, DP8 to DP0, DN8 to DN0 | 0 V |
+| VINP, VINN | VREF/2 |
+| VSSA | ground |
+
+The analysis is a single `op` with abstol at 1e-15 A, so that the picoampere currents of ss_cold are resolved. The current of each pin is taken from its source with the sign turned, so that a drawn current is positive, and a current of more than 1 pA flowing into a pin fails the run.
+
+A run whose operating point falls back to ngspice's transient operating point also fails. That fallback stops at the end of its ramp while the floating top plates and boost capacitors are still moving. A first version of the deck (abstol 1e-16, vntol 1e-12, reltol 1e-6) did not converge at ff_hot, and the fallback gave 28.16 nA. With vntol 1e-9 and reltol 1e-5 it gave 273 nA, of which 181 nA came from VDDA. The direct solution gives 26.96 nA. With the header held on (see below) Newton needs more than the default 100 iterations at tt, so the deck sets itl1 to 1000.
+
+## Figures
+
+| figure | meaning | row |
+|---|---|---|
+| powerdown_current_na | current drawn from VDDA and VREF together | powerdown_current, at most 200 nA |
+| vdda_na | current drawn from VDDA | none |
+| vref_na | current drawn from VREF | none |
+| pd_rail_v | switched rail xdut.vsw | block_pd_rail_v, at most 0.1 V |
+| op_seconds | wall time of the script | none |
+
+The figures below come from `signoff sim signoff/sar10.toml leakage --schematic -j 2` on the working tree (based on commit da5af04) with the sizing record and netlists that stood in build/sar10.
+
+| corner | powerdown_current_na | vdda_na | vref_na | pd_rail_v |
+|---|---|---|---|---|
+| tt | 0.28658 | 0.17226 | 0.11431 | 5.40e-7 |
+| ss_cold | 0.0052149 | 0.0015577 | 0.0036572 | 1.80e-8 |
+| ff_hot | 26.964 | 13.118 | 13.846 | 3.23e-5 |
+
+Both rows are met at every corner on the schematic. Each corner run alone with `--corner NAME -j 1` took 4.5 s (tt), 6.2 s (ss_cold) and 4.7 s (ff_hot) of wall time for the whole `signoff sim`, of which the script took 1.2 to 3.5 s. All three corners with `-j 2` took 7.3 s.
+
+## Against the budget
+
+The sizing tool sums the leakage of the record's devices at ff_hot into build/sar10/sizing.json (budget.powerdown_leakage, 26.94 nA). tests/test_leakage_bench.py runs the bench at ff_hot through signoff and holds the total within a factor of 1.2 of the budget either way, so that a budget off by a factor of 2 in either direction fails.
+
+| pin | budget | bench | difference |
+|---|---|---|---|
+| VDDA (header 10.78 nA, two bootstraps 2.47 nA) | 13.25 nA | 13.12 nA | -1.0% |
+| VREF (two driver sides) | 13.69 nA | 13.85 nA | +1.2% |
+| total | 26.94 nA | 26.96 nA | +0.1% |
+
+The budget and the bench agree within 0.1% on the total. We did not trace the per-pin differences of about 1% to single devices.
+
+## Header held on
+
+tests/faults/powerdown_gate_opened.patch ties the header's gate to VSSA in rovsar/netlist/templates/powerdown.spice.j2. We applied it to a copy of the project, ran `make views` and then `signoff sim signoff/sar10.toml leakage --schematic -j 2`. The header then fights the clamp and the rail rises close to VDDA.
+
+| corner | powerdown_current_na | vdda_na | vref_na | pd_rail_v |
+|---|---|---|---|---|
+| tt | 170110 | 170110 | 0.114315 | 1.16942 |
+| ss_cold | 99250 | 99250 | 0.0036572 | 1.06231 |
+| ff_hot | 236348 | 236334 | 13.8463 | 1.27892 |
+
+Both rows fail at every corner, by a factor of about 500 to 1200 on the current and 10 to 13 on the rail.
+
+## Not run here
+
+- The macro has no layout yet, so the bench has run on the schematic only.
+- The logic's own leakage is not counted. It is drawn from the digital supply.
+- The current of VINP and VINN is not counted, because they are no supply pins.
+- The crossings of process, supply and passives have not been run.
