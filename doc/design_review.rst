@@ -34,8 +34,13 @@ First review
      - high
      - The sampling bench reads TOPP - TOPN at 16 bits after the boosted gates are off and before
        the first CKC, with reltol 1e-5.
-     - sampling bench (``sar10:spec:sfdr_sampling``) with a check case of 100 ohm switches that must
-       read at least 90 dB. Not built; the sampling bench carries it.
+     - benches/sampling.py reads TOPP - TOPN of the sar10 schematic at 16 bits, one slot per
+       sample, with the switch gates checked off at each read: 104.46, 93.07 and 100.17 dB at tt,
+       ss_cold and ff_hot, so ``sfdr_sampling/schematic`` is met and only the extracted half is
+       pending (doc/sampling.md). ``tests/test_sampling_bench.py::test_resistor_switches_read_at_least_90_db``
+       reads 103.99 dB with 100 ohm resistors for the switches. The Cb/4 fault is not caught by the
+       row (82.12 dB at ss_cold), so it stands in signoff/pending as
+       ``rovsar:fault:bootstrap_cap_quarter`` with its figures.
    * - 3
      - A comparator tail eight times too wide moves the charge per decision by about 19%, far inside
        the 10 uA analog_current row, so that fault cannot fail it.
@@ -50,9 +55,11 @@ First review
      - high
      - Long-channel PMOS header plus an NMOS clamp of the switched rail; a held-on header then
        fights the clamp. block_pd_rail_v is at most 0.1 V.
-     - signoff row ``block_pd_rail_v`` (written, pending) and ``[[fault]]``
-       powerdown_gate_opened (``rovsar:fault:powerdown_gate_opened``). Not built; the leakage
-       bench carries both.
+     - benches/leakage.py: 26.96 nA at ff_hot against 200 nA and the rail at 32 uV, both rows met on
+       the schematic at every corner (doc/leakage.md). The ``[[fault]]`` entries
+       powerdown_gate_opened_current and powerdown_gate_opened_rail tie the header's gate to VSSA;
+       in a patched copy the bench read 236 uA and 1.279 V at ff_hot, and every corner fails both
+       rows.
    * - 5
      - The boost capacitor leaks empty in about 130 us of power-down, so a first track left the
        top plate 45 LSB low while DONE still came within 1 us.
@@ -60,8 +67,12 @@ First review
      - SAMPLE is held low for t_wake after PD falls, sized at ss_cold. The start-up bench starts
        discharged, steps the input from -0.9 to +0.9 FS and times the first DONE whose code is
        within 2 LSB of a settled conversion.
-     - startup bench (``sar10:spec:startup``) and ``[[fault]]`` no_wake_wait. Not built; the
-       start-up bench and the logic carry them.
+     - benches/startup.py: 0.359, 0.369 and 0.355 us at tt, ss_cold and ff_hot, each code within
+       2 LSB of the settled conversion, both Cb and the rail under VDDA/10 as EN rises
+       (doc/startup.md). ``[[fault]]`` no_wake_wait removes the wake wait from rtl/sar_logic.v; in a
+       patched copy the first code after the wake kept the code from before the sleep at tt and
+       ss_cold (96 for 927) and gave 631 for 923 at ff_hot, so no figure was printed and the row
+       failed at every corner.
    * - 6
      - A coupling capacitor onto the top plate stores the comparator noise of the sampling
        instant, so each decision sees the difference of two values (1.36 mV rms against 0.97 mV).
@@ -76,7 +87,9 @@ First review
      - medium
      - Long channels on PMOS only; NMOS at the least-leaking length of a sweep, stacked where
        needed; leakage budgeted device by device.
-     - rovsar.kit measures the off-current per um against length at every corner and the sizing
+     - The leakage bench on the sar10 schematic reads 26.964 nA at ff_hot against the tool's
+       device-by-device budget of 26.94 nA (``tests/test_leakage_bench.py``, within a factor of 1.2
+       either way). rovsar.kit measures the off-current per um against length at every corner and the sizing
        takes the least leaky NMOS length, 0.13 um. ``tests/test_kit_ngspice.py`` holds one point of
        the curve against a hand-run operating point within 10%, and the leakage budgets of the
        drivers and the bootstrap are held against ngspice within 10%
@@ -90,8 +103,12 @@ First review
      - The clamps are built cascoded with their gates at VDDA and their middle nodes lifted.
        ``tests/test_bootstrap_ngspice.py::test_device_voltages`` runs the switch on one cdac side at
        ff_hot and misses: 1.816 V at the hold edge (1.586 V before design review B5), listed as
-       ``rovsar:miss:bootstrap_device_voltages`` (see B1 below). The signoff row
-       ``block_bootstrap_vmax_v`` and ``[[fault]]`` clamp_without_cascode wait for the stress bench.
+       ``rovsar:miss:bootstrap_device_voltages`` (see B1 below). benches/stress.py holds the row on
+       the whole sar10 schematic and misses at every corner: 1.725, 1.575 and 1.793 V at tt, ss_cold
+       and ff_hot, on MGCS and MLS at the hold edge (doc/stress.md). A study of nine variants in a copy
+       reached 1.427 V at best (doc/bootstrap.md). The clamp fault gives 2.493 V at ff_hot but cannot
+       fail a row that already misses, so it stands in signoff/pending as
+       ``rovsar:fault:clamp_without_cascode`` with that figure.
    * - 9
      - The thesis prints 1365.3 C VREF^2 for the conventional average energy at N = 10, where
        enumeration gives 1363.3.
@@ -167,7 +184,8 @@ Second review
      - ``tests/test_bootstrap_ngspice.py::test_gate_rise_holds_the_top_plate``: 1.265 V in ngspice
        against 1.270 V predicted at ff_hot, and
        ``test_without_the_gate_rise_control_the_switch_is_overstressed``: 2.148 V with the resistor
-       shorted. The stress bench on the macro carries the signoff row later.
+       shorted. In the stress bench on the whole macro the gate led its top plate by at most
+       1.219 V at ff_hot (one extra run of the bench's deck, doc/stress.md).
    * - R2.4
      - DONE is undefined through sleep and wake, so a host can take the code from before the sleep
        as its first result.
@@ -177,7 +195,9 @@ Second review
      - ``tests/test_sar_logic.py::test_host_never_reads_the_old_code_after_wake`` (CLK with EN and
        inside the wake wait: no rising DONE shows the old code, and DONE stays low from EN until
        the new code) and ``test_en_falls_during_a_conversion`` (EN falling in each phase: DONE low,
-       DOUT kept). The start-up bench, which starts with an earlier result held, is not built yet.
+       DOUT kept). benches/startup.py starts with the code of a -0.9 FS conversion held, sleeps,
+       wakes at +0.9 FS and accepts the first rising DONE only with a code within 2 LSB of a
+       settled conversion, and it fails when the code before the sleep is itself within 2 LSB.
 
 Review of the changed plan
 --------------------------
@@ -218,7 +238,8 @@ Review of the changed plan
        voltage is printed apart with its reason.
      - ``tests/test_bootstrap_ngspice.py::test_device_voltages`` prints the gate-to-bulk voltage apart
        (2.45 V at ff_hot) and ``test_gate_to_bulk_is_apart_and_inherent`` keeps it out of the
-       largest device voltage.
+       largest device voltage. benches/stress.py prints ``switch_gate_bulk_v`` apart with its reason
+       (2.458 V at ff_hot on the whole macro).
    * - R3.4
      - DOUT changes on the same edge as DONE, so a host that latches on the rising DONE can capture
        the code from before the sleep or a mix of bits.
@@ -238,7 +259,8 @@ Review of the changed plan
        ss_cold plus the rail's budget.
      - ``tests/test_bootstrap_ngspice.py::test_wake_figures_against_ngspice``: emptied to VDDA/10 in
        6.95 ns against 6.07 ns predicted, precharged from empty in 11.50 against 10.07 ns, both at
-       ss_cold. The start-up half (Cb under VDDA/10 as EN rises) waits for the start-up bench.
+       ss_cold. benches/startup.py fails when either Cb or the switched rail holds more than
+       VDDA/10 as EN rises; after a 43 ns power-down both Cb read under 6 uV at every corner.
 
 Found while building
 --------------------
@@ -259,8 +281,10 @@ These cases came up in the ngspice runs of the bootstrap, not from a review.
        when it starts to discharge a gate at VIN + 0.93 VDDA it carries 1.59 V from drain to source (1.82 V since B5)
        at ff_hot, and the lift device of its middle node the same from gate to source.
      - medium
-     - None yet. The gate must first come down with the bottom of Cb, or the cascode gate must be
-       boosted; both change the sampling edge and are left to a later issue.
+     - None kept. A study of nine variants in a copy (doc/bootstrap.md) removed the hold-edge
+       stress with a transmission gate that cuts Cb from VIN and a strong short lift, but its best
+       (1.427 V) slowed the gate-off at ss_cold from 0.75 to 2.11 ns and the settling past its
+       prediction, and raised the leakage over its budget.
      - ``rovsar:miss:bootstrap_device_voltages`` with the figure reached.
    * - B2
      - Between the release of MQGND and the turn-on of MQIN the bottom of Cb floats, and the charge

@@ -100,8 +100,29 @@ These are the figures of tests/test_bootstrap_ngspice.py::test_device_voltages w
 
 The first two rows come from the clamp itself. A cascode with its gate at VDDA conducts only while its source is below VDDA - Vth, so when it starts to discharge a gate at VIN + 0.93 VDDA it carries a large part of that gate from drain to source, 1.82 V at ff_hot now that the middle node is pulled down at once. Both lifts that were tried at the shortest length gave 1.56 to 1.59 V. To stay under VDDA the gate must first come down with the bottom of Cb, or the cascode gate must itself be boosted. The third row is the bottom of Cb floating between the release of MQGND and the turn-on of MQIN: the charge drawn by the fast gate pulls the floating pair below VSSA. An asymmetric SAMPLE inverter that held MQGND until the fast gate had risen brought that row to 1.42 V but added 1.53 V on its own stack, so it was not kept. The last row is tens of mV of overshoot on nodes that switch between the rails; a bound equal to VDDA leaves no room for it. The row stays in signoff/pending as rovsar:miss:bootstrap_device_voltages with the figure reached.
 
+## Clamp study
+
+For the stress row we tried nine changes of the gate discharge and of the Cb bottom in a copy of the project at commit da5af04, each run through benches/bootstrap_stress.sp at ff_hot on the record of that build (MS 2.45 / 0.13 um, Cb 10.53 um square; later issues changed the sizes in the table above). The study's scripts ran in that copy only and are not committed; the figures are the largest device voltage of each run.
+
+| # | change | largest | what limited it |
+|---|---|---|---|
+| 0 | the design | 1.816 V, MGCS ds and MLS gs | the clamp pulls its middle node to 0.44 V while G is still at 2.26 V |
+| 1 | transmission gate (SAMPLE and SB) in place of MQIN | 1.752 V | hold edge unchanged; MPG 1.617 V at the first track |
+| 2 | transmission gate in series with MQIN | 1.786 V | the clamps still pull their middle nodes down before G falls |
+| 3 | NMOS diode across the rise resistor, so that G falls fast | 2.031 V | the diode carries GF - G during the rise |
+| 4 | 2 with the lifts at 0.13 um and the GF clamp returned to Q | 1.582 V, MKICK | Q at -0.26 V at the start of a track with VIN = 0 |
+| 5 | 4 with MLS 1.0 / 0.13 um and MGDS 1 um long | 1.544 V, MKICK | hold edges down to 1.329 V; gate-off 1.98 ns at ss_cold |
+| 6 | 5 with a PMOS MKICK on SB, MNUP stacked, MPD returned to Q | 1.464 V, MPD | Y at VDDA while Q dips |
+| 7 | 6 with MPD to VSSA, MLF 1.0 um, MPD 2 um long | 1.463 V, MQGND | power-down entry: MCHG empties Cb into the falling rail through MQGND |
+| 8 | 7 with MQGND 1.0 um wide and a 2.0 um transmission gate | 1.427 V, MQIN | Q floats to -0.10 V before MQIN conducts with VIN = VDDA |
+| 9 | 8 with a slow-falling inverter holding MQGND, NMOS 0.5, 1 and 2 um long | 1.448 to 1.599 V | the inverter's own overshoot |
+
+The transmission gate that cuts Cb from VIN at the sampling edge lets Q, P and GF fall by VIN first, and a strong short lift keeps the middle node near G - Vth until G has come down, so the hold edge drops to overshoot alone. Variant 8 was not taken into the design: its gate-off at ss_cold grows from 0.75 to 2.11 ns (a hold gap of about 3.2 ns), its settling at ss_cold (13.4 ns up, 20.7 ns down) passes the 10.5 ns prediction, and its power-down leakage (1.67 nA) passes the 1.23 nA budget.
+
+Three causes remain in every variant. A minimum inverter with the load of SB alone, run at ff_hot, overshoots VDDA by 17.1, 6.0, 1.75 and 0.56 mV for input edges of 0.1, 0.3, 1 and 3 ns, so every device between the rails reads above 1.32 V there, where the limit equals VDDA. Charging the gate at the start of a track draws its charge through the bottom of Cb from an input at 0 V, so Q dips below VSSA. And on power-down entry MCHG empties Cb into the falling rail through MQGND. benches/bootstrap_stress.sp starts with VDDA already up under uic, which alone gives 1.321 to 1.331 V in the first ns.
+
 ## Open
 
-- rovsar:miss:bootstrap_device_voltages, above.
+- rovsar:miss:bootstrap_device_voltages, above; the stress bench of the whole macro misses the same way (doc/stress.md).
 - The cell has no layout. The wells of MCHG and MPG sit at P, and their capacitance to the substrate will add to the droop once drawn.
-- The sampling distortion from charge injection and from the junction at TOP waits for the sampling bench.
+- The sampling distortion on the whole macro is in doc/sampling.md: the third harmonic sets 93 dB at ss_cold, and it stays when the input is frozen in each slot, so it is static (charge injection and feedthrough as the switch opens).

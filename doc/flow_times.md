@@ -49,3 +49,30 @@ The times below were measured unpinned on the shared 8-core machine while other 
 | the convert bench at tt, 11 conversions of the sar10 schematic on two threads | `signoff sim signoff/sar10.toml convert --schematic --corner tt` | 2 min 45 s |
 | one conversion of the sar10 schematic from wake, about 0.35 us, on one thread | the same bench | 30 to 51 s |
 
+
+## Benches of the specification's rows
+
+The whole `.ci/run` of commit ee4ead3 (the sampling, stress, leakage and start-up benches) in a clean clone with HOME empty, pinned by `taskset -c 6,7` while other work ran on the others, took 21 min 16 s: 1334 tests in 499 s, the spec check with the four benches at three corners in 247 s and the eight faults in 372 s. It ended in SIGNOFF FAIL on four pending rows (sar10:drc:sar10, lvs, pex and lef) under which nothing failed any more, because a macro with no layout is only noted there; the next commit drops them. Three changes made it shorter than the run of da5af04 although it runs more:
+
+- `rovsar size` leaves the sizing and a digest of the spec and of the package's sources in build/sar10/sized.pickle, and the tests' session fixture takes it while the digest matches, so the tests and the clean runs of `make ron` and `make energy` no longer size again (the fault copies of those two, whose sources differ, still do);
+- the faults that change only a generator (msb_unit_removed, top_plate_shield_deleted, outer_strips_plain and the new power-down faults) build with `make views`, which writes the views again from the record in about 5 s, in place of `make build`;
+- no_wake_wait builds with `make logic` alone.
+
+The bench times of that run, from signoff's logs (build/signoff/sar10/spec/BENCH/CORNER/): signoff ran two corners at a time, and the sampling and start-up benches each run two ngspice at once, so up to four runs shared the two cores.
+
+| bench | corner | wall time of the corner | ngspice runs, one thread each |
+|---|---|---|---|
+| sampling | tt | 65 s | 54.3 and 55.6 s |
+| sampling | ss_cold | 64 s | 53.0 and 58.8 s |
+| sampling | ff_hot | 52 s | 37.6 and 48.5 s |
+| stress | tt | 32 s | 31.5 s |
+| stress | ss_cold | 38 s | 37.7 s |
+| stress | ff_hot | 29 s | 28.6 s |
+| leakage | tt | 17 s | 1.5 s |
+| leakage | ss_cold | 5 s | 3.1 s |
+| leakage | ff_hot | 3 s | 1.3 s |
+| startup | tt | 56 s | 44.7 and 54.0 s |
+| startup | ss_cold | 69 s | 67.0 and 52.0 s |
+| startup | ff_hot | 48 s | 45.5 and 36.9 s |
+
+The wall time of a corner runs from signoff's command line to the last line of the bench's log; the leakage time at tt includes signoff's start of the first leakage run.

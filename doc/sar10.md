@@ -53,3 +53,16 @@ The first difference lies within 0.13% of the input at both ends. The MSB step o
 The top plates hold the input at the first decision, because no bottom plate has moved yet. The array's attenuation first acts on the MSB step, and it is set by the load on the top plate while the bottom plates switch. The comparator is then in reset, with its tail off, so the pair's gate adds only 19.9 fF (an operating point of the comparator alone in reset), against 85 fF in evaluation. The bench's hand check therefore holds the first difference against the input, and the MSB step against the array over the array plus the switch's junction and the pair's gate in reset. The code needs only the step, because each decision compares the sign of the difference. The noise budget of the comparator uses the attenuation with the pair in evaluation, which is what the comparator sees at the instant of its decision.
 
 Not run yet: the bench at ss_cold and ff_hot, on an extracted netlist, with noise sources or with mismatch.
+
+## Benches of the specification's rows
+
+Until the macro is laid out, signoff/sar10.toml gives sar10 no layout, so `signoff run` holds each row on the schematic (the item ROW/schematic) and the extracted half stays failing and pending. Four benches run at tt, ss_cold and ff_hot in every CI run:
+
+| bench | rows | note |
+|---|---|---|
+| benches/sampling.py | sfdr_sampling | doc/sampling.md |
+| benches/stress.py | block_bootstrap_vmax_v, check_gate_peak_error_pct | doc/stress.md |
+| benches/leakage.py | powerdown_current, block_pd_rail_v | doc/leakage.md |
+| benches/startup.py | startup, check_startup_hand_error_pct | doc/startup.md |
+
+The stress row misses at every corner (rovsar:miss:bootstrap_device_voltages); the others are met on the schematic. Two of the four design faults are caught by their rows (powerdown_gate_opened, twice, and no_wake_wait); bootstrap_cap_quarter leaves the sampling row met and clamp_without_cascode cannot fail a row that already misses, so both stand in signoff/pending with their figures.
