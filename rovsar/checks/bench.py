@@ -37,6 +37,20 @@ def positive(value, name, error=BenchError):
     return value
 
 
+def figures(values, names, where, error=BenchError):
+    """The named figures that a run printed, matched without case; a missing or non-finite one raises error."""
+    lowered = {str(key).lower(): value for key, value in values.items()}
+    missing = [name for name in names if name.lower() not in lowered]
+    if missing:
+        raise error(f"{where}: ngspice printed no {missing[0]}")
+    found = [lowered[name.lower()] for name in names]
+    bad = [name for name, value in zip(names, found)
+           if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)]
+    if bad:
+        raise error(f"{where}: {bad[0]} is not a finite number")
+    return [float(value) for value in found]
+
+
 def record_value(record, path, error=BenchError):
     """A positive figure of the sizing record at the keys of path."""
     node = record

@@ -2,7 +2,7 @@ import math
 from pathlib import Path
 
 from rovsar import kit, netlist, sim
-from rovsar.checks import stress
+from rovsar.checks import bench, stress
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
 TRACK_BENCH = BENCHES / "bootstrap_track.sp"
@@ -41,7 +41,7 @@ def _run(deck, folder, name):
 
 
 def _finite(figures, names, where):
-    return stress.finite(figures, names, where, CheckError)
+    return bench.figures(figures, names, where, CheckError)
 
 
 # TRACK: RON AND BOOSTED GATE

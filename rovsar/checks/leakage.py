@@ -63,13 +63,9 @@ def drawn_na(source_a, pin):
 
 def figures(printed, where="leakage"):
     """The bench's figures from the values that the deck printed."""
-    lowered = {str(name).lower(): value for name, value in printed.items()}
-    missing = [name for name in [f"{pin}_a" for pin in PINS] + ["rail_v"] if name not in lowered]
-    if missing:
-        raise LeakageError(f"{where}: ngspice printed no {', '.join(missing)}")
-    pins = {f"{pin}_na": drawn_na(lowered[f"{pin}_a"], pin) for pin in PINS}
-    return {"powerdown_current_na": sum(pins.values()), **pins,
-            "pd_rail_v": _finite(lowered["rail_v"], "rail voltage")}
+    *currents, rail_v = bench.figures(printed, [f"{pin}_a" for pin in PINS] + ["rail_v"], where, LeakageError)
+    pins = {f"{pin}_na": drawn_na(current, pin) for pin, current in zip(PINS, currents)}
+    return {"powerdown_current_na": sum(pins.values()), **pins, "pd_rail_v": rail_v}
 
 
 # AGAINST THE BUDGET

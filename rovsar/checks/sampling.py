@@ -227,23 +227,14 @@ def differences(figures, samples, where="sampling run"):
     """TOPP - TOPN of each sample."""
     values = {}
     for sample in samples:
-        names = (f"top_p_{sample}", f"top_n_{sample}")
-        missing = [name for name in names if name not in figures]
-        if missing:
-            raise SamplingError(f"{where} printed no {missing[0]}")
-        values[sample] = _finite(figures[names[0]], names[0]) - _finite(figures[names[1]], names[1])
+        top_p, top_n = bench.figures(figures, [f"top_p_{sample}", f"top_n_{sample}"], where, SamplingError)
+        values[sample] = top_p - top_n
     return values
 
 
 def gates_at_reads(figures, samples, gate_count, where="sampling run"):
-    levels = []
-    for sample in samples:
-        for index in range(gate_count):
-            name = f"gate_{index}_{sample}"
-            if name not in figures:
-                raise SamplingError(f"{where} printed no {name}")
-            levels.append(_finite(figures[name], name))
-    return levels
+    names = [f"gate_{index}_{sample}" for sample in samples for index in range(gate_count)]
+    return bench.figures(figures, names, where, SamplingError)
 
 
 def check_gates_off(levels, off_v):

@@ -210,10 +210,7 @@ def settled_deck(header, netlist, bridge, library, vdd_v, input_diff_v, plan, re
 # READING THE RUNS
 def figures(values, names, run):
     """The named figures of one run, each a finite number."""
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise StartupError(f"the {run} run printed no {missing[0]}")
-    return [_finite(values[name], f"{name} of the {run} run") for name in names]
+    return bench.figures(values, names, f"the {run} run", StartupError)
 
 
 def in_order(times_s, run):

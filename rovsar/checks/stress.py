@@ -1,5 +1,4 @@
 import dataclasses
-import math
 
 from rovsar import kit
 from rovsar.checks import bench, convert
@@ -40,20 +39,6 @@ def _record_value(record, path):
 
 
 # FIGURES
-def finite(figures, names, where, error=StressError):
-    """The named figures, matched without case; a missing or non-finite one raises error."""
-    lowered = {key.lower(): value for key, value in figures.items()}
-    missing = [name for name in names if name.lower() not in lowered]
-    if missing:
-        raise error(f"{where}: ngspice printed no {missing[0]}")
-    values = [lowered[name.lower()] for name in names]
-    bad = [name for name, value in zip(names, values)
-           if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)]
-    if bad:
-        raise error(f"{where}: {bad[0]} is not a finite number")
-    return values
-
-
 def device_measures(devices, node):
     """One `let` per device and pair of terminals, the largest absolute difference over the run."""
     lines = []
@@ -356,7 +341,7 @@ def result(figures, held, plan, vdd_v, where="stress"):
     A DONE missing or later than its conversion's end voids the run: the sequence was not the one planned.
     """
     _, names = measures(held, plan, vdd_v)
-    values = dict(zip(names, finite(figures, names, where)))
+    values = dict(zip(names, bench.figures(figures, names, where, StressError)))
     ends = (plan.first_end, plan.sleep, plan.stop)
     for index, end in enumerate(ends, 1):
         done_ns = values[f"done_{index}"] * 1e9
