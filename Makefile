@@ -32,6 +32,8 @@ $(LOGIC)/sar_timing.vh:
 # ngspice 45's verilator_shim.cpp frees the Verilator context when Cosim_setup returns, and every later
 # step reads it (valgrind: invalid reads and writes in step). The library is built from a copy of the
 # shim that keeps the context, found first on the sourcepath that the run folder's .spiceinit sets.
+# ngspice folds a `set` value to lower case, so that path is relative to the run folder; with the
+# clone's folder in it, a clone under capitals would compile the stock shim without a word.
 SHIM_FREED := const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};
 SHIM_KEPT := VerilatedContext *contextp{new VerilatedContext};
 
@@ -47,9 +49,11 @@ $(LOGIC)/sar_logic.so: rtl/sar_logic.v $(LOGIC)/sar_timing.vh
 	sed -i -e 's/$(SHIM_FREED)/$(SHIM_KEPT)/' -e 's/contextp\.get()/contextp/' \
 	    $(LOGIC)/logic/shim/src/verilator_shim.cpp
 	@grep -qF '$(SHIM_KEPT)' $(LOGIC)/logic/shim/src/verilator_shim.cpp
-	echo 'set sourcepath = ( $(LOGIC)/logic/shim $$sourcepath )' > $(LOGIC)/logic/.spiceinit
+	echo 'set sourcepath = ( ./shim $$sourcepath )' > $(LOGIC)/logic/.spiceinit
 	cd $(LOGIC)/logic && ngspice $(NGSPICE_SCRIPTS)/vlnggen -- --timing -j 2 -I$(LOGIC) $(CURDIR)/rtl/sar_logic.v
 	@test -f $(LOGIC)/logic/sar_logic.so || { echo "make: vlnggen built no sar_logic.so" >&2; exit 1; }
+	@grep -qF 'shim/src/verilator_shim.cpp' $(LOGIC)/logic/sar_logic_obj_dir/verilator_shim.d || \
+	    { echo "make: vlnggen did not compile the shim copy of $(LOGIC)/logic/shim" >&2; exit 1; }
 	cp $(LOGIC)/logic/sar_logic.so $@
 
 rules:

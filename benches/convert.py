@@ -25,7 +25,7 @@ def main():
     def run(item):
         name, vdiff = item
         start = time.monotonic()
-        text = convert.deck(header, netlist, bridge, library, vdd_v, vdiff, stop, bits)
+        text = convert.deck(header, netlist, bridge, vdd_v, vdiff, stop, bits)
         figures = logic.run_bridge(text, folder / name, library, "convert")
         levels = sim.require(figures, [f"dout{bit}" for bit in range(bits - 1, -1, -1)], name)
         first_p, first_n, second_p, second_n = sim.require(

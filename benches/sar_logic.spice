@@ -2,7 +2,7 @@
 + DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
 + DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE
-+ params: vdd=1.2 delay=100p library="build/sar10/sar_logic.so"
++ params: vdd=1.2 delay=100p library="./sar_logic.so"
 
 * INPUTS
 AIN [CLK EN RDY OUTP OUTN] [clk_d en_d rdy_d outp_d outn_d] level
@@ -22,6 +22,6 @@ AOUT [sample_d ckc_d pd_d done_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d
 + DN4 DN3 DN2 DN1 DN0 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0] rail
 
 .model level adc_bridge(in_low='vdd/2' in_high='vdd/2' rise_delay=1p fall_delay=1p)
-.model logic d_cosim(simulation={library} delay={delay})        $ library relative to where ngspice runs
+.model logic d_cosim(simulation={library} delay={delay})        $ relative to the run folder, folded to lower case
 .model rail dac_bridge(out_low=0 out_high='vdd' out_undef='vdd/2' t_rise=100p t_fall=100p)
 .ends

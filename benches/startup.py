@@ -21,8 +21,8 @@ def main():
     before, after = startup.input_v(vdd_v, ratio, -startup.INPUT_SHARE), startup.input_v(vdd_v, ratio)
     bridge, library = Path(bench.BRIDGE).resolve(), Path(bench.LIBRARY).resolve()
     decks = {
-        "main": startup.main_deck(setup.header, setup.netlist, bridge, library, vdd_v, before, after, plan, bits),
-        "settled": startup.settled_deck(setup.header, setup.netlist, bridge, library, vdd_v, after, plan, bits),
+        "main": startup.main_deck(setup.header, setup.netlist, bridge, vdd_v, before, after, plan, bits),
+        "settled": startup.settled_deck(setup.header, setup.netlist, bridge, vdd_v, after, plan, bits),
     }
 
     def run(name):
@@ -40,10 +40,8 @@ def main():
     startup.in_order([("the rising DONE before the sleep", done_first), ("the falling EN", sleep_at),
                       ("the rising EN of the wake", wake_at), ("the rising DONE after the wake", done_wake)], "main")
     full_p, full_n = startup.figures(main_values, ["boost_p_sleep_v", "boost_n_sleep_v"], "main")
-    code_before = convert.code_from_bits(
-        startup.figures(main_values, [f"first{bit}" for bit in range(bits - 1, -1, -1)], "main"), vdd_v, bits)
-    code_wake = convert.code_from_bits(
-        startup.figures(main_values, [f"wake{bit}" for bit in range(bits - 1, -1, -1)], "main"), vdd_v, bits)
+    code_before = startup.read_code(main_values, "first", vdd_v, bits, "main")
+    code_wake = startup.read_code(main_values, "wake", vdd_v, bits, "main")
 
     # SETTLED RUN
     settled_values, settled_seconds = runs["settled"]
@@ -51,10 +49,8 @@ def main():
                                                       "settled")
     startup.in_order([("the first rising DONE", done_once), ("the second rising CLK", again_at),
                       ("the second rising DONE", done_again)], "settled")
-    code_once = convert.code_from_bits(
-        startup.figures(settled_values, [f"first{bit}" for bit in range(bits - 1, -1, -1)], "settled"), vdd_v, bits)
-    settled = convert.code_from_bits(
-        startup.figures(settled_values, [f"again{bit}" for bit in range(bits - 1, -1, -1)], "settled"), vdd_v, bits)
+    code_once = startup.read_code(settled_values, "first", vdd_v, bits, "settled")
+    settled = startup.read_code(settled_values, "again", vdd_v, bits, "settled")
 
     # FIGURES
     enable_to_done_us = (done_wake - wake_at) * 1e6

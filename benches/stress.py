@@ -15,7 +15,7 @@ def main():
                            stress.conversion_ns(record, spec, corner.name, settle, wake=False),
                            stress.sleep_ns(record))
     bridge, library = Path(bench.BRIDGE).resolve(), Path(bench.LIBRARY).resolve()
-    macro = bench.macro_lines(bits, vdd_v, library)
+    macro = bench.macro_lines(bits, vdd_v, with_logic=True)
     held = stress.held_devices(Path(setup.netlist).read_text(), macro[0])
 
     start = time.monotonic()

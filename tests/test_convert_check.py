@@ -174,10 +174,10 @@ def test_run_length():
 
 
 def test_deck_reads_every_dout_bit_at_done():
-    text = convert.deck("h.spice", "n.spice", "b.spice", "l.so", 1.2, 0.1, 900.0, BITS)
+    text = convert.deck("h.spice", "n.spice", "b.spice", 1.2, 0.1, 900.0, BITS)
     for bit in range(BITS):
         assert f"meas tran dout{bit} find v(DOUT{bit}) at=$&done_s" in text
-    assert 'sar_logic_bridge vdd=1.2 library="l.so"' in text and "tran 0.05n 900.0n" in text
+    assert 'sar_logic_bridge vdd=1.2 library="./sar_logic.so"' in text and "tran 0.05n 900.0n" in text
     assert "VINP VINP 0 0.650000000" in text and "VINN VINN 0 0.550000000" in text
 
 

@@ -1,5 +1,6 @@
 import math
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -27,13 +28,21 @@ def library(sized):
     return folder, {name: value for name, (value, _) in delays.items()}
 
 
-def deck(library_path, timing):
+def deck(timing, bridge=logic.BRIDGE):
     lsb_v = 2 * VDD_V / 1024
     busy_ns = timing["T_WAKE_NS"] + timing["T_TRACK_NS"] + timing["T_SETUP_NS"] + 200.0
     period_ns = 100.0 * math.ceil(2 * busy_ns / 100.0)
     inputs = {f"vin{index + 1}": (code - 512 + 0.5) * lsb_v for index, code in enumerate(CODES)}
-    return DECK.read_text().format(bridge=logic.BRIDGE, library=library_path,
+    return DECK.read_text().format(bridge=bridge, library=f"./{logic.RUN_LIBRARY}",
                                    period_ns=period_ns, stop_ns=100.0 + 3 * period_ns, **inputs)
+
+
+def build_copy(folder, tmp_path_factory, name):
+    """The library and the bridge copied into a new folder of the given name."""
+    copy = tmp_path_factory.mktemp(name, numbered=True)
+    shutil.copy(Path(folder) / "sar_logic.so", copy / "sar_logic.so")
+    shutil.copy(logic.BRIDGE, copy / "sar_logic.spice")
+    return copy
 
 
 def verilator_ports(header):
@@ -58,11 +67,14 @@ def test_port_order_of_the_bridge(library):
     assert verilator_ports(headers / "inputs.h") == ["CLK", "EN", "RDY", "OUTP", "OUTN"]
 
 
-@pytest.fixture(scope="module")
-def converted(library, tmp_path_factory):
+# ngspice folds a string parameter to lower case, so the copy under capitals fails if any deck names
+# the library by its path
+@pytest.fixture(scope="module", params=["dcosim", "Build_Copy"])
+def converted(library, tmp_path_factory, request):
     folder, timing = library
-    figures = logic.run_bridge(deck(Path(folder) / "sar_logic.so", timing), tmp_path_factory.mktemp("dcosim"),
-                               Path(folder) / "sar_logic.so")
+    copy = build_copy(folder, tmp_path_factory, request.param)
+    assert (str(copy) != str(copy).lower()) == (request.param != request.param.lower())
+    figures = logic.run_bridge(deck(timing, copy / "sar_logic.spice"), copy / "Run_Folder", copy / "sar_logic.so")
     return figures, timing
 
 
@@ -79,11 +91,19 @@ def test_delays_act_in_d_cosim(converted):
         assert abs(figures[figure] - timing[name]) <= TOLERANCE_NS, (figure, figures[figure], timing[name])
 
 
+def test_library_named_by_its_path_under_capitals_fails(library, tmp_path_factory):
+    folder, timing = library
+    copy = build_copy(folder, tmp_path_factory, "Build_Copy")
+    text = deck(timing).replace(f'library="./{logic.RUN_LIBRARY}"', f'library="{copy / "sar_logic.so"}"')
+    with pytest.raises(LogicError, match="Cannot open shared library|failed to load simulation binary"):
+        logic.run_bridge(text, copy / "run", copy / "sar_logic.so")
+
+
 def test_missing_library_fails(library, tmp_path):
     _, timing = library
     missing = tmp_path / "sar_logic.so"
     with pytest.raises(LogicError, match="no d_cosim library"):
-        logic.run_bridge(deck(missing, timing), tmp_path / "run", missing)
+        logic.run_bridge(deck(timing), tmp_path / "run", missing)
 
 
 def test_library_that_does_not_load_fails(library, tmp_path):
@@ -91,4 +111,4 @@ def test_library_that_does_not_load_fails(library, tmp_path):
     garbled = tmp_path / "sar_logic.so"
     garbled.write_text("not a shared library\n")
     with pytest.raises(LogicError, match="Cannot open shared library|failed to load simulation binary"):
-        logic.run_bridge(deck(garbled, timing), tmp_path / "run", garbled)
+        logic.run_bridge(deck(timing), tmp_path / "run", garbled)

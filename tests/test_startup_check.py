@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from rovsar.checks import startup
+from rovsar.checks import convert, startup
 
 BITS = 10
 VDD = 1.2
@@ -106,7 +106,7 @@ def test_schedule_leaves_each_conversion_its_slot():
 
 def test_main_deck_sleeps_steps_and_wakes():
     plan = startup.schedule(timing(), 2.5, BITS, 43.0)
-    text = startup.main_deck("h.spice", "n.spice", "b.spice", "l.so", VDD, -0.9, 0.9, plan, BITS)
+    text = startup.main_deck("h.spice", "n.spice", "b.spice", VDD, -0.9, 0.9, plan, BITS)
     sleep, wake = f"{plan.sleep_ns:.3f}n", f"{plan.wake_ns:.3f}n"
     assert f"{sleep} 1.2 {plan.sleep_ns + 0.1:.3f}n 0 {wake} 0 {plan.wake_ns + 0.1:.3f}n 1.2" in text
     step = plan.sleep_ns + startup.STEP_DELAY_NS
@@ -121,7 +121,7 @@ def test_main_deck_sleeps_steps_and_wakes():
 
 def test_settled_deck_converts_twice_without_sleep():
     plan = startup.schedule(timing(), 2.5, BITS, 43.0)
-    text = startup.settled_deck("h.spice", "n.spice", "b.spice", "l.so", VDD, 0.9, plan, BITS)
+    text = startup.settled_deck("h.spice", "n.spice", "b.spice", VDD, 0.9, plan, BITS)
     assert "VEN EN 0 PWL(0 0 5.000n 0 5.100n 1.2)" in text
     assert f"{plan.again_ns:.3f}n 0 {plan.again_ns + 0.1:.3f}n 1.2" in text
     assert "VINP VINP 0 1.050000000" in text and "VINN VINN 0 0.150000000" in text
@@ -138,6 +138,22 @@ def test_figures_are_read_in_order():
 def test_missing_or_garbled_figure_fails(values):
     with pytest.raises(startup.StartupError):
         startup.figures(values, ["a", "b"], "main")
+
+
+def test_code_is_read_from_the_named_bits():
+    levels = {f"wake{bit}": (VDD if bit in (9, 1) else 0.0) for bit in range(BITS)}
+    levels.update({f"first{bit}": 0.0 for bit in range(BITS)})
+    assert startup.read_code(levels, "wake", VDD, BITS, "main") == 514
+    assert startup.read_code(levels, "first", VDD, BITS, "main") == 0
+
+
+def test_code_with_a_missing_or_middle_bit_fails():
+    levels = {f"wake{bit}": 0.0 for bit in range(1, BITS)}
+    with pytest.raises(startup.StartupError, match="wake0"):
+        startup.read_code(levels, "wake", VDD, BITS, "main")
+    levels["wake0"] = VDD / 2
+    with pytest.raises(convert.ConvertError, match="neither low nor high"):
+        startup.read_code(levels, "wake", VDD, BITS, "main")
 
 
 def test_edges_in_order():

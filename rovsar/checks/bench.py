@@ -4,6 +4,7 @@ import math
 import os
 from pathlib import Path
 
+from rovsar.checks import logic
 from rovsar.spec import load_spec
 
 SPEC = "specs/sar10.toml"
@@ -96,12 +97,13 @@ def bit_names(prefix, resolution_bits):
     return [f"{prefix}{bit}" for bit in range(resolution_bits - 2, -1, -1)]
 
 
-def macro_lines(resolution_bits, vdd_v, library=None):
-    """The sar10 instance XDUT, and the d_cosim logic XLOGIC on vdd_v unless library is None."""
+def macro_lines(resolution_bits, vdd_v, with_logic=False):
+    """The sar10 instance XDUT, and with_logic the d_cosim logic XLOGIC on vdd_v, whose library is the link
+    that logic.run_bridge puts into the run folder."""
     dp, dn = " ".join(bit_names("DP", resolution_bits)), " ".join(bit_names("DN", resolution_bits))
     lines = [f"XDUT VINP VINN VREF VDDA 0 PD SAMPLE CKC {dp} {dn} OUTP OUTN RDY sar10\n"]
-    if library is not None:
+    if with_logic:
         dout = " ".join(f"DOUT{bit}" for bit in range(resolution_bits - 1, -1, -1))
         lines.append(f"XLOGIC CLK EN RDY OUTP OUTN SAMPLE CKC PD {dp} {dn} {dout} DONE sar_logic_bridge "
-                     f"vdd={vdd_v} library=\"{library}\"\n")
+                     f"vdd={vdd_v} library=\"./{logic.RUN_LIBRARY}\"\n")
     return lines

@@ -158,7 +158,7 @@ def gate_deck(header, netlist, vdd_v, vector):
         ".control\n", "op\n", f"let gate_ff = abs({vector}) * 1e15\n", "print gate_ff\n", ".endc\n", ".end\n"])
 
 
-def deck(header, netlist, bridge, library, vdd_v, vdiff_v, stop, resolution_bits):
+def deck(header, netlist, bridge, vdd_v, vdiff_v, stop, resolution_bits):
     """One conversion from wake: EN and CLK rise together, DOUT is read at the rising DONE."""
     lines = [
         "* convert: sar10 schematic and the d_cosim logic, one DC input\n",
@@ -168,7 +168,7 @@ def deck(header, netlist, bridge, library, vdd_v, vdiff_v, stop, resolution_bits
         f"VINP VINP 0 {vdd_v / 2 + vdiff_v / 2:.9f}\n", f"VINN VINN 0 {vdd_v / 2 - vdiff_v / 2:.9f}\n",
         f"VEN EN 0 PWL(0 0 5n 0 5.1n {vdd_v})\n", f"VCLK CLK 0 PWL(0 0 5n 0 5.1n {vdd_v})\n",
         "\n* DUT\n",
-        *bench.macro_lines(resolution_bits, vdd_v, library),
+        *bench.macro_lines(resolution_bits, vdd_v, with_logic=True),
         "\n* CONTROL\n",
         ".control\n",
         f"tran 0.05n {stop:.1f}n\n",

@@ -10,6 +10,9 @@ from rovsar import sim
 ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl" / "sar_logic.v"
 BRIDGE = ROOT / "benches" / "sar_logic.spice"
+# ngspice folds a model parameter to lower case, so a deck reaches the library through a link of this
+# lower-case name in its run folder and never by a path that holds the clone's folder
+RUN_LIBRARY = "sar_logic.so"
 COSIM_FAULTS = (    # d_cosim reports these and runs on with its outputs stuck or late
     "Cannot open shared library",
     "failed to load simulation binary",
@@ -131,11 +134,15 @@ def run_verilator(folder, sources, include_folders, steps, top="sar_logic_tb", j
 
 
 def run_bridge(deck, folder, library, name="run"):
-    """Runs an ngspice deck that holds sar_logic_bridge and returns its figures; a library that d_cosim
-    cannot load, or an output that it delivers late, fails the run."""
+    """Runs an ngspice deck that holds sar_logic_bridge with library linked into its run folder and returns
+    its figures; a library that d_cosim cannot load, or an output that it delivers late, fails the run."""
     if not Path(library).is_file():
         raise LogicError(f"{library}: no d_cosim library; `make logic` builds it")
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / RUN_LIBRARY
+    link.unlink(missing_ok=True)
+    link.symlink_to(Path(library).resolve())
     try:
         figures = sim.run(deck, folder, name)
     except sim.SimError as error:

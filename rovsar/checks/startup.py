@@ -1,7 +1,7 @@
 import dataclasses
 import math
 
-from rovsar.checks import bench
+from rovsar.checks import bench, convert
 
 INPUT_SHARE = 0.9                   # of full scale, negative before the sleep and positive after it
 CODE_WINDOW_LSB = 2                 # a code this close to the settled code is valid
@@ -151,7 +151,7 @@ def _dout_lines(prefix, at, resolution_bits):
     return [f"meas tran {prefix}{bit} find v(DOUT{bit}) at={at}\n" for bit in range(resolution_bits - 1, -1, -1)]
 
 
-def main_deck(header, netlist, bridge, library, vdd_v, before_v, after_v, plan, resolution_bits):
+def main_deck(header, netlist, bridge, vdd_v, before_v, after_v, plan, resolution_bits):
     """Conversion at before_v from wake, power-down with the input stepping to after_v, then a wake with CLK."""
     half = vdd_v / 2
     en = _pulse([(START_NS, 1), (plan.sleep_ns, 0), (plan.wake_ns, 1)], vdd_v)
@@ -161,7 +161,7 @@ def main_deck(header, netlist, bridge, library, vdd_v, before_v, after_v, plan, 
     lines += ["\n* SOURCES\n", f"VDDA VDDA 0 {vdd_v}\n", f"VREF VREF 0 {vdd_v}\n"]
     lines += _input_lines(vdd_v, after_v, before_v, plan.sleep_ns + STEP_DELAY_NS)
     lines += [f"VEN EN 0 {en}\n", f"VCLK CLK 0 {clk}\n"]
-    lines += ["\n* DUT\n", *bench.macro_lines(resolution_bits, vdd_v, library)]
+    lines += ["\n* DUT\n", *bench.macro_lines(resolution_bits, vdd_v, with_logic=True)]
     lines += [
         "\n* CONTROL\n", ".control\n",
         f"tran {MAX_STEP_NS}n {plan.stop_ns:.3f}n 0 {MAX_STEP_NS}n\n",
@@ -183,7 +183,7 @@ def main_deck(header, netlist, bridge, library, vdd_v, before_v, after_v, plan, 
     return "".join(lines)
 
 
-def settled_deck(header, netlist, bridge, library, vdd_v, input_diff_v, plan, resolution_bits):
+def settled_deck(header, netlist, bridge, vdd_v, input_diff_v, plan, resolution_bits):
     """Two conversions of one input without power-down; the second code is the settled code."""
     half = vdd_v / 2
     en = _pulse([(START_NS, 1)], vdd_v)
@@ -193,7 +193,7 @@ def settled_deck(header, netlist, bridge, library, vdd_v, input_diff_v, plan, re
     lines += ["\n* SOURCES\n", f"VDDA VDDA 0 {vdd_v}\n", f"VREF VREF 0 {vdd_v}\n"]
     lines += _input_lines(vdd_v, input_diff_v)
     lines += [f"VEN EN 0 {en}\n", f"VCLK CLK 0 {clk}\n"]
-    lines += ["\n* DUT\n", *bench.macro_lines(resolution_bits, vdd_v, library)]
+    lines += ["\n* DUT\n", *bench.macro_lines(resolution_bits, vdd_v, with_logic=True)]
     lines += [
         "\n* CONTROL\n", ".control\n",
         f"tran {MAX_STEP_NS}n {plan.settled_stop_ns:.3f}n 0 {MAX_STEP_NS}n\n",
@@ -211,6 +211,12 @@ def settled_deck(header, netlist, bridge, library, vdd_v, input_diff_v, plan, re
 def figures(values, names, run):
     """The named figures of one run, each a finite number."""
     return bench.figures(values, names, f"the {run} run", StartupError)
+
+
+def read_code(values, prefix, vdd_v, resolution_bits, run):
+    """The code of the DOUT levels that a run measured as prefix9 down to prefix0."""
+    names = [f"{prefix}{bit}" for bit in range(resolution_bits - 1, -1, -1)]
+    return convert.code_from_bits(figures(values, names, run), vdd_v, resolution_bits)
 
 
 def in_order(times_s, run):
