@@ -89,8 +89,8 @@ First review
        needed; leakage budgeted device by device.
      - The leakage bench on the sar10 schematic reads 26.964 nA at ff_hot against the tool's
        device-by-device budget of 26.94 nA (``tests/test_leakage_bench.py``, within a factor of 1.2
-       either way). rovsar.kit measures the off-current per um against length at every corner and the sizing
-       takes the least leaky NMOS length, 0.13 um. ``tests/test_kit_ngspice.py`` holds one point of
+       either way). rovsar.sizing.kit_facts measures the off-current per um against length at every corner
+       and the sizing takes the least leaky NMOS length, 0.13 um. ``tests/test_kit_facts.py`` holds one point of
        the curve against a hand-run operating point within 10%, and the leakage budgets of the
        drivers and the bootstrap are held against ngspice within 10%
        (``tests/test_drivers_ngspice.py``, ``tests/test_bootstrap_ngspice.py``).
@@ -304,9 +304,9 @@ These cases came up in the ngspice runs of the bootstrap, not from a review.
        at 1 um, and leak 1.9 times as much, so figures measured at 1 um and scaled mispredicted the
        drivers' settling by 40% and their leakage by a factor of 1.9.
      - medium
-     - rovsar.kit measures every figure over widths from 0.15 to 16 um and blends per-um values in
+     - rovsar.sizing.kit_facts measures every figure over widths from 0.15 to 16 um and blends per-um values in
        log width.
-     - ``tests/test_kit_ngspice.py`` (hand-run points at W = 4 um) and the drivers' settling and
+     - ``tests/test_kit_facts.py`` (hand-run points at W = 4 um) and the drivers' settling and
        leakage checks.
    * - B5
      - The lift of a gate clamp's middle node has the boosted gate as its own gate, so at the

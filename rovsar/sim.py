@@ -4,7 +4,7 @@ from pathlib import Path
 
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from rovsar import kit as kit_facts
+from rovsar import kit as pdk
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -29,7 +29,7 @@ def models_dir(kit_root):
 
 def run(deck, folder, name="run", kit="ihp-sg13g2", pdk_root=None):
     """Runs one ngspice deck in its own folder and returns the figures it printed as name = value."""
-    root = kit_facts.kit_root(kit, pdk_root)
+    root = pdk.kit_root(kit, pdk_root)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(root))

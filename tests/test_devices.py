@@ -3,8 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from rovsar import kit
-from rovsar.sizing import devices
+from rovsar.sizing import devices, kit_facts
 from rovsar.sizing.devices import Devices, discharge_ns
 from rovsar.spec import Corner
 
@@ -144,10 +143,10 @@ def test_characterise_picks_lengths_at_the_fast_corner(tmp_path, monkeypatch, or
     curves = {"nmos": {name: curve[::order] for name, curve in nmos.items()},
               "pmos": {name: curve[::order] for name, curve in pmos.items()}}
     asked = []
-    monkeypatch.setattr(kit, "leakage_curves", lambda corners, folder, **options: curves)
-    monkeypatch.setattr(kit, "mos_facts", lambda corner, needs, folder, **options:
+    monkeypatch.setattr(kit_facts, "leakage_curves", lambda corners, folder, **options: curves)
+    monkeypatch.setattr(kit_facts, "mos_facts", lambda corner, needs, folder, **options:
                         asked.append((corner.name, list(needs))) or {key: corner.name for key in needs})
-    monkeypatch.setattr(kit, "rhigh_facts", lambda corner, folder, **options: corner.name)
+    monkeypatch.setattr(kit_facts, "rhigh_facts", lambda corner, folder, **options: corner.name)
 
     result = devices.characterise(FakeSpec(), tmp_path, extra=[("nmos", 0.13), ("nmos", 0.5), ["pmos", 1.0]])
     assert result.lengths_um == {"nmos": 0.5, "pmos": 0.13}

@@ -1,3 +1,4 @@
+import ast
 import os
 import re
 import shutil
@@ -5,11 +6,13 @@ from pathlib import Path
 
 import pytest
 
-from rovsar.kit import DEFAULT_KIT, DRC_RULES, MODELS, KitError, cmim_facts, kit_root
+from rovsar.kit import DEFAULT_KIT, DRC_RULES, MODELS, KitError, cmim_facts, corner_header, kit_root
+from rovsar.spec import Corner
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MISMATCH = MODELS / "capacitors_mod_mismatch.lib"
 FILES = [MODELS / "cornerCAP.lib", MODELS / "capacitors_mod.lib", MISMATCH, DRC_RULES]
+TYPICAL = Corner("tt", "typical", "tt", 1.2, 27.0, "typ")
 
 
 @pytest.fixture
@@ -68,6 +71,8 @@ def test_nokit():
         cmim_facts("nokit", pdk_root=PDK_ROOT)
     with pytest.raises(KitError, match="nokit"):
         kit_root("nokit", PDK_ROOT)
+    with pytest.raises(KitError, match="nokit"):
+        corner_header(TYPICAL, kit="nokit", pdk_root=PDK_ROOT)
 
 
 def test_copy_reads_like_kit(copied):
@@ -126,3 +131,12 @@ def test_missing_file(copied):
     (copied / DEFAULT_KIT / MODELS / "capacitors_mod.lib").unlink()
     with pytest.raises(KitError, match=r"capacitors_mod\.lib: cannot be read"):
         cmim_facts(pdk_root=copied)
+
+
+def test_kit_imports_no_simulator():
+    """rovsar.kit reads the kit's files only; the facts that take ngspice live in rovsar.sizing.kit_facts."""
+    tree = ast.parse((Path(__file__).resolve().parents[1] / "rovsar" / "kit.py").read_text())
+    imported = {alias.name for node in ast.walk(tree) if isinstance(node, ast.Import) for alias in node.names}
+    imported |= {"." * node.level + (node.module or "") for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)}
+    assert not {name for name in imported if name.startswith(".") or name.split(".")[0] in ("rovsar", "spicelib")}, \
+        imported

@@ -5,9 +5,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from rovsar import kit, sim
+from rovsar import sim
 from rovsar.checks import bench
-from rovsar.sizing import bootstrap
+from rovsar.sizing import bootstrap, kit_facts
 
 POINTS = 64                         # coherent samples
 CYCLES = 31                         # input cycles in them, near Nyquist
@@ -355,12 +355,12 @@ def record_nmos(record, corner_name):
     try:
         length = record["devices"]["lengths_um"]["nmos"]
         rows = record["devices"]["mos"][corner_name][f"nmos L={length:g}"]
-        facts = [kit.MosFacts(**row, vgs_grid_v=(), idsat_a_um=()) for row in rows]
+        facts = [kit_facts.MosFacts(**row, vgs_grid_v=(), idsat_a_um=()) for row in rows]
     except (KeyError, TypeError, ValueError) as error:
         raise SamplingError(f"the sizing record lacks the NMOS facts at {corner_name}: {error!r}") from None
     if not facts:
         raise SamplingError(f"the sizing record holds no NMOS width at {corner_name}")
-    return kit.Mos("nmos", corner_name, length, tuple(sorted(facts, key=lambda item: item.w_um)))
+    return kit_facts.Mos("nmos", corner_name, length, tuple(sorted(facts, key=lambda item: item.w_um)))
 
 
 def ron_estimate_db(record, corner, c_top_ff, sample_rate_hz):

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from rovsar import kit
+from rovsar.sizing import kit_facts
 
 W_MIN_UM = 0.15         # the models' narrowest device
 W_GRID_UM = 0.01
@@ -51,17 +52,17 @@ def characterise(spec, folder, extra=(), kit_name=kit.DEFAULT_KIT, pdk_root=None
     """Leakage curves, then on-state facts at the chosen lengths and any extra (device, l_um), at every corner."""
     folder = Path(folder)
     fast = spec.corner("fast").name
-    leakage = kit.leakage_curves(spec.corners, folder, kit=kit_name, pdk_root=pdk_root)
+    leakage = kit_facts.leakage_curves(spec.corners, folder, kit=kit_name, pdk_root=pdk_root)
     lengths = {
-        "nmos": kit.least_leaky_length(leakage["nmos"][fast]),
+        "nmos": kit_facts.least_leaky_length(leakage["nmos"][fast]),
         "pmos": min(length for length, _ in leakage["pmos"][fast]),
     }
     needs = list(dict.fromkeys(list(lengths.items()) + [tuple(item) for item in extra]))
     mos = {}
     rhigh = {}
     for corner in spec.corners:
-        mos[corner.name] = kit.mos_facts(corner, needs, folder, kit=kit_name, pdk_root=pdk_root)
-        rhigh[corner.name] = kit.rhigh_facts(corner, folder, kit=kit_name, pdk_root=pdk_root)
+        mos[corner.name] = kit_facts.mos_facts(corner, needs, folder, kit=kit_name, pdk_root=pdk_root)
+        rhigh[corner.name] = kit_facts.rhigh_facts(corner, folder, kit=kit_name, pdk_root=pdk_root)
     return Devices(leakage, lengths, mos, rhigh, {corner.name: corner for corner in spec.corners})
 
 

@@ -6,6 +6,7 @@ from scipy.integrate import solve_ivp
 from scipy.signal import cont2discrete, lfilter, ss2tf
 
 from rovsar import kit, sim
+from rovsar.sizing import kit_facts
 from rovsar.sizing.devices import W_MIN_UM, bisect_grid
 
 W_GRID_UM = 0.1                 # header width grid
@@ -496,7 +497,7 @@ def size_powerdown(spec, cmim, devices, bootstrap, comparator, drivers, folder):
     if l_header == devices.lengths_um["pmos"]:
         header = {name: devices.facts(name, "pmos") for name in corners}
     else:
-        measured = _parallel([(lambda corner=corner: kit.mos_facts(corner, [("pmos", l_header)], folder / "header"))
+        measured = _parallel([(lambda corner=corner: kit_facts.mos_facts(corner, [("pmos", l_header)], folder / "header"))
                               for corner in corners.values()])
         header = {name: facts[("pmos", l_header)] for name, facts in zip(corners, measured)}
     header = {name: Fingered(mos) for name, mos in header.items()}

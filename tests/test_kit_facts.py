@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from rovsar import kit, sim
+from rovsar.sizing import kit_facts
 from rovsar.spec import load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,7 +39,7 @@ def spec():
 # LEAKAGE CURVE
 @pytest.fixture(scope="module")
 def leakage(spec, tmp_path_factory):
-    return kit.leakage_curves([spec.corner("fast")], tmp_path_factory.mktemp("leakage"))
+    return kit_facts.leakage_curves([spec.corner("fast")], tmp_path_factory.mktemp("leakage"))
 
 
 @pytest.mark.parametrize("device", ["nmos", "pmos"])
@@ -58,7 +59,7 @@ def test_leakage_point_against_ngspice(spec, leakage, tmp_path, device):
 def test_leakage_curve_covers_every_length(spec, leakage):
     for device in ("nmos", "pmos"):
         curve = leakage[device][spec.corner("fast").name]
-        assert [length for length, _ in curve] == list(kit.LEAKAGE_LENGTHS_UM)
+        assert [length for length, _ in curve] == list(kit_facts.LEAKAGE_LENGTHS_UM)
 
 
 # ON-STATE FIT
@@ -74,7 +75,7 @@ def typical(spec, tmp_path_factory):
 
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(sim, "run_values", recording)
-        facts = kit.mos_facts(spec.corner("typical"), [("nmos", 0.13)], tmp_path_factory.mktemp("mos"))
+        facts = kit_facts.mos_facts(spec.corner("typical"), [("nmos", 0.13)], tmp_path_factory.mktemp("mos"))
     return facts[("nmos", 0.13)], dict(printed)
 
 
@@ -120,7 +121,7 @@ def test_width_blend_lies_between_neighbours(typical):
 # RHIGH
 def test_rhigh_against_ngspice(spec, tmp_path):
     corner = spec.corner("typical")
-    facts = kit.rhigh_facts(corner, tmp_path / "facts")
+    facts = kit_facts.rhigh_facts(corner, tmp_path / "facts")
     assert facts.w_um == 0.5
     deck = RHIGH_DECK.format(models=sim.models_dir(kit.kit_root()), passives=corner.passives,
                              temp_c=corner.temp_c, w_um=0.5, l_um=20)
@@ -135,21 +136,19 @@ def test_rhigh_against_ngspice(spec, tmp_path):
 def test_nokit(spec, tmp_path):
     corner = spec.corner("typical")
     with pytest.raises(kit.KitError, match="nokit"):
-        kit.corner_header(corner, kit="nokit", pdk_root=PDK_ROOT)
+        kit_facts.leakage_curves([corner], tmp_path, kit="nokit", pdk_root=PDK_ROOT)
     with pytest.raises(kit.KitError, match="nokit"):
-        kit.leakage_curves([corner], tmp_path, kit="nokit", pdk_root=PDK_ROOT)
-    with pytest.raises(kit.KitError, match="nokit"):
-        kit.mos_facts(corner, [("nmos", 0.13)], tmp_path, kit="nokit", pdk_root=PDK_ROOT)
+        kit_facts.mos_facts(corner, [("nmos", 0.13)], tmp_path, kit="nokit", pdk_root=PDK_ROOT)
 
 
 def test_pdk_root_reaches_ngspice(spec, tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     corner = spec.corner("typical")
-    curves = kit.leakage_curves([corner], tmp_path / "leakage", lengths_um=(0.5,), pdk_root=PDK_ROOT)
+    curves = kit_facts.leakage_curves([corner], tmp_path / "leakage", lengths_um=(0.5,), pdk_root=PDK_ROOT)
     assert curves["nmos"][corner.name][0][1] > 0
-    facts = kit.mos_facts(corner, [("nmos", 0.13)], tmp_path / "mos", pdk_root=PDK_ROOT, widths_um=(1.0,))
+    facts = kit_facts.mos_facts(corner, [("nmos", 0.13)], tmp_path / "mos", pdk_root=PDK_ROOT, widths_um=(1.0,))
     assert facts[("nmos", 0.13)].widths[0].ioff_a_um > 0
-    assert kit.rhigh_facts(corner, tmp_path / "rhigh", pdk_root=PDK_ROOT).ohm_per_um > 0
+    assert kit_facts.rhigh_facts(corner, tmp_path / "rhigh", pdk_root=PDK_ROOT).ohm_per_um > 0
 
 
 # MISSING OR GARBLED RESULTS
@@ -169,7 +168,7 @@ def test_mos_facts_garbled_result(spec, typical, tmp_path, monkeypatch, garble, 
     garble(printed)
     monkeypatch.setattr(sim, "run_values", lambda *arguments, **options: printed)
     with pytest.raises(kit.KitError, match=message):
-        kit.mos_facts(spec.corner("typical"), [("nmos", 0.13)], tmp_path)
+        kit_facts.mos_facts(spec.corner("typical"), [("nmos", 0.13)], tmp_path)
 
 
 def test_mos_facts_failed_run(spec, tmp_path, monkeypatch):
@@ -178,7 +177,7 @@ def test_mos_facts_failed_run(spec, tmp_path, monkeypatch):
 
     monkeypatch.setattr(sim, "run_values", failing)
     with pytest.raises(kit.KitError, match="exited with 1"):
-        kit.mos_facts(spec.corner("typical"), [("nmos", 0.13)], tmp_path)
+        kit_facts.mos_facts(spec.corner("typical"), [("nmos", 0.13)], tmp_path)
 
 
 def leakage_figures(count):
@@ -205,12 +204,12 @@ def test_leakage_garbled_result(spec, tmp_path, monkeypatch, change, message):
             figures[name] = value
     monkeypatch.setattr(sim, "run", lambda *arguments, **options: figures)
     with pytest.raises(kit.KitError, match=message):
-        kit.leakage_curves([spec.corner("fast")], tmp_path, lengths_um=(0.13, 0.5))
+        kit_facts.leakage_curves([spec.corner("fast")], tmp_path, lengths_um=(0.13, 0.5))
 
 
 def test_leakage_fake_run_reads_back(spec, tmp_path, monkeypatch):
     monkeypatch.setattr(sim, "run", lambda *arguments, **options: leakage_figures(2))
-    curves = kit.leakage_curves([spec.corner("fast")], tmp_path, lengths_um=(0.13, 0.5))
+    curves = kit_facts.leakage_curves([spec.corner("fast")], tmp_path, lengths_um=(0.13, 0.5))
     assert curves["nmos"]["ff_hot"] == ((0.13, 1e-9), (0.5, 1e-9))
     assert curves["pmos"]["ff_hot"] == ((0.13, 1e-10), (0.5, 1e-10))
 
@@ -218,28 +217,28 @@ def test_leakage_fake_run_reads_back(spec, tmp_path, monkeypatch):
 def test_rhigh_missing_figure(spec, tmp_path, monkeypatch):
     monkeypatch.setattr(sim, "run", lambda *arguments, **options: {"r0": 3.5e4, "r1": 1.3e5, "c0": 1e-15})
     with pytest.raises(kit.KitError, match="printed no c1"):
-        kit.rhigh_facts(spec.corner("typical"), tmp_path)
+        kit_facts.rhigh_facts(spec.corner("typical"), tmp_path)
 
 
 # LEAST LEAKY LENGTH
 def test_least_leaky_length_in_either_order():
     curve = [(0.13, 2e-9), (0.5, 1e-9), (1.0, 3e-9)]
-    assert kit.least_leaky_length(curve) == 0.5
-    assert kit.least_leaky_length(curve[::-1]) == 0.5
-    assert kit.least_leaky_length([(0.13, 1e-9), (0.5, 2e-9)]) == 0.13
-    assert kit.least_leaky_length([(0.5, 2e-9), (0.13, 1e-9)]) == 0.13
+    assert kit_facts.least_leaky_length(curve) == 0.5
+    assert kit_facts.least_leaky_length(curve[::-1]) == 0.5
+    assert kit_facts.least_leaky_length([(0.13, 1e-9), (0.5, 2e-9)]) == 0.13
+    assert kit_facts.least_leaky_length([(0.5, 2e-9), (0.13, 1e-9)]) == 0.13
 
 
 def test_least_leaky_length_tie_takes_the_shorter():
-    assert kit.least_leaky_length([(0.13, 1e-9), (0.5, 1e-9)]) == 0.13
-    assert kit.least_leaky_length([(0.5, 1e-9), (0.13, 1e-9)]) == 0.13
+    assert kit_facts.least_leaky_length([(0.13, 1e-9), (0.5, 1e-9)]) == 0.13
+    assert kit_facts.least_leaky_length([(0.5, 1e-9), (0.13, 1e-9)]) == 0.13
 
 
 def test_least_leaky_length_empty():
     with pytest.raises(kit.KitError, match="empty"):
-        kit.least_leaky_length([])
+        kit_facts.least_leaky_length([])
     with pytest.raises(kit.KitError, match="empty"):
-        kit.least_leaky_length(iter(()))
+        kit_facts.least_leaky_length(iter(()))
 
 
 @pytest.mark.parametrize("current", [math.nan, -1e-9, 0.0, math.inf])
@@ -248,4 +247,4 @@ def test_least_leaky_length_refuses_a_bad_current(current, position):
     curve = [(0.13, 2e-9), (0.5, 1e-9), (1.0, 3e-9)]
     curve[position] = (curve[position][0], current)
     with pytest.raises(kit.KitError, match="not a positive number"):
-        kit.least_leaky_length(curve)
+        kit_facts.least_leaky_length(curve)

@@ -38,7 +38,7 @@ The middle nodes of the gate clamps are lifted by an NMOS whose gate is the node
 
 ## Sizing
 
-rovsar.kit measures the lv devices in ngspice at every corner of the spec: the off-current per um against length (0.13 to 2 um), and, at the chosen lengths and over widths from 0.15 to 16 um, the triode conductance at 25 bias points (fitted to beta Vov/(1 + theta Vov) with Vth = Vth0 + gamma (sqrt(phi + Vsb) - sqrt(phi)), within 8%), the saturation current, the gate capacitance on and off, the junction capacitance and the off-current. The conductance per um at 0.15 um is 1.6 times that at 1 um in this kit, so every figure is taken at the device's own width. NMOS leakage rises with length here (1.9 nA/um at 0.13 um, 13 nA/um at 0.5 um at ff_hot), so every device keeps 0.13 um.
+rovsar.sizing.kit_facts measures the lv devices in ngspice at every corner of the spec: the off-current per um against length (0.13 to 2 um), and, at the chosen lengths and over widths from 0.15 to 16 um, the triode conductance at 25 bias points (fitted to beta Vov/(1 + theta Vov) with Vth = Vth0 + gamma (sqrt(phi + Vsb) - sqrt(phi)), within 8%), the saturation current, the gate capacitance on and off, the junction capacitance and the off-current. The conductance per um at 0.15 um is 1.6 times that at 1 um in this kit, so every figure is taken at the device's own width. NMOS leakage rises with length here (1.9 nA/um at 0.13 um, 13 nA/um at 0.5 um at ff_hot), so every device keeps 0.13 um.
 
 - Boost. The charge that Cb and every capacitance on P, GF and G hold in hold is shared in track. Each capacitance is counted with the potential of its other end in hold and in track, so the gate in track is a line in VIN: 1.107 V - 0.056 VIN above the input at tt. The plan's form VIN + VDDA Cb/(Cb + Cg) is its value at VIN = 0 with every load to ground; a switch gate that swings from off to on holds the mean of its off and on capacitance.
 - Ron(VIN) is the fitted triode resistance at the boost of that input, with the source at VIN and the bulk at VSSA.

@@ -14,7 +14,7 @@ The stage times in the first table were measured on this machine (`nproc` gives 
 | signoff faults (five) | same run | 148 s | 16 min |
 | whole signoff run | same run | 156.7 s | |
 
-Most of the build is the ngspice runs of rovsar.kit (three corners: leakage against length, the on-state facts over eight widths, rhigh) and the bootstrap search (120 trials). In unpinned runs while designing they took 8 to 12 s and about 7 s; they were not timed apart in this run.
+Most of the build is the ngspice runs of rovsar.sizing.kit_facts (three corners: leakage against length, the on-state facts over eight widths, rhigh) and the bootstrap search (120 trials). In unpinned runs while designing they took 8 to 12 s and about 7 s; they were not timed apart in this run.
 
 The ngspice checks in pytest, from `--durations` of the same run (one thread each):
 
