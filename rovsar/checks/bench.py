@@ -37,6 +37,15 @@ def positive(value, name, error=BenchError):
     return value
 
 
+def within(measured, predicted, tolerance, error=BenchError):
+    """Relative difference of a measured figure against its prediction, and whether it lies within the tolerance."""
+    for value, name in ((measured, "measured"), (predicted, "predicted")):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise error(f"{name} figure {value!r} is not a positive number")
+    difference = measured / predicted - 1.0
+    return difference, bool(abs(difference) <= tolerance)
+
+
 def figures(values, names, where, error=BenchError):
     """The named figures that a run printed, matched without case; a missing or non-finite one raises error."""
     lowered = {str(key).lower(): value for key, value in values.items()}

@@ -6,6 +6,7 @@ from scipy.optimize import minimize
 from scipy.stats import norm
 
 from rovsar import kit, sim
+from rovsar.checks import bench
 from rovsar.checks.noise_sources import read_waves
 from rovsar.sizing import comparator as sizing
 
@@ -154,9 +155,7 @@ def noise_check(record, spec, corner, decision, folder, seed=1):
 
 
 def within(measured, predicted, tolerance):
-    if not (math.isfinite(measured) and math.isfinite(predicted) and predicted > 0):
-        raise CheckError(f"figures {measured} and {predicted} must be finite, the prediction positive")
-    return abs(measured / predicted - 1.0) <= tolerance
+    return bench.within(measured, predicted, tolerance, CheckError)[1]
 
 
 # TRIP POINT OF ONE MISMATCH SAMPLE

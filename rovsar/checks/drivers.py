@@ -2,6 +2,7 @@ import math
 from pathlib import Path
 
 from rovsar import kit, sim
+from rovsar.checks import bench
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
 SETTLE_BENCH = BENCHES / "drivers_settle.sp"
@@ -10,12 +11,7 @@ SETTLE_RUN = 4.0        # run length over the predicted settling, so the top pla
 
 
 def within(measured, predicted, tolerance):
-    """Relative difference of ngspice against the prediction, and whether it lies within the tolerance."""
-    for value, name in ((measured, "measured"), (predicted, "predicted")):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise ValueError(f"{name} figure {value!r} is not a positive number")
-    difference = measured / predicted - 1.0
-    return difference, abs(difference) <= tolerance
+    return bench.within(measured, predicted, tolerance, ValueError)
 
 
 def positive_figures(figures, names, source):

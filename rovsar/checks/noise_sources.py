@@ -5,7 +5,7 @@ import numpy as np
 from spicelib import RawRead
 
 from rovsar import sim
-from rovsar.checks.drivers import within
+from rovsar.checks import bench
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
 RC_NOISE_BENCH = BENCHES / "noise_rc_noise.sp"
@@ -250,7 +250,7 @@ def worst_decision(measured, targets, tolerance):
     targets = decision_targets(targets)
     if len(measured) != len(targets):
         raise ValueError(f"{len(measured)} measured rms values against {len(targets)} targets")
-    differences = [within(value, target, tolerance)[0] for value, target in zip(measured, targets)]
+    differences = [bench.within(value, target, tolerance, ValueError)[0] for value, target in zip(measured, targets)]
     index = max(range(len(differences)), key=lambda position: abs(differences[position]))
     return index, differences[index], all(abs(difference) <= tolerance for difference in differences)
 

@@ -2,6 +2,7 @@ import math
 from pathlib import Path
 
 from rovsar import kit, netlist, sim
+from rovsar.checks import bench
 from rovsar.sizing import budget
 from rovsar.sizing import powerdown as sizing
 
@@ -32,12 +33,7 @@ def _figures(figures, names, where, positive=True):
 
 
 def within(measured, predicted, tolerance):
-    """Relative difference of ngspice against the prediction, and whether it lies within the tolerance."""
-    for value, name in ((measured, "measured"), (predicted, "predicted")):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise CheckError(f"{name} figure {value!r} is not a positive number")
-    difference = measured / predicted - 1.0
-    return difference, abs(difference) <= tolerance
+    return bench.within(measured, predicted, tolerance, CheckError)
 
 
 def _run(deck, folder, name):

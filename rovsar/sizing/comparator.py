@@ -4,6 +4,9 @@ from pathlib import Path
 import numpy as np
 
 from rovsar import kit, netlist, sim
+from rovsar.model import sar
+from rovsar.sizing import budget
+from rovsar.sizing.runs import parallel, read_columns
 
 MATCHED = ("MINA", "MCRA", "MLTA", "MRDA", "MRLA")    # each has a mirror ending in B
 PARAMETERS = ("delvto", "factuo")
@@ -372,14 +375,7 @@ def window_sigma_v(frequency_hz, density_v, window_s):
 
 
 def read_spectrum(path):
-    path = Path(path)
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ComparatorError(f"{path}: no noise spectrum ({error})") from None
-    if table.shape[1] < 2 or table.shape[0] < 10:
-        raise ComparatorError(f"{path}: expected frequency and density columns")
-    return table[:, 0], table[:, 1]
+    return read_columns(path, ("frequency", "density"), "noise spectrum", ComparatorError)
 
 
 # SIZING
@@ -416,12 +412,6 @@ def design_with_pair(w_um, l_um):
     sizes = {group: (w, l) for group, (w, l, _) in FIXED.items()}
     sizes["pair"] = (w_um, l_um)
     return Design(sizes)
-
-
-def _parallel(jobs):
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        return list(pool.map(lambda job: job(), jobs))
 
 
 def _top_plate(spec, cdac, cmim, bootstrap, corner):
@@ -482,123 +472,160 @@ def threshold_deck(corner, w_um, l_um):
             + "print nmos pmos\n.endc\n.end\n")
 
 
-def size_comparator(spec, cdac, cmim, bootstrap, devices, folder):
-    from rovsar.model import sar
-    from rovsar.sizing import budget
-    folder = Path(folder) / "comparator"
-    corners = {corner.name: corner for corner in spec.corners}
-    # common mode and pair type, array alone
-    typical = spec.corner("typical")
+def decisions_at_every_corner(spec, design, corners, vth, ratio, modes, folder):
+    return dict(zip(corners, parallel([
+        (lambda name=name: characterise_corner(design, corners[name], modes[name], vth[name]["pmos"] / 2,
+                                               budget.lsb_v(spec, corners[name], ratio[name]), folder))
+        for name in corners])))
+
+
+def noise_budget_uv(spec, corners, ratio):
+    return {name: budget.comparator_noise_v(spec, corners[name], ratio[name]) * 1e6 for name in corners}
+
+
+def common_modes(spec, corners, plates, gate_ff):
+    """Attenuation and the common mode of every decision at each corner, with gate_ff on the top plate."""
+    ratio = {name: attenuation(fixed, parasitic, gate_ff) for name, (fixed, parasitic) in plates.items()}
+    modes = {name: trajectory(corner.vdda_v, spec.resolution_bits, ratio[name]) for name, corner in corners.items()}
+    return ratio, modes
+
+
+# PAIR TYPE
+def pair_type(spec, cdac, cmim, bootstrap, corners, folder):
+    """Pair type from the common mode of the array alone, with the thresholds, top plates, attenuation and
+    common modes that it was chosen from."""
     w_ref, l_ref = pair_size(COEFFICIENT_AREA_UM2, spec.comparator.pair_aspect)
-    vth = dict(zip(corners, _parallel([
+    vth = dict(zip(corners, parallel([
         (lambda name=name: dict(zip(("nmos", "pmos"), sim.require(
             sim.run(threshold_deck(corners[name], w_ref, l_ref), folder / "thresholds" / name, "vth"),
             ["nmos", "pmos"], "threshold run"))))
         for name in corners])))
     plates = {name: _top_plate(spec, cdac, cmim, bootstrap, corner) for name, corner in corners.items()}
-    ratio = {name: attenuation(fixed, parasitic, 0.0) for name, (fixed, parasitic) in plates.items()}
-    modes = {name: trajectory(corner.vdda_v, spec.resolution_bits, ratio[name]) for name, corner in corners.items()}
-    kind, reason, headroom = choose_pair({name: (corners[name].vdda_v, modes[name]) for name in corners},
-                                         vth)
+    ratio, modes = common_modes(spec, corners, plates, 0.0)
+    kind, reason, headroom = choose_pair({name: (corners[name].vdda_v, modes[name]) for name in corners}, vth)
     if kind != "pmos":
         raise ComparatorError(f"the template holds a PMOS pair; the range asks for {kind}")
+    pair = {"kind": kind, "reason": reason, "headroom_v": headroom, "vth_v": vth, "vth_geometry_um": [w_ref, l_ref]}
+    return pair, plates, ratio, modes
 
-    # offset coefficient of the chosen device, kit Monte Carlo at the typical corner
-    drives = (round(vth[typical.name][kind] + 0.05, 4), round(STRONG_DRIVE * typical.vdda_v, 4))
+
+# OFFSET COEFFICIENT
+def pair_coefficients(spec, corner, pair, folder):
+    """Offset coefficients of the chosen device from the kit's Monte Carlo at corner."""
+    kind, (w_ref, l_ref) = pair["kind"], pair["vth_geometry_um"]
+    drives = (round(pair["vth_v"][corner.name][kind] + 0.05, 4), round(STRONG_DRIVE * corner.vdda_v, 4))
     samples = spec.comparator.coefficient_samples
     seed = spec.comparator.mismatch_seed
-    drawn, nominal = _parallel([
-        lambda: sim.run(coefficient_deck(typical, kind, w_ref, l_ref, samples, seed, drives),
+    drawn, nominal = parallel([
+        lambda: sim.run(coefficient_deck(corner, kind, w_ref, l_ref, samples, seed, drives),
                         folder / "coefficients", "pairs"),
-        lambda: sim.run(coefficient_deck(typical, kind, w_ref, l_ref, samples, seed, drives, mismatch=False),
+        lambda: sim.run(coefficient_deck(corner, kind, w_ref, l_ref, samples, seed, drives, mismatch=False),
                         folder / "coefficients_nominal", "pairs")])
     coefficients = offset_coefficients(drawn, nominal, samples, drives, w_ref, l_ref)
-    coefficients.update({"corner": typical.name, "pairs": samples, "seed": seed, "w_um": w_ref, "l_um": l_ref,
+    coefficients.update({"corner": corner.name, "pairs": samples, "seed": seed, "w_um": w_ref, "l_um": l_ref,
                          "drives_v": list(drives)})
+    return coefficients
 
-    # pair area from the offset budget, then from the worst decision's noise
+
+# PAIR AREA
+def pair_area(spec, corners, vth, ratio, modes, avt_mv_um, folder):
+    """Pair area from the offset budget, then grown until the worst decision's noise meets its budget; the
+    design, the rounds and the decisions of the last round."""
     sigma_max = spec.comparator.offset_sigma_max_mv
-    area = 2.0 * coefficients["avt_mv_um"] ** 2 / sigma_max**2
+    area = 2.0 * avt_mv_um ** 2 / sigma_max**2
     rounds = []
     for _ in range(ROUNDS):
         w_um, l_um = pair_size(area, spec.comparator.pair_aspect)
         design = design_with_pair(w_um, l_um)
-        rows = dict(zip(corners, _parallel([
-            (lambda name=name: characterise_corner(design, corners[name], modes[name], vth[name]["pmos"] / 2,
-                                                     budget.lsb_v(spec, corners[name], ratio[name]),
-                                                     folder / "rounds"))
-            for name in corners])))
-        allowed = {name: budget.comparator_noise_v(spec, corners[name], ratio[name]) * 1e6 for name in corners}
+        rows = decisions_at_every_corner(spec, design, corners, vth, ratio, modes, folder / "rounds")
+        allowed = noise_budget_uv(spec, corners, ratio)
         excess = max(row["noise_uv"] / allowed[name] for name in corners for row in rows[name])
         rounds.append({"w_um": w_um, "l_um": l_um, "worst_noise_over_budget": excess})
         if excess <= 1.0:
-            break
+            return design, rounds, rows
         area *= excess**2 * 1.05
-    else:
-        raise ComparatorError(f"the pair noise stays {excess:.2f} times its budget after {ROUNDS} rounds")
+    raise ComparatorError(f"the pair noise stays {excess:.2f} times its budget after {ROUNDS} rounds")
 
-    # final trajectory with the pair's gate on the top plate
-    gate_ff = max(row["gate_ff"] for name in corners for row in rows[name][:1])
-    ratio = {name: attenuation(fixed, parasitic, gate_ff) for name, (fixed, parasitic) in plates.items()}
-    modes = {name: trajectory(corner.vdda_v, spec.resolution_bits, ratio[name]) for name, corner in corners.items()}
-    rows = dict(zip(corners, _parallel([
-        (lambda name=name: characterise_corner(design, corners[name], modes[name], vth[name]["pmos"] / 2,
-                                               budget.lsb_v(spec, corners[name], ratio[name]), folder / "final"))
-        for name in corners])))
-    allowed = {name: budget.comparator_noise_v(spec, corners[name], ratio[name]) * 1e6 for name in corners}
+
+# FINAL TRAJECTORY
+def final_trajectory(spec, corners, vth, plates, design, round_rows, folder):
+    """Decisions again with the pair's gate on the top plate: its capacitance, the attenuation, the common
+    modes and the decisions."""
+    gate_ff = max(row["gate_ff"] for name in corners for row in round_rows[name][:1])
+    ratio, modes = common_modes(spec, corners, plates, gate_ff)
+    rows = decisions_at_every_corner(spec, design, corners, vth, ratio, modes, folder / "final")
     slow = spec.corner("slow").name
     delay = max(row["delay_ns"] for row in rows[slow])
     if delay > spec.comparator.decision_max_ns:
         raise ComparatorError(f"decision delay {delay:.2f} ns at {slow} exceeds {spec.comparator.decision_max_ns} ns")
+    return gate_ff, ratio, modes, rows
 
-    # offsets of the mismatch samples at every decision, typical corner
-    halves = [modes[typical.name][:5], modes[typical.name][5:]]
-    parts = _parallel([
-        (lambda part=part, index=index: sim.run(sensitivity_deck(typical, design, part),
+
+# MISMATCH OFFSETS
+def mismatch_offsets(spec, cdac, corner, design, modes, top_parasitic_ff, gate_ff, folder):
+    """Offsets of the mismatch samples at every decision at corner, and the converter's linearity with them."""
+    halves = [modes[:5], modes[5:]]
+    parts = parallel([
+        (lambda part=part, index=index: sim.run(sensitivity_deck(corner, design, part),
                                                 folder / f"sensitivity_{index}", "sensitivity"))
         for index, part in enumerate(halves)])
     sensitivity = np.concatenate([sensitivities(figures, part) for figures, part in zip(parts, halves)])
     count = spec.comparator.mismatch_samples
-    values = sim.run_values(draws_deck(typical, design, count, seed), folder / "draws", "draws")
+    seed = spec.comparator.mismatch_seed
+    values = sim.run_values(draws_deck(corner, design, count, seed), folder / "draws", "draws")
     draws = read_draws(values, design, count)
     offsets = offsets_v(sensitivity, draws)
-    unit_ff = cdac["unit"]["c_ff"]
-    parasitic = (plates[typical.name][1] + gate_ff) / unit_ff
+    parasitic = (top_parasitic_ff + gate_ff) / cdac["unit"]["c_ff"]
     unit_sigma = cdac["mismatch_yield"]["sigma_pct"] / 100
-    dnl, inl = sar.offset_linearity(unit_sigma, offsets, cdac["mismatch_yield"]["seed"], typical.vdda_v,
+    dnl, inl = sar.offset_linearity(unit_sigma, offsets, cdac["mismatch_yield"]["seed"], corner.vdda_v,
                                     spec.resolution_bits, parasitic, parasitic)
-    limits = spec.limits
-    passing = (dnl <= limits.dnl_max_lsb) & (inl <= limits.inl_max_lsb)
+    passing = (dnl <= spec.limits.dnl_max_lsb) & (inl <= spec.limits.inl_max_lsb)
     drift = offsets - offsets[:, :1]
+    return {
+        "corner": corner.name,
+        "samples": count,
+        "seed": seed,
+        "matched": list(MATCHED),
+        "sensitivity": sensitivity.tolist(),
+        "offset_mv": (offsets * 1e3).tolist(),
+        "draws_sample_0": draws[0].tolist(),
+        "drift_sigma_mv": (drift.std(axis=0, ddof=1) * 1e3).tolist(),
+        "dnl_max_lsb": dnl.tolist(),
+        "inl_max_lsb": inl.tolist(),
+        "linearity_yield": float(passing.mean()),
+        "yield_target": cdac["mismatch_yield"]["target"],
+    }
 
+
+# RECORD
+def record(spec, corners, pair, coefficients, design, rounds, gate_ff, ratio, rows, offsets):
     charges = {name: budget.comparator_charge_fc([-row["charge_fc"] * 1e-15 for row in rows[name]])
                for name in corners}
     return {
-        "pair": {"kind": kind, "reason": reason, "headroom_v": headroom, "vth_v": vth,
-                 "vth_geometry_um": [w_ref, l_ref]},
+        "pair": pair,
         "devices": [dict(device, set_by=("offset and noise budget" if device["group"] == "pair"
                                          else FIXED[device["group"]][2])) for device in design.devices()],
         "sizing_rounds": rounds,
         "attenuation": ratio,
         "gate_ff": gate_ff,
         "coefficients": coefficients,
-        "noise_budget_uv": allowed,
+        "noise_budget_uv": noise_budget_uv(spec, corners, ratio),
         "decisions": rows,
         "noise_worst_uv": {name: max(row["noise_uv"] for row in rows[name]) for name in corners},
         "delay_worst_ns": {name: max(row["delay_ns"] for row in rows[name]) for name in corners},
         "charge_per_conversion_fc": charges,
-        "offsets": {
-            "corner": typical.name,
-            "samples": count,
-            "seed": seed,
-            "matched": list(MATCHED),
-            "sensitivity": sensitivity.tolist(),
-            "offset_mv": (offsets * 1e3).tolist(),
-            "draws_sample_0": draws[0].tolist(),
-            "drift_sigma_mv": (drift.std(axis=0, ddof=1) * 1e3).tolist(),
-            "dnl_max_lsb": dnl.tolist(),
-            "inl_max_lsb": inl.tolist(),
-            "linearity_yield": float(passing.mean()),
-            "yield_target": cdac["mismatch_yield"]["target"],
-        },
+        "offsets": offsets,
     }
+
+
+def size_comparator(spec, cdac, cmim, bootstrap, devices, folder):
+    folder = Path(folder) / "comparator"
+    corners = {corner.name: corner for corner in spec.corners}
+    typical = spec.corner("typical")
+    pair, plates, ratio, modes = pair_type(spec, cdac, cmim, bootstrap, corners, folder)
+    coefficients = pair_coefficients(spec, typical, pair, folder)
+    design, rounds, rows = pair_area(spec, corners, pair["vth_v"], ratio, modes, coefficients["avt_mv_um"], folder)
+    gate_ff, ratio, modes, rows = final_trajectory(spec, corners, pair["vth_v"], plates, design, rows, folder)
+    offsets = mismatch_offsets(spec, cdac, typical, design, modes[typical.name], plates[typical.name][1], gate_ff,
+                               folder)
+    return record(spec, corners, pair, coefficients, design, rounds, gate_ff, ratio, rows, offsets)

@@ -5,8 +5,10 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.signal import cont2discrete, lfilter, ss2tf
 
-from rovsar import kit, sim
+from rovsar import kit, netlist, sim
+from rovsar.sizing import budget
 from rovsar.sizing.devices import W_MIN_UM, bisect_grid
+from rovsar.sizing.runs import parallel, read_columns
 
 W_GRID_UM = 0.1                 # header width grid
 CONDUCTANCE_W_UM = 10.0         # device of the conductance-against-length run
@@ -183,14 +185,7 @@ def load_deck(corner, bootstrap_text, comparator_text, rising, ramp_ns, wave_pat
 
 def load_curve(path, rising):
     """Charge taken by the loads against rail voltage over the ramp, as (volts, fC), by rising voltage."""
-    path = Path(path)
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise PowerdownError(f"{path}: no rail load wave ({error})") from None
-    if table.shape[1] < 3 or table.shape[0] < 10 or not np.all(np.isfinite(table)):
-        raise PowerdownError(f"{path}: expected time, voltage and current columns of finite numbers")
-    time, voltage, current = table[:, 0], table[:, 1], table[:, 2]
+    time, voltage, current = read_columns(path, ("time", "voltage", "current"), "rail load wave", PowerdownError)
     # the source's own current is counted into its positive node, so charge into the loads is its negative
     charge = -np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time)))) * 1e15
     moving = np.nonzero(np.abs(np.diff(voltage)) > 0)[0]
@@ -401,18 +396,11 @@ def conversion_deck(corner, comparator_text, modes_v, input_v, edges, wave_path,
 
 def read_wave(path):
     """Time and the current drawn from VDDS, on the uniform grid of the run."""
-    path = Path(path)
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise PowerdownError(f"{path}: no supply current wave ({error})") from None
-    if table.shape[1] < 2 or table.shape[0] < 10 or not np.all(np.isfinite(table)):
-        raise PowerdownError(f"{path}: expected time and current columns of finite numbers")
-    time, current = table[:, 0], -table[:, 1]
+    time, source_a = read_columns(path, ("time", "current"), "supply current wave", PowerdownError)
     steps = np.diff(time)
     if not np.all(steps > 0) or np.ptp(steps) > 1e-3 * steps.mean():
         raise PowerdownError(f"{path}: the time grid is not uniform")
-    return time, current
+    return time, -source_a
 
 
 def drop_wave_v(time_s, current_a, header_ohm, rail_ff, cb):
@@ -473,240 +461,273 @@ def least_on_grid(meets, low_um, high_um, grid_um, what):
     return bisect_grid(meets, low, high, grid_um)
 
 
-def _parallel(jobs):
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        return list(pool.map(lambda job: job(), jobs))
+def load_summary(load):
+    voltage, charge = load["curve"]
+    return {"ramp_ns": load["ramp_ns"], "charge_fc": float(charge[-1] - charge[0]),
+            "swing_v": float(voltage[-1] - voltage[0])}
 
 
-def size_powerdown(spec, cmim, devices, bootstrap, comparator, drivers, folder):
-    from rovsar import netlist
-    from rovsar.sizing import budget
+class Rail:
+    """One sizing of the power-down switch. Each step sets the sizes and facts that it finds, and the steps
+    after it read them."""
 
-    folder = Path(folder) / "powerdown"
-    design = spec.powerdown
-    corners = devices.corners
-    slow, fast = spec.corner("slow"), spec.corner("fast")
+    def __init__(self, spec, devices, folder):
+        self.spec, self.devices, self.folder = spec, devices, Path(folder)
+        self.design = spec.powerdown
+        self.corners = devices.corners
+        self.slow, self.fast = spec.corner("slow"), spec.corner("fast")
+        self.limit_v = self.design.rail_drop_max_v
 
     # HEADER LENGTH
-    leakage = devices.leakage["pmos"][fast.name]
-    conductance = conductance_curve(slow, [l_um for l_um, _ in leakage], folder / "conductance")
-    l_header, length_rows = header_length(leakage, conductance)
-    l_clamp = devices.lengths_um["nmos"]
-    if l_header == devices.lengths_um["pmos"]:
-        header = {name: devices.facts(name, "pmos") for name in corners}
-    else:
-        measured = _parallel([(lambda corner=corner: kit.mos_facts(corner, [("pmos", l_header)], folder / "header"))
-                              for corner in corners.values()])
-        header = {name: facts[("pmos", l_header)] for name, facts in zip(corners, measured)}
-    header = {name: Fingered(mos) for name, mos in header.items()}
-    clamp = {name: Fingered(devices.facts(name, "nmos")) for name in corners}
-    pmos = {name: devices.facts(name, "pmos") for name in corners}
-    small = {name: {"nmos": devices.facts(name, "nmos"), "pmos": pmos[name]} for name in corners}
+    def choose_header_length(self):
+        devices, corners, folder = self.devices, self.corners, self.folder
+        leakage = devices.leakage["pmos"][self.fast.name]
+        conductance = conductance_curve(self.slow, [l_um for l_um, _ in leakage], folder / "conductance")
+        l_header, self.length_rows = header_length(leakage, conductance)
+        if l_header == devices.lengths_um["pmos"]:
+            header = {name: devices.facts(name, "pmos") for name in corners}
+        else:
+            measured = parallel([(lambda corner=corner: kit.mos_facts(corner, [("pmos", l_header)], folder / "header"))
+                                 for corner in corners.values()])
+            header = {name: facts[("pmos", l_header)] for name, facts in zip(corners, measured)}
+        self.l_header, self.l_clamp = l_header, devices.lengths_um["nmos"]
+        self.header = {name: Fingered(mos) for name, mos in header.items()}
+        self.clamp = {name: Fingered(devices.facts(name, "nmos")) for name in corners}
 
     # OTHER BLOCKS ON THE RAIL
-    rows = device_rows("bootstrap", bootstrap["devices"]) * 2 + device_rows("comparator", comparator["devices"])
-    still_rows = {name: still_load_ff(rows, small[name]) for name in corners}
-    cb = {name: cb_branch(bootstrap, corner, pmos[name]) for name, corner in corners.items()}
-    decap_ff = {name: cmim.capacitance_ff(DECAP_SIDE_UM, DECAP_SIDE_UM, cmim.corner_factor(corner.passives))
-                for name, corner in corners.items()}
-    comparator_text = netlist.render("comparator", comparator=comparator)
-    bootstrap_text = netlist.render("bootstrap", bootstrap=bootstrap)
+    def add_other_blocks(self, cmim, bootstrap, comparator):
+        corners = self.corners
+        pmos = {name: self.devices.facts(name, "pmos") for name in corners}
+        small = {name: {"nmos": self.devices.facts(name, "nmos"), "pmos": pmos[name]} for name in corners}
+        rows = device_rows("bootstrap", bootstrap["devices"]) * 2 + device_rows("comparator", comparator["devices"])
+        self.still_rows = {name: still_load_ff(rows, small[name]) for name in corners}
+        self.cb = {name: cb_branch(bootstrap, corner, pmos[name]) for name, corner in corners.items()}
+        self.decap_ff = {name: cmim.capacitance_ff(DECAP_SIDE_UM, DECAP_SIDE_UM, cmim.corner_factor(corner.passives))
+                         for name, corner in corners.items()}
+        self.comparator_text = netlist.render("comparator", comparator=comparator)
+        self.bootstrap_text = netlist.render("bootstrap", bootstrap=bootstrap)
 
     # SUPPLY CURRENT OF ONE CONVERSION
-    settle = [row["t_settle_ns"] for row in sorted(drivers["bits"], key=lambda row: -row["bit"])]
+    def run_conversions(self, comparator, drivers):
+        self.settle = [row["t_settle_ns"] for row in sorted(drivers["bits"], key=lambda row: -row["bit"])]
+        waves = parallel([(lambda corner=corner: self.conversion(corner, comparator))
+                          for corner in self.corners.values()])
+        self.waves = dict(zip(self.corners, waves))
 
-    def wave(corner):
+    def conversion(self, corner, comparator):
         decisions = comparator["decisions"][corner.name]
-        edges = conversion_timing([row["delay_ns"] for row in decisions], settle)
-        quarter = budget.lsb_v(spec, corner, comparator["attenuation"][corner.name]) / 4.0
-        run = folder / "conversion" / corner.name
+        edges = conversion_timing([row["delay_ns"] for row in decisions], self.settle)
+        quarter = budget.lsb_v(self.spec, corner, comparator["attenuation"][corner.name]) / 4.0
+        run = self.folder / "conversion" / corner.name
         path = run / "supply.txt"
-        figures = sim.run(conversion_deck(corner, comparator_text, [row["common_mode_v"] for row in decisions],
-                                         quarter, edges, path.name), run, "conversion")
+        figures = sim.run(conversion_deck(corner, self.comparator_text, [row["common_mode_v"] for row in decisions],
+                                          quarter, edges, path.name), run, "conversion")
         (charge_fc,) = sim.require(figures, ["charge_fc"], f"{run}/conversion")
         return {"edges": edges, "charge_fc": charge_fc, "wave": read_wave(path)}
 
-    waves = dict(zip(corners, _parallel([(lambda corner=corner: wave(corner)) for corner in corners.values()])))
-
-    def drops(w_um, squares):
+    def drops(self, w_um, squares):
         out = {}
-        for name, corner in corners.items():
-            ohm = float(header[name].ron_ohm(w_um, corner.vdda_v))
-            rail_ff = (sum(row["c_ff"] for row in still_rows[name]) + squares * decap_ff[name]
-                       + decide_load_ff(header[name], clamp[name], w_um, W_MIN_UM))
-            time, current = waves[name]["wave"]
-            wave_v = drop_wave_v(time, current, ohm, rail_ff, cb[name])
-            per_decision = decision_drops_v(time, wave_v, waves[name]["edges"])
+        for name, corner in self.corners.items():
+            header, clamp, wave = self.header[name], self.clamp[name], self.waves[name]
+            ohm = float(header.ron_ohm(w_um, corner.vdda_v))
+            rail_ff = (sum(row["c_ff"] for row in self.still_rows[name]) + squares * self.decap_ff[name]
+                       + decide_load_ff(header, clamp, w_um, W_MIN_UM))
+            time, current = wave["wave"]
+            wave_v = drop_wave_v(time, current, ohm, rail_ff, self.cb[name])
+            per_decision = decision_drops_v(time, wave_v, wave["edges"])
             out[name] = {"drop_v": max(per_decision), "decision_drops_v": per_decision, "header_ohm": ohm,
                          "rail_ff": rail_ff}
         return out
 
-    limit_v = design.rail_drop_max_v
-
-    def meets(w_um, squares):
-        return max(row["drop_v"] for row in drops(w_um, squares).values()) <= limit_v
+    def meets(self, w_um, squares):
+        return max(row["drop_v"] for row in self.drops(w_um, squares).values()) <= self.limit_v
 
     # HEADER WIDTH AND DECOUPLING
-    ioff_per_um = float(header[fast.name].ioff_a(1000.0)) / 1000.0
-    w_allowed = design.header_leakage_max_na * 1e-9 / ioff_per_um
-    if w_allowed < W_MIN_UM:
-        raise PowerdownError(f"a header leakage of {design.header_leakage_max_na} nA allows less than the "
-                             f"narrowest device")
-    squares = 0
-    if not meets(w_allowed, 0):
-        squares = next((count for count in range(1, DECAP_MAX + 1) if meets(w_allowed, count)), None)
-        if squares is None:
-            raise PowerdownError(f"no header within {design.header_leakage_max_na} nA and no decoupling up to "
-                                 f"{DECAP_MAX} squares holds the rail within {limit_v} V")
-    w_drop = least_on_grid(lambda w: meets(w, squares), W_MIN_UM, w_allowed, W_GRID_UM, "rail drop")
+    def size_header_and_decoupling(self):
+        allowance_na = self.design.header_leakage_max_na
+        ioff_per_um = float(self.header[self.fast.name].ioff_a(1000.0)) / 1000.0
+        w_allowed = allowance_na * 1e-9 / ioff_per_um
+        if w_allowed < W_MIN_UM:
+            raise PowerdownError(f"a header leakage of {allowance_na} nA allows less than the narrowest device")
+        squares = 0
+        if not self.meets(w_allowed, 0):
+            squares = next((count for count in range(1, DECAP_MAX + 1) if self.meets(w_allowed, count)), None)
+            if squares is None:
+                raise PowerdownError(f"no header within {allowance_na} nA and no decoupling up to "
+                                     f"{DECAP_MAX} squares holds the rail within {self.limit_v} V")
+        self.w_allowed, self.squares = w_allowed, squares
+        self.w_drop = least_on_grid(lambda w: self.meets(w, squares), W_MIN_UM, w_allowed, W_GRID_UM, "rail drop")
 
     # RAIL LOAD
-    def measure(corner, rising, ramp_ns):
-        run = folder / "load" / f"{corner.name}_{'rise' if rising else 'fall'}_{ramp_ns:.4g}ns"
+    def read_switch_facts(self):
+        names = ("overlap_ff_per_um", "header_vth_v", "clamp_vth_v")
+        self.switch_facts = {name: dict(zip(names, sim.require(
+            sim.run(switch_deck(corner, self.l_header, self.l_clamp), self.folder / "switch" / name, "switch"),
+            list(names), f"{self.folder}/switch/{name}")))
+            for name, corner in self.corners.items() if name in (self.slow.name, self.fast.name)}
+        self.rhigh = {name: self.devices.rhigh[name] for name in (self.slow.name, self.fast.name)}
+
+    def measure(self, corner, rising, ramp_ns):
+        run = self.folder / "load" / f"{corner.name}_{'rise' if rising else 'fall'}_{ramp_ns:.4g}ns"
         path = run / "load.txt"
-        sim.run(load_deck(corner, bootstrap_text, comparator_text, rising, ramp_ns, path.name), run, "load")
+        sim.run(load_deck(corner, self.bootstrap_text, self.comparator_text, rising, ramp_ns, path.name), run, "load")
         curve = load_curve(path, rising)
         return {"ramp_ns": ramp_ns, "curve": curve, "c_ff": load_ff(curve)}
 
-    def loads(corner, load):
-        return lambda v: load["c_ff"](v) + squares * decap_ff[corner.name]
+    def loads(self, corner, load):
+        return lambda v: load["c_ff"](v) + self.squares * self.decap_ff[corner.name]
 
-    facts_of_switch = {name: dict(zip(("overlap_ff_per_um", "header_vth_v", "clamp_vth_v"), sim.require(
-        sim.run(switch_deck(corner, l_header, l_clamp), folder / "switch" / name, "switch"),
-        ["overlap_ff_per_um", "header_vth_v", "clamp_vth_v"], f"{folder}/switch/{name}")))
-        for name, corner in corners.items() if name in (slow.name, fast.name)}
-    rhigh = {name: devices.rhigh[name] for name in (slow.name, fast.name)}
+    def switch(self, corner, w_um, w_clamp, gate_l_um):
+        facts, rhigh = self.switch_facts[corner.name], self.rhigh[corner.name]
+        return {"header": self.header[corner.name], "clamp": self.clamp[corner.name], "header_w_um": w_um,
+                "clamp_w_um": w_clamp, "overlap_ff": facts["overlap_ff_per_um"] * w_um,
+                "header_vth_v": facts["header_vth_v"], "clamp_vth_v": facts["clamp_vth_v"],
+                "gate_ohm": rhigh.resistance_ohm(gate_l_um), "gate_line_ff": 0.5 * rhigh.c_ff_per_um * gate_l_um}
 
-    def switch(corner, w_um, w_clamp, gate_l_um):
-        return {"header": header[corner.name], "clamp": clamp[corner.name], "header_w_um": w_um,
-                "clamp_w_um": w_clamp, "overlap_ff": facts_of_switch[corner.name]["overlap_ff_per_um"] * w_um,
-                "header_vth_v": facts_of_switch[corner.name]["header_vth_v"],
-                "clamp_vth_v": facts_of_switch[corner.name]["clamp_vth_v"],
-                "gate_ohm": rhigh[corner.name].resistance_ohm(gate_l_um),
-                "gate_line_ff": 0.5 * rhigh[corner.name].c_ff_per_um * gate_l_um}
+    def edge(self, corner, load, w_um, w_clamp, gate_l_um, waking):
+        return switch_edge(self.switch(corner, w_um, w_clamp, gate_l_um), corner.vdda_v, self.loads(corner, load),
+                           waking)
 
-    def edge(corner, load, w_um, w_clamp, gate_l_um, waking):
-        return switch_edge(switch(corner, w_um, w_clamp, gate_l_um), corner.vdda_v, loads(corner, load), waking)
-
-    def paced(corner, rising, first_ns, timed):
+    def paced(self, corner, rising, first_ns, timed):
         """A load run whose ramp matches the time that it predicts, within a fifth."""
-        load = measure(corner, rising, first_ns)
+        load = self.measure(corner, rising, first_ns)
         for _ in range(ROUNDS):
             predicted = timed(load)
             if abs(predicted / load["ramp_ns"] - 1.0) <= 0.2:
                 break
-            load = measure(corner, rising, predicted)
+            load = self.measure(corner, rising, predicted)
         return load
 
     # GATE RESISTOR
-    gate_w_um = rhigh[fast.name].w_um
-    fast_load = measure(fast, True, design.rise_min_ns)
+    def size_gate_resistor(self):
+        fast, w_drop = self.fast, self.w_drop
+        self.gate_w_um = self.rhigh[fast.name].w_um
+        fast_load = self.measure(fast, True, self.design.rise_min_ns)
+        gate_l_um = self.gate_length(fast_load, w_drop)
+        fast_load = self.paced(fast, True, self.edge(fast, fast_load, w_drop, W_MIN_UM, gate_l_um, True)[0],
+                               lambda load: self.edge(fast, load, w_drop, W_MIN_UM, gate_l_um, True)[0])
+        self.fast_load, self.gate_l_um = fast_load, self.gate_length(fast_load, w_drop)
 
-    def gate_length(load, w_um):
-        return least_on_grid(lambda l_um: edge(fast, load, w_um, W_MIN_UM, l_um, True)[0] >= design.rise_min_ns,
-                             gate_w_um, GATE_L_MAX_UM, W_GRID_UM, "least rail rise")
-
-    gate_l_um = gate_length(fast_load, w_drop)
-    fast_load = paced(fast, True, edge(fast, fast_load, w_drop, W_MIN_UM, gate_l_um, True)[0],
-                      lambda load: edge(fast, load, w_drop, W_MIN_UM, gate_l_um, True)[0])
-    gate_l_um = gate_length(fast_load, w_drop)
+    def gate_length(self, load, w_um):
+        return least_on_grid(
+            lambda l_um: self.edge(self.fast, load, w_um, W_MIN_UM, l_um, True)[0] >= self.design.rise_min_ns,
+            self.gate_w_um, GATE_L_MAX_UM, W_GRID_UM, "least rail rise")
 
     # RISE BUDGET
-    # the boost capacitors follow a slow ramp fully, so the budget is met with the load at its largest
-    budget_load = measure(slow, True, spec.wake.rail_rise_ns)
-    w_rise = least_on_grid(lambda w: edge(slow, budget_load, w, W_MIN_UM, gate_l_um, True)[0]
-                           <= spec.wake.rail_rise_ns, W_MIN_UM, w_allowed, W_GRID_UM, "rail rise")
-    w_header = max(w_drop, w_rise)
-    if w_header != w_drop:
-        gate_l_um = gate_length(fast_load, w_header)
+    def meet_rise_budget(self):
+        slow, limit_ns = self.slow, self.spec.wake.rail_rise_ns
+        # the boost capacitors follow a slow ramp fully, so the budget is met with the load at its largest
+        self.budget_load = self.measure(slow, True, limit_ns)
+        self.w_rise = least_on_grid(lambda w: self.edge(slow, self.budget_load, w, W_MIN_UM, self.gate_l_um, True)[0]
+                                    <= limit_ns, W_MIN_UM, self.w_allowed, W_GRID_UM, "rail rise")
+        self.w_header = max(self.w_drop, self.w_rise)
+        if self.w_header != self.w_drop:
+            self.gate_l_um = self.gate_length(self.fast_load, self.w_header)
 
     # CLAMP
-    def empty(load, w_clamp):
-        return edge(slow, load, w_header, w_clamp, gate_l_um, False)[0]
+    def size_clamp(self):
+        limit_ns = self.design.empty_max_ns
+        fall_load = self.measure(self.slow, False, limit_ns)
+        w_clamp = least_on_grid(lambda w: self.empty(fall_load, w) <= limit_ns, W_MIN_UM, CLAMP_W_MAX_UM,
+                                0.01, "rail emptying")
+        fall_load = self.paced(self.slow, False, self.empty(fall_load, w_clamp), lambda load: self.empty(load, w_clamp))
+        self.fall_load = fall_load
+        self.w_clamp = least_on_grid(lambda w: self.empty(fall_load, w) <= limit_ns, W_MIN_UM, CLAMP_W_MAX_UM,
+                                     0.01, "rail emptying")
 
-    fall_load = measure(slow, False, design.empty_max_ns)
-    w_clamp = least_on_grid(lambda w: empty(fall_load, w) <= design.empty_max_ns, W_MIN_UM, CLAMP_W_MAX_UM,
-                            0.01, "rail emptying")
-    fall_load = paced(slow, False, empty(fall_load, w_clamp), lambda load: empty(load, w_clamp))
-    w_clamp = least_on_grid(lambda w: empty(fall_load, w) <= design.empty_max_ns, W_MIN_UM, CLAMP_W_MAX_UM,
-                            0.01, "rail emptying")
+    def empty(self, load, w_clamp):
+        return self.edge(self.slow, load, self.w_header, w_clamp, self.gate_l_um, False)[0]
 
     # PREDICTED EDGES
-    rise_load = paced(slow, True, 2.0 * design.rise_min_ns,
-                      lambda load: edge(slow, load, w_header, w_clamp, gate_l_um, True)[0])
-    rise_slow_ns, _ = edge(slow, rise_load, w_header, w_clamp, gate_l_um, True)
-    rise_fast_ns, inrush_a = edge(fast, fast_load, w_header, w_clamp, gate_l_um, True)
-    empty_slow_ns = empty(fall_load, w_clamp)
+    def predict_edges(self):
+        slow, fast, w_header, w_clamp, gate_l_um = self.slow, self.fast, self.w_header, self.w_clamp, self.gate_l_um
+        self.rise_load = self.paced(slow, True, 2.0 * self.design.rise_min_ns,
+                                    lambda load: self.edge(slow, load, w_header, w_clamp, gate_l_um, True)[0])
+        self.rise_slow_ns, _ = self.edge(slow, self.rise_load, w_header, w_clamp, gate_l_um, True)
+        self.rise_fast_ns, self.inrush_a = self.edge(fast, self.fast_load, w_header, w_clamp, gate_l_um, True)
+        self.rise_budget_ns, _ = self.edge(slow, self.budget_load, w_header, w_clamp, gate_l_um, True)
+        self.empty_slow_ns = self.empty(self.fall_load, w_clamp)
 
     # FIGURES
-    final = drops(w_header, squares)
-    vdd_fast = fast.vdda_v
-    pd = {}
-    for name, corner in corners.items():
-        off_a = float(header[name].ioff_a(w_header))
-        ohm = float(clamp[name].ron_ohm(w_clamp, corner.vdda_v))
-        pd[name] = {"header_off_na": off_a * 1e9, "clamp_ohm": ohm, "rail_v": pd_rail_v(off_a, ohm)}
-    leakage_rows = [
-        {"name": HEADER[0], "type": "pmos", "w_um": w_header, "l_um": l_header,
-         "vds_v": vdd_fast - pd[fast.name]["rail_v"], "i_na": pd[fast.name]["header_off_na"]},
-        {"name": CLAMP[0], "type": "nmos", "w_um": w_clamp, "l_um": l_clamp, "vds_v": pd[fast.name]["rail_v"],
-         "i_na": 0.0},
-    ]
-    if w_drop >= w_rise:
-        header_set_by = f"rail drop at most {limit_v} V while the comparator decides, every corner"
-    else:
-        header_set_by = f"rail to {RISE_TO:g} VDDA within {spec.wake.rail_rise_ns:g} ns at {slow.name}"
+    def figures(self):
+        spec, design, corners, slow, fast = self.spec, self.design, self.corners, self.slow, self.fast
+        w_header, w_clamp, gate_l_um, limit_v = self.w_header, self.w_clamp, self.gate_l_um, self.limit_v
+        final = self.drops(w_header, self.squares)
+        pd = {}
+        for name, corner in corners.items():
+            off_a = float(self.header[name].ioff_a(w_header))
+            ohm = float(self.clamp[name].ron_ohm(w_clamp, corner.vdda_v))
+            pd[name] = {"header_off_na": off_a * 1e9, "clamp_ohm": ohm, "rail_v": pd_rail_v(off_a, ohm)}
+        leakage_rows = [
+            {"name": HEADER[0], "type": "pmos", "w_um": w_header, "l_um": self.l_header,
+             "vds_v": fast.vdda_v - pd[fast.name]["rail_v"], "i_na": pd[fast.name]["header_off_na"]},
+            {"name": CLAMP[0], "type": "nmos", "w_um": w_clamp, "l_um": self.l_clamp, "vds_v": pd[fast.name]["rail_v"],
+             "i_na": 0.0},
+        ]
+        if self.w_drop >= self.w_rise:
+            header_set_by = f"rail drop at most {limit_v} V while the comparator decides, every corner"
+        else:
+            header_set_by = f"rail to {RISE_TO:g} VDDA within {spec.wake.rail_rise_ns:g} ns at {slow.name}"
+        squares = self.squares
+        return {
+            "ports": PORTS,
+            "devices": [
+                dict(zip(("name", "type", "drain", "gate", "source", "bulk"), HEADER), w_um=w_header,
+                     l_um=self.l_header, ng=fingers(w_header), set_by=header_set_by),
+                dict(zip(("name", "type", "drain", "gate", "source", "bulk"), CLAMP), w_um=w_clamp, l_um=self.l_clamp,
+                     ng=fingers(w_clamp),
+                     set_by=f"rail to {EMPTY_TO:g} VDDA within {design.empty_max_ns:g} ns of PD at {slow.name}, at "
+                            f"the least leaky NMOS length"),
+            ],
+            "decap": {"count": squares, "w_um": DECAP_SIDE_UM, "l_um": DECAP_SIDE_UM,
+                      "c_ff": {name: squares * value for name, value in self.decap_ff.items()},
+                      "set_by": ("none: the header alone holds the drop within its leakage allowance" if not squares
+                                 else f"least squares that hold the drop with the header at its leakage allowance "
+                                      f"of {design.header_leakage_max_na:g} nA")},
+            "header_length": {"chosen_um": self.l_header, "leakage_corner": fast.name, "conductance_corner": slow.name,
+                              "reason": "least off-current at the fast corner per unit of on-conductance at the slow "
+                                        "corner; PMOS leakage falls with length and the width needed grows with it",
+                              "curve": self.length_rows},
+            "switch_facts": self.switch_facts,
+            "gate_resistor": {"device": "rhigh", "w_um": self.gate_w_um, "l_um": gate_l_um, "from": "PD",
+                              "to": HEADER[3],
+                              "ohm": {name: facts.resistance_ohm(gate_l_um) for name, facts in self.rhigh.items()},
+                              "set_by": f"rail to {RISE_TO:g} VDDA no faster than {design.rise_min_ns:g} ns at "
+                                        f"{fast.name}"},
+            "rail_load": {"corner": slow.name, "measured_on": "bootstrap (two) and comparator netlists, ramped rail",
+                          "rise": load_summary(self.rise_load), "rise_budget": load_summary(self.budget_load),
+                          "rise_fast": load_summary(self.fast_load), "fall": load_summary(self.fall_load),
+                          "decide_ff": {name: final[name]["rail_ff"] for name in corners},
+                          "still_devices": self.still_rows[slow.name], "cb": self.cb},
+            "rise": {"corner": slow.name, "to": RISE_TO, "rise_ns": self.rise_slow_ns,
+                     "rise_at_budget_load_ns": self.rise_budget_ns,
+                     "limit_ns": spec.wake.rail_rise_ns, "fast_corner": fast.name, "rise_fast_ns": self.rise_fast_ns,
+                     "least_ns": design.rise_min_ns, "inrush_ma": self.inrush_a * 1e3},
+            "drop": {name: {**final[name], "limit_v": limit_v, "charge_fc": self.waves[name]["charge_fc"],
+                            "decisions_ns": [list(edge) for edge in self.waves[name]["edges"]]}
+                     for name in corners},
+            "drop_timing": {"first_decision_ns": FIRST_DECISION_NS, "logic_delay_ns": LOGIC_DELAY_NS,
+                            "clock_edge_ps": CLOCK_EDGE_PS, "settle_ns": self.settle},
+            "empty": {"corner": slow.name, "to": EMPTY_TO, "empty_ns": self.empty_slow_ns,
+                      "limit_ns": design.empty_max_ns},
+            "pd_rail": pd,
+            "pd_input_ff": (float(self.clamp[slow.name].cgate_on_ff(w_clamp))
+                            + self.rhigh[slow.name].c_ff_per_um * gate_l_um),
+            "leakage": {"corner": fast.name, "devices": leakage_rows,
+                        "total_na": sum(row["i_na"] for row in leakage_rows),
+                        "allowance_na": design.header_leakage_max_na},
+        }
 
-    def load_summary(load):
-        voltage, charge = load["curve"]
-        return {"ramp_ns": load["ramp_ns"], "charge_fc": float(charge[-1] - charge[0]),
-                "swing_v": float(voltage[-1] - voltage[0])}
 
-    return {
-        "ports": PORTS,
-        "devices": [
-            dict(zip(("name", "type", "drain", "gate", "source", "bulk"), HEADER), w_um=w_header, l_um=l_header,
-                 ng=fingers(w_header), set_by=header_set_by),
-            dict(zip(("name", "type", "drain", "gate", "source", "bulk"), CLAMP), w_um=w_clamp, l_um=l_clamp,
-                 ng=fingers(w_clamp),
-                 set_by=f"rail to {EMPTY_TO:g} VDDA within {design.empty_max_ns:g} ns of PD at {slow.name}, at "
-                        f"the least leaky NMOS length"),
-        ],
-        "decap": {"count": squares, "w_um": DECAP_SIDE_UM, "l_um": DECAP_SIDE_UM,
-                  "c_ff": {name: squares * value for name, value in decap_ff.items()},
-                  "set_by": ("none: the header alone holds the drop within its leakage allowance" if not squares
-                             else f"least squares that hold the drop with the header at its leakage allowance "
-                                  f"of {design.header_leakage_max_na:g} nA")},
-        "header_length": {"chosen_um": l_header, "leakage_corner": fast.name, "conductance_corner": slow.name,
-                          "reason": "least off-current at the fast corner per unit of on-conductance at the slow "
-                                    "corner; PMOS leakage falls with length and the width needed grows with it",
-                          "curve": length_rows},
-        "switch_facts": facts_of_switch,
-        "gate_resistor": {"device": "rhigh", "w_um": gate_w_um, "l_um": gate_l_um, "from": "PD", "to": HEADER[3],
-                          "ohm": {name: facts.resistance_ohm(gate_l_um) for name, facts in rhigh.items()},
-                          "set_by": f"rail to {RISE_TO:g} VDDA no faster than {design.rise_min_ns:g} ns at "
-                                    f"{fast.name}"},
-        "rail_load": {"corner": slow.name, "measured_on": "bootstrap (two) and comparator netlists, ramped rail",
-                      "rise": load_summary(rise_load), "rise_budget": load_summary(budget_load),
-                      "rise_fast": load_summary(fast_load), "fall": load_summary(fall_load),
-                      "decide_ff": {name: final[name]["rail_ff"] for name in corners},
-                      "still_devices": still_rows[slow.name], "cb": cb},
-        "rise": {"corner": slow.name, "to": RISE_TO, "rise_ns": rise_slow_ns,
-                 "rise_at_budget_load_ns": edge(slow, budget_load, w_header, w_clamp, gate_l_um, True)[0],
-                 "limit_ns": spec.wake.rail_rise_ns, "fast_corner": fast.name, "rise_fast_ns": rise_fast_ns,
-                 "least_ns": design.rise_min_ns, "inrush_ma": inrush_a * 1e3},
-        "drop": {name: {**final[name], "limit_v": limit_v, "charge_fc": waves[name]["charge_fc"],
-                        "decisions_ns": [list(edge) for edge in waves[name]["edges"]]}
-                 for name in corners},
-        "drop_timing": {"first_decision_ns": FIRST_DECISION_NS, "logic_delay_ns": LOGIC_DELAY_NS,
-                        "clock_edge_ps": CLOCK_EDGE_PS, "settle_ns": settle},
-        "empty": {"corner": slow.name, "to": EMPTY_TO, "empty_ns": empty_slow_ns,
-                  "limit_ns": design.empty_max_ns},
-        "pd_rail": pd,
-        "pd_input_ff": float(clamp[slow.name].cgate_on_ff(w_clamp)) + rhigh[slow.name].c_ff_per_um * gate_l_um,
-        "leakage": {"corner": fast.name, "devices": leakage_rows,
-                    "total_na": sum(row["i_na"] for row in leakage_rows),
-                    "allowance_na": design.header_leakage_max_na},
-    }
-
+def size_powerdown(spec, cmim, devices, bootstrap, comparator, drivers, folder):
+    rail = Rail(spec, devices, Path(folder) / "powerdown")
+    rail.choose_header_length()
+    rail.add_other_blocks(cmim, bootstrap, comparator)
+    rail.run_conversions(comparator, drivers)
+    rail.size_header_and_decoupling()
+    rail.read_switch_facts()
+    rail.size_gate_resistor()
+    rail.meet_rise_budget()
+    rail.size_clamp()
+    rail.predict_edges()
+    return rail.figures()
