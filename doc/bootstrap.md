@@ -34,15 +34,15 @@ All figures below come from `make build` on commit 845cdfa and from the runs of 
 
 Only the switch gate G sits behind the rise resistor. The loop node GF, which drives MQIN, MNQ and the gate of MCHG, rises at once, so MCHG is off before Cb is lifted above VSW and no charge flows back into the rail while the switch gate is still rising.
 
-The middle nodes of the gate clamps are lifted by an NMOS whose gate is the node it protects, so each middle node stays a threshold below its own gate. A PMOS lift to VSW, tried first, fed charge from VSW into G through the cascode during the rise. In a design run it raised the boost by 5% at VIN = 0 in a way that depended on the race between the lift and the loop. The lift is drawn 1 um long. At the kit's shortest length it held its middle node up against the clamp's pull-down at the sampling edge, because its own gate is the node that the clamp must empty, and in the convert bench of the whole macro at tt the switch gate was still at 2.1 V when the first decision came, 1 ns after SAMPLE fell. At ss_cold with VIN at VDDA the two held the gate at 1.88 V for good. With the long lift the gate falls below half the NMOS threshold in 0.75 ns at ss_cold, and `rovsar size` measures that time at every corner and sets the logic's hold gap from it (doc/sar10.md).
+The gate clamps are cascoded with their gates at VDDA. At ff_hot with VIN = 1.32 V the boosted gate reaches 2.51 V, which a single lv clamp would see in every track (the design review, row 8). The middle nodes of the gate clamps are lifted by an NMOS whose gate is the node it protects, so each middle node stays a threshold below its own gate. A PMOS lift to VSW, tried first, fed charge from VSW into G through the cascode during the rise. In a design run it raised the boost by 5% at VIN = 0 in a way that depended on the race between the lift and the loop. The lift is drawn 1 um long. At the kit's shortest length it held its middle node up against the clamp's pull-down at the sampling edge, because its own gate is the node that the clamp must empty, and in the convert bench of the whole macro at tt the switch gate was still at 2.1 V when the first decision came, 1 ns after SAMPLE fell. The MSB step was then lost to VIN, and the codes of tests/test_convert_bench.py missed by up to 5 LSB. At ss_cold with VIN at VDDA the two held the gate at 1.88 V for good. With the long lift the gate falls below half the NMOS threshold in 0.75 ns at ss_cold, and `rovsar size` measures that time at every corner and sets the logic's hold gap from it (doc/sar10.md).
 
 ## Sizing
 
-rovsar.kit measures the lv devices in ngspice at every corner of the spec: the off-current per um against length (0.13 to 2 um), and, at the chosen lengths and over widths from 0.15 to 16 um, the triode conductance at 25 bias points (fitted to beta Vov/(1 + theta Vov) with Vth = Vth0 + gamma (sqrt(phi + Vsb) - sqrt(phi)), within 8%), the saturation current, the gate capacitance on and off, the junction capacitance and the off-current. The conductance per um at 0.15 um is 1.6 times that at 1 um in this kit, so every figure is taken at the device's own width. NMOS leakage rises with length here (1.9 nA/um at 0.13 um, 13 nA/um at 0.5 um at ff_hot), so every device keeps 0.13 um.
+rovsar.kit measures the lv devices in ngspice at every corner of the spec: the off-current per um against length (0.13 to 2 um), and, at the chosen lengths and over widths from 0.15 to 16 um, the triode conductance at 25 bias points (fitted to beta Vov/(1 + theta Vov) with Vth = Vth0 + gamma (sqrt(phi + Vsb) - sqrt(phi)), within 8%), the saturation current, the gate capacitance on and off, the junction capacitance and the off-current. The conductance per um at 0.15 um is 1.6 times that at 1 um in this kit, and the leakage per um 1.9 times, so every figure is taken at the device's own width (doc/drivers.md gives what scaling from 1 um cost). tests/test_kit_ngspice.py holds the triode conductance and the saturation current of an NMOS at W = 4 um against hand-run operating points within 10%. NMOS leakage rises with length here (1.9 nA/um at 0.13 um, 13 nA/um at 0.5 um at ff_hot), so every device keeps 0.13 um.
 
 - Boost. The charge that Cb and every capacitance on P, GF and G hold in hold is shared in track. Each capacitance is counted with the potential of its other end in hold and in track, so the gate in track is a line in VIN: 1.107 V - 0.056 VIN above the input at tt. The plan's form VIN + VDDA Cb/(Cb + Cg) is its value at VIN = 0 with every load to ground; a switch gate that swings from off to on holds the mean of its off and on capacitance.
 - Ron(VIN) is the fitted triode resistance at the boost of that input, with the source at VIN and the bulk at VSSA.
-- Gate rise (R2.3). At the start of a track after a sample at 0 and an input at VREF, the top plate lags the gate. The tool integrates the top plate through the switch (a triode slope near Vds = 0, the saturation current beyond) while the gate rises as 1 - exp(-t/tau), and takes the shortest tau that keeps the gate within VDDA - 0.05 V of the top plate at ff_hot. The rhigh length follows from tau and the gate capacitance, with the switch gate at its off value, because the switch passes through saturation while the top plate lags.
+- Gate rise (R2.3). At the start of a track after a sample at 0 and an input at VREF, the top plate lags the gate, which rises to about 2.5 V at ff_hot (the design review, R2.3). The tool integrates the top plate through the switch (a triode slope near Vds = 0, the saturation current beyond) while the gate rises as 1 - exp(-t/tau), and takes the shortest tau that keeps the gate within VDDA - 0.05 V of the top plate at ff_hot. The rhigh length follows from tau and the gate capacitance, with the switch gate at its off value, because the switch passes through saturation while the top plate lags.
 - Settling. The same integration at ss_cold, for full steps up and down, gives the time to LSB/8 per side.
 - Loop devices. MQIN and MPG carry the current that charges the switch gate through the resistor with at most 0.05 V across them at every corner. The clamps discharge G and GF with a time constant under 0.2 ns at ss_cold.
 - Search. Switch width against Cb, with Cb given as a ratio to the switch's gate capacitance: optuna's TPE sampler, seed 1, 120 trials, least area of the Cb MIM and the resistor, subject to droop at most 0.15 at every corner, the steady boost at most VDDA - 0.05 V at ff_hot, t_track at least 1.5 times the settling, and the Ron-variation SFDR at least the sampling row plus 10 dB. sizing.json keeps every trial. On the grids Cb then grows in 5 nm steps until the droop holds again.
@@ -82,11 +82,11 @@ The top plate carries 1310 fF at tt (512 units, the extracted wiring of doc/cdac
 | power-down leakage | bootstrap_leakage.sp, ff_hot | 10% | 1.30 against 1.23 nA (+5%) |
 | fault ron_without_vin | tests/faults/bootstrap_ron_without_vin.patch, `make ron` | must fail | the Ron test fails at every corner |
 
-Each comparison also runs with the prediction doubled or halved and must then fail, and a missing, non-finite or negative figure from ngspice fails its check.
+Each comparison also runs with the prediction doubled or halved and must then fail, and a missing, non-finite or negative figure from ngspice fails its check. The two wake rows are test_wake_figures_against_ngspice, the two gate rows test_gate_rise_holds_the_top_plate and test_without_the_gate_rise_control_the_switch_is_overstressed, and the device voltages test_device_voltages, all in tests/test_bootstrap_ngspice.py.
 
 ## Device voltages
 
-The stress run takes the switch and one cdac side at ff_hot through a wake from an empty Cb and discharged top plates into a track at VREF, a track at 0, a track at VREF again, and power-down. The switch's gate-to-bulk voltage, 2.45 V, is printed apart (R3.3): its bulk is the substrate, its channel is inverted at VIN, and the oxide sees only Vgs.
+The stress run takes the switch and one cdac side at ff_hot through a wake from an empty Cb and discharged top plates into a track at VREF, a track at 0, a track at VREF again, and power-down. The switch's gate-to-bulk voltage, 2.45 V, is printed apart (R3.3): its bulk is the substrate, its channel is inverted at VIN, and the oxide sees only Vgs. test_gate_to_bulk_is_apart_and_inherent keeps it out of the largest device voltage.
 
 | device | largest | when |
 |---|---|---|

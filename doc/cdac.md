@@ -29,7 +29,7 @@ The tool computes three candidates and takes the largest.
 
 The smallest MIM binds. The unit is 2.150 fF at typical, 1.953 fF at bcs and 2.346 fF at wcs, and one side holds 1100.7 fF of MIM. The formula C = 1.5 fF/um2 x area + 0.04 fF/um x perimeter, read from the kit's model files, agrees with an ngspice AC run of the kit's cap_cmim at all three corners within 0.1% (tests/test_cmim_ngspice.py). At this unit the relative sigma of a unit is 0.87%, and the behavioural loop predicts a yield of 1.0 over 200 samples against a design target of 0.99 and a limit of 0.95. kT/C would be met by a tenth of the capacitance. Mismatch is met with a factor of two in area, which is only a factor of 1.4 in sigma.
 
-The average switching energy of the monotonic scheme is 255.5 C VREF^2, or 0.79 pJ per conversion at 1.2 V, against 1363.3 C VREF^2 (4.22 pJ) for a conventional differential array. Both are computed in closed form and by enumerating every code, and the two agree.
+The average switching energy of the monotonic scheme is 255.5 C VREF^2, or 0.79 pJ per conversion at 1.2 V, against 1363.3 C VREF^2 (4.22 pJ) for a conventional differential array. Both are computed in closed form and by enumerating every code, and the two agree. The conventional figure is a differential pair of conventional arrays of 2^N C per side, with the N side switched as the complement of the P side, and a single-ended array of 2^N C gives half of it. Design of a 10-bit Asynchronous SAR ADC with Monotonic Switching prints 1365.3 C VREF^2 for it at N = 10 (section 3.2.1), and we use the enumerated 1363.3. tests/test_cdac_sizing.py holds 255.5 exactly and 1363.3 within 0.05 in test_energy, and test_energy_forms_agree finds the closed form equal to the enumeration for N = 6 to 12. tests/test_switching_energy.py holds the monotonic figure against ngspice (doc/drivers.md), and the fault conventional_energy_sum must fail it.
 
 ## Array plan
 

@@ -19,7 +19,7 @@ Each switching drops one side by VREF times the bit's share of the top plate, so
 
 ## Noise
 
-A .noise run holds the integration phase still (tail on, DA and DB at half the PMOS threshold, LA and LB at ground) at the common mode of each decision and gives the input-referred density. A transient of ten decisions at a quarter of the LSB seen at the comparator (the LSB times the attenuation of the array) gives, for each decision, the integration window (CKC rising to DA and DB reaching the cross pair's threshold), the delay to RDY and the charge drawn from VDDS. The noise of a decision is the density through a sinc of that window. The budget (rovsar.sizing.budget) is half the noise power that the 56 dB SNDR row leaves after quantisation, kT/C at its design fraction and a sampling spur at the 70 dB SFDR row: 0.61 to 0.73 mV over the corners.
+A .noise run holds the integration phase still (tail on, DA and DB at half the PMOS threshold, LA and LB at ground) at the common mode of each decision and gives the input-referred density. A transient of ten decisions at a quarter of the LSB seen at the comparator (the LSB times the attenuation of the array) gives, for each decision, the integration window (CKC rising to DA and DB reaching the cross pair's threshold), the delay to RDY and the charge drawn from VDDS. The noise of a decision is the density through a sinc of that window. We take it at every decision's own common mode because the last decisions, which set most of the noise in the code, run near 0 V, where the PMOS pair has more overdrive and more input noise. In the design review (R2.1), 0.5 mV injected read about 59 dB, while 1.1 mV near 0 V would give about 55.3 dB, under the 56 dB row. The budget (rovsar.sizing.budget) is half the noise power that the 56 dB SNDR row leaves after quantisation, kT/C at its design fraction and a sampling spur at the 70 dB SFDR row: 0.61 to 0.73 mV over the corners.
 
 | corner | noise, decision 0 to 9 (uV) | delay (ns) | charge per conversion (fC) |
 |---|---|---|---|
@@ -29,15 +29,19 @@ A .noise run holds the integration phase still (tail on, DA and DB at half the P
 
 These are the figures of `make build` run on 2026-12-25 with the power-down switch and the 1 um clamp lifts of the bootstrap (3 min 9 s on the shared 8-core machine). The charge per conversion, 2.3 pC at tt, is 0.23 uA at 100 kS/s.
 
-The check runs a noisy copy at ff_hot, the corner with the most predicted noise: every device gets a held Gaussian current (trrandom, seeded) across its channel, sized as 4kT gamma gm from its gm at the same held operating point, with gamma taken from the pair's .noise density. A fit of the decision probability over 1000 decisions at 11 input levels gives the sigma. In the whole pytest run of that build (13 min 23 s on the shared 8-core machine) it comes out 1.44 times the prediction at VREF/2 and 2.04 times near 0 V, so both cases stand as listed misses. A diagnostic run near 0 V, with an earlier timing of the check (2 ns reset, ten held values per window), gave 0.76 mV with sources on the input pair alone against 0.67 mV with every source, so the excess is the pair's own noise and the window is too long: the pair nears triode before DA and DB reach the cross pair's threshold, and the noise that comes late weighs more than a flat window gives. The next step is to take the window from the pair's impulse response to the latch, as the sensitivity runs below already do for the offset.
+The check runs a noisy copy at ff_hot, the corner with the most predicted noise: every device gets a held Gaussian current (trrandom, seeded, because ngspice puts no device noise into a transient and ngspice 45 takes no seed for trnoise) across its channel, sized as 4kT gamma gm from its gm at the same held operating point, with gamma taken from the pair's .noise density. A fit of the decision probability over 1000 decisions at 11 input levels gives the sigma. In the whole pytest run of that build (13 min 23 s on the shared 8-core machine) it comes out 1.44 times the prediction at VREF/2 and 2.04 times near 0 V. tests/test_comparator_ngspice.py allows 25% in test_noise_at_half_vref and test_noise_near_ground, so both cases stand as `rovsar:miss:comparator_noise_first_decision` and `rovsar:miss:comparator_noise_per_decision`. test_noisy_copy_sees_noise requires a fitted sigma above 0.2 of the prediction, which a copy without its sources cannot give. A diagnostic run near 0 V, with an earlier timing of the check (2 ns reset, ten held values per window), gave 0.76 mV with sources on the input pair alone against 0.67 mV with every source, so the excess is the pair's own noise and the window is too long: the pair nears triode before DA and DB reach the cross pair's threshold, and the noise that comes late weighs more than a flat window gives. The next step is to take the window from the pair's impulse response to the latch, as the sensitivity runs below already do for the offset.
+
+In the fft bench, which is not built yet, the comparator noise will enter as a bench-only held source, grounded while SAMPLE is high and renewed at each rising CKC with the rms of that decision. A coupling capacitor onto the top plate would store the noise of the sampling instant, so each decision would see the difference of two values (1.36 mV rms against 0.97 mV in a stand-in run of the design review, row 6). Every source that is read at an instant is a held trrandom source, because trnoise is interpolated linearly between its points. In the design review (R3.2), a trnoise value held at an asynchronous CKC edge kept 0.82 of its rms, and 64 values per decision would give an 8.8% standard error, so the rms of each decision is held in a static run of 1000 values. tests/test_noise_sources_ngspice.py holds this. trnoise into an RC agrees with .noise within 10%, but read at instants it gives 0.80 to 0.83 of its rms, against 1.01 for trrandom. The held source gives every decision its own rms within 10% over 1000 values per decision, for a list of test targets and for the comparator's own per-decision noise. The bench's row, check_comparator_noise_rms_pct, stays in signoff/pending until the bench is built.
 
 ## Offset
 
 The kit's statistical model draws `delvto` and `factuo` for every device (σ 2.2 mV um and 0.33 % um for PMOS). A Monte Carlo of 120 pairs (11.32 x 0.36 um, tt, seed 7), each device's current read at two gate drives, gives A_vt = 2.36 mV um and A_beta = 1.0 % um per device; the larger current-factor figure includes the drawn width and length. The pair's area follows from 1 mV of offset at the first decision.
 
-For the offset at each decision the tool steps `delvto` and `factuo` of one device of each matched pair (MINA, MCRA, MLTA, MRDA, MRLA) and reads the latch difference at the instant where a 0.2 mV input has grown it to 20 mV; the mirror device gives the opposite sign. The kit's mismatch run of 40 comparator copies (seed 7) supplies each sample's draws, and the offsets follow by superposition. The check decides one sample (copy 0, whose draws a single-copy run reproduces exactly) by bisection over transients at the first and the last decision's common mode. Both agree with the tool within the check's 20% or 0.3 mV in that run.
+For the offset at each decision the tool steps `delvto` and `factuo` of one device of each matched pair (MINA, MCRA, MLTA, MRDA, MRLA) and reads the latch difference at the instant where a 0.2 mV input has grown it to 20 mV; the mirror device gives the opposite sign. The kit's mismatch run of 40 comparator copies (seed 7) supplies each sample's draws, and the offsets follow by superposition. The check decides one sample (copy 0, whose draws a single-copy run reproduces exactly) by bisection over transients at the first and the last decision's common mode. Both agree with the tool within the check's 20% or 0.3 mV in that run (test_offset_at_the_first_decision and test_offset_at_the_last_decision of tests/test_comparator_ngspice.py).
 
-The input pair's threshold passes to the input at 1.01 to 1.02 at every decision. The cross pair's passes at 0.09 at VREF/2 and at 0.39 at 0.08 V, because there DA and DB cannot rise far past the pair's source before the cross pair turns on, and the pair's gain collapses. With the cross pair's area, this drifts the offset by up to 8.2 mV (sigma over 40 samples) between the first decision and the last, and the behavioural loop with each sample's drawn capacitors and offsets gives a linearity yield of 0.10 against the target of 0.99. It stands as `rovsar:miss:comparator_offset_yield`.
+The behavioural loop takes an offset per decision, because an offset that moves with the common mode is held by no other row. In the design review (R2.2), 2% current-factor mismatch moved it by about 3.5 mV from the first decision to the last. tests/test_sar_model.py holds the loop: a common offset shifts every transition and leaves the DNL unchanged, and a step of 1 LSB after the first decision gives 1 LSB of DNL at mid-scale.
+
+The input pair's threshold passes to the input at 1.01 to 1.02 at every decision. The cross pair's passes at 0.09 at VREF/2 and at 0.39 at 0.08 V, because there DA and DB cannot rise far past the pair's source before the cross pair turns on, and the pair's gain collapses. With the cross pair's area, this drifts the offset by up to 8.2 mV (sigma over 40 samples) between the first decision and the last, and the behavioural loop with each sample's drawn capacitors and offsets gives a linearity yield of 0.10 against the target of 0.99 (test_linearity_yield_with_offsets). It stands as `rovsar:miss:comparator_offset_yield`.
 
 Attempts recorded on the way, each with the sensitivity of the cross pair's threshold at tt from the first to the last decision:
 
@@ -55,4 +59,4 @@ The cause is the topology at a common mode near ground, not a size. A latch whos
 
 ## Not run here
 
-The checks run at one corner each (noise at ff_hot, offsets at tt). The delay and charge figures come from the tool's own transients and are not compared with a second simulation yet; the comparator bench on the extracted cell carries them with the block rows.
+The checks run at one corner each (noise at ff_hot, offsets at tt). The delay and charge figures come from the tool's own transients and are not compared with a second simulation yet; the comparator bench on the extracted cell carries them with the block rows. That includes the fault of a tail eight times too wide, which moves the charge per decision by about 19% (the design review, row 3), far inside the 10 uA of analog_current. It will be judged on block_comparator_charge, whose limit is the tool's worst-corner prediction plus a stated margin, and it stays in signoff/pending as `rovsar:fault:comparator_tail_oversized` until then.

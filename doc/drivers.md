@@ -23,7 +23,7 @@ rovsar.sizing.drivers sizes each net at the slow corner (ss_cold, VDDA = VREF = 
 
 - The NMOS takes the length that is least leaky at ff_hot (devices.lengths_um, 0.13 um here), and the PMOS the shortest length (0.13 um).
 - While a net falls, the top plate floats. The load is the net's MIM (its units at the wcs unit of 2.346 fF plus its share of the top-plate wiring, in proportion to units) in series with the rest of the top plate, including the 82.23 fF from TOP to ground. The net's wiring to ground and to its neighbours (held by their drivers) and the drain junctions of both devices are added.
-- The net must fall until its remaining error, seen at the top plate through the series divider, is LSB/8 (a quarter LSB split over both sides, LSB = 2 VREF / 1024). The fall time comes from devices.discharge_ns with the NMOS at Vgs = VDDA. The device facts are measured in ngspice over a grid of widths, so a 0.15 um device is not scaled from a wide one.
+- The net must fall until its remaining error, seen at the top plate through the series divider, is LSB/8 (a quarter LSB split over both sides, LSB = 2 VREF / 1024). The fall time comes from devices.discharge_ns with the NMOS at Vgs = VDDA. The device facts are measured in ngspice over a grid of widths, so a 0.15 um device is not scaled from a wide one. Facts measured at 1 um and scaled mispredicted the drivers' settling by 40% and their leakage by a factor of 1.9, because at 0.15 um the kit's lv devices carry 1.6 times the triode conductance per um and leak 1.9 times as much (doc/bootstrap.md).
 - The NMOS width is the smallest on a 0.01 um grid, from 0.15 um up, whose fall time times settle_margin (1.5) is at most settle_max_ns (20 ns).
 - The PMOS width is the smallest that returns the net from VSSA to the same top-plate error within t_track / 2 (125 ns), with the top plate held by the sampling switch, so the full MIM is its load. Because each device's junction loads the other's net, the two widths are sized in turn until neither moves.
 - t_settle of a bit is the slowest fall of its nets times settle_margin, rounded up to 0.1 ns.

@@ -51,6 +51,8 @@ The sizing tool sums the leakage of the record's devices at ff_hot into build/sa
 
 The budget and the bench agree within 0.1% on the total. We did not trace the per-pin differences of about 1% to single devices.
 
+The budget rests on the kit's off-current curves, which rovsar.kit measures against length at every corner. NMOS leakage rises with length in this kit (doc/bootstrap.md), so every NMOS keeps the least leaky length of its curve, 0.13 um, and only PMOS take long channels, as the header does (doc/powerdown.md). In a stand-in run of the design review (row 7), drivers drawn at L = 1 um drew 203 nA at ff_hot. tests/test_kit_ngspice.py holds one point of each curve (W = 1 um, L = 0.5 um, ff_hot) against a hand-run operating point within 10%. The budgets of the drivers and the bootstrap are held against ngspice within 10% in tests/test_drivers_ngspice.py and tests/test_bootstrap_ngspice.py (doc/drivers.md, doc/bootstrap.md).
+
 ## Header held on
 
 tests/faults/powerdown_gate_opened.patch ties the header's gate to VSSA in rovsar/netlist/templates/powerdown.spice.j2. We applied it to a copy of the project, ran `make views` and then `signoff sim signoff/sar10.toml leakage --schematic -j 2`. The header then fights the clamp and the rail rises close to VDDA.
@@ -62,6 +64,8 @@ tests/faults/powerdown_gate_opened.patch ties the header's gate to VSSA in rovsa
 | ff_hot | 236348 | 236334 | 13.8463 | 1.27892 |
 
 Both rows fail at every corner, by a factor of about 500 to 1200 on the current and 10 to 13 on the rail.
+
+signoff/sar10.toml runs the patch as two fault entries, powerdown_gate_opened_current against powerdown_current and powerdown_gate_opened_rail against block_pd_rail_v.
 
 ## Not run here
 

@@ -1,6 +1,6 @@
 # Power-down switch (powerdown)
 
-The cell powerdown makes the switched rail VSW, which feeds the comparator (its VDDS) and the clock circuits of both bootstrapped switches. A long-channel lv PMOS header connects VSW to VDDA while PD is low, and an lv NMOS clamp pulls VSW to VSSA while PD is high. The clamp gives every wake-up the same discharged start and keeps header leakage from lifting the rail in power-down. The header's gate is driven from PD through an rhigh resistor, so the header turns on slowly enough that the rail never steps up faster than the bootstrap devices tolerate. The clamp's gate is on PD directly. Every size comes from the powerdown part of build/sar10/sizing.json, which rovsar/netlist/templates/powerdown.spice.j2 reads.
+The cell powerdown makes the switched rail VSW, which feeds the comparator (its VDDS) and the clock circuits of both bootstrapped switches. A long-channel lv PMOS header connects VSW to VDDA while PD is low, and an lv NMOS clamp pulls VSW to VSSA while PD is high. The clamp gives every wake-up the same discharged start and keeps header leakage from lifting the rail in power-down. It also makes a header that is held on visible. Without a clamp, a stand-in run of the design review (row 4) drew 34 nA with the header off and 49 nA with it held on at ff_hot, both far under the 200 nA row. With the clamp, a held-on header fights it, and the leakage bench fails both powerdown_current and block_pd_rail_v (doc/leakage.md). The header's gate is driven from PD through an rhigh resistor, so the header turns on slowly enough that the rail never steps up faster than the bootstrap devices tolerate. The clamp's gate is on PD directly. Every size comes from the powerdown part of build/sar10/sizing.json, which rovsar/netlist/templates/powerdown.spice.j2 reads.
 
 The sizes and predictions below come from `PYTHONPATH=. python3 -m rovsar size specs/sar10.toml --build <scratch folder>` on the working tree, not on a commit. The ngspice figures come from the functions of rovsar.checks.powerdown that tests/test_powerdown_ngspice.py calls, run by hand on that build's record. The bootstrap record was changing in the same tree at the time, so the figures follow the bootstrap of that run (Cb 372 fF for both switches at ss_cold).
 

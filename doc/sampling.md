@@ -10,7 +10,7 @@ In each slot the input is the true sine around its own sample's instant, so the 
 
 The 64 samples are split over two transients that run at the same time, one thread each. Each starts with PD high, lowers PD at 1 ns and holds SAMPLE low for t_wake (28 ns), then takes one leading slot at the previous sample's input, which is not counted, and 32 counted slots. Each transient covers 8.7 us. The largest time step is 10 ns, and the edges set the steps around each sample. With `.options reltol=1e-5`, step limits of 25, 5 and 1 ns gave the same reads within 0.1 uV in a short run of two slots at tt, and 0.1 ns moved the difference by 0.8 uV (0.02 of the quantiser's LSB). The whole bench at ss_cold with reltol=1e-6, run by a short script with the same decks, gave 92.99 dB against 93.07 dB.
 
-A 16-bit quantiser alone gives 100 to 107 dB of SFDR on this record, depending on the gain and phase of the sine (numpy, ideal samples). A figure in that range therefore says only that the sampling network lies below the quantiser. The bench also prints the SFDR of the unquantised differences as sfdr_unquantised_db.
+We quantise at 16 bits because an ideal 10-bit quantiser alone reads only 64 to 72 dB of SFDR on 64 points (the design review, row 2), so the 70 dB row would fail with a perfect switch and a fault would fail it for the wrong reason. A 16-bit quantiser alone gives 100 to 107 dB of SFDR on this record, depending on the gain and phase of the sine (numpy, ideal samples). A figure in that range therefore says only that the sampling network lies below the quantiser. The bench also prints the SFDR of the unquantised differences as sfdr_unquantised_db.
 
 ## Results
 
@@ -52,7 +52,7 @@ tests/faults/bootstrap_cap_quarter.patch makes `rovsar views` halve the side of 
 | ss_cold | 82.12 dB | 93.07 dB |
 | ff_hot | 92.13 dB | 100.17 dB |
 
-The row does not fail at any corner, so the fault is not caught by sfdr_sampling. The boost does collapse. bootstrap_track.sp on the faulted record, run through rovsar.checks.bootstrap.run_track by a short script, gives a Ron of 5.8 kOhm at VIN = VREF at ss_cold (698 Ohm without the fault) and a gate 0.684 V above the input (0.955 V). The time constant of 7 ns still settles within the 250 ns track, and the largest Ron falls at the peaks of the sine, where the slope is zero. At 100 kS/s the third harmonic grows by about 11 dB but stays 12 dB inside the row.
+The row does not fail at any corner, so the fault is not caught by sfdr_sampling, and it stands in signoff/pending as rovsar:fault:bootstrap_cap_quarter with these figures. The boost does collapse. bootstrap_track.sp on the faulted record, run through rovsar.checks.bootstrap.run_track by a short script, gives a Ron of 5.8 kOhm at VIN = VREF at ss_cold (698 Ohm without the fault) and a gate 0.684 V above the input (0.955 V). The time constant of 7 ns still settles within the 250 ns track, and the largest Ron falls at the peaks of the sine, where the slope is zero. At 100 kS/s the third harmonic grows by about 11 dB but stays 12 dB inside the row.
 
 ## Not run
 

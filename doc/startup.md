@@ -20,7 +20,7 @@ We take the full-scale amplitude as VREF times the array's attenuation in the si
 
 The power-down lasts 4 times the slower of the two emptying times in the record, both to VDDA/10 at ss_cold: the switched rail's bound of 10.59 ns (powerdown.empty.empty_ns) and Cb's 6.91 ns (bootstrap.wake.pd_discharge_to_tenth_ns). This gives 43 ns. The factor keeps the wake well clear of the predicted crossing of the check's own limit, so a modest error in either prediction cannot decide the check.
 
-The bench exits non-zero with its reason on stderr when either Cb (v(P) - v(Q) of xdut.xswp and xdut.xswn) or the switched rail holds more than VDDA/10 as EN rises, because a wake from a charged Cb passes whatever t_wake is (R3.5). It fails in the same way when the code before the sleep lies within 2 LSB of the settled code, since the bench could not then tell a stale sample from a valid one. `enable_to_code_us` runs from the rising EN of the wake to the first rising DONE after it, and it is printed only when the code at that edge lies within 2 LSB of the settled code. Otherwise the bench prints the codes, no `enable_to_code_us`, and exits 0, so the row fails as not measured.
+The bench exits non-zero with its reason on stderr when either Cb (v(P) - v(Q) of xdut.xswp and xdut.xswn) or the switched rail holds more than VDDA/10 as EN rises, because a wake from a charged Cb passes whatever t_wake is (R3.5). Left to leakage, Cb would stay charged, since at ss_cold the off-current of about 0.1 pA/um holds its charge for seconds (the design review, R3.5). It fails in the same way when the code before the sleep lies within 2 LSB of the settled code, since the bench could not then tell a stale sample from a valid one. `enable_to_code_us` runs from the rising EN of the wake to the first rising DONE after it, and it is printed only when the code at that edge lies within 2 LSB of the settled code. Otherwise the bench prints the codes, no `enable_to_code_us`, and exits 0, so the row fails as not measured. The bench times the code and not the first DONE, because a wrong first code can come in time. In a stand-in run of the design review (row 5), Cb leaked empty in about 130 us of power-down, and the first track left the top plate 45 LSB low while DONE still came within 1 us.
 
 The run ends shortly after that DONE. A host at 100 kS/s gives its next CLK 10 us after EN, so any later DONE lies far past the 2 us row anyway.
 

@@ -70,7 +70,7 @@ tests/faults/bootstrap_clamp_without_cascode.patch removes MGCS, MLS, MGCF and M
 | vmax of MGDS | 1.415 V | 2.493 V |
 | run time | 37.2 s | 30.5 s |
 
-The design and the fault both miss the row. Until the design meets 1.32 V, the row alone cannot tell the fault from the design.
+The design and the fault both miss the row. Until the design meets 1.32 V, the row alone cannot tell the fault from the design. The fault therefore stands in signoff/pending as rovsar:fault:clamp_without_cascode with its figure, and no fault entry runs it.
 
 ## Open
 
