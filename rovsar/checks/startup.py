@@ -117,8 +117,15 @@ def schedule(timing_ns, decision_delay_ns, resolution_bits, wait_ns):
 
 
 # DECKS
-def _header_lines(title, header, netlist, bridge):
-    return [f"* startup: {title}\n", f".include {header}\n", f".include {netlist}\n", f".include {bridge}\n"]
+def _opening_lines(title, includes, vdd_v, input_lines, en, clk, stop_ns, resolution_bits):
+    """The deck up to the first DONE: the included files, the supplies, inputs, EN and CLK, sar10 with its logic,
+    and the transient run."""
+    lines = [f"* startup: {title}\n", *(f".include {path}\n" for path in includes)]
+    lines += ["\n* SOURCES\n", f"VDDA VDDA 0 {vdd_v}\n", f"VREF VREF 0 {vdd_v}\n", *input_lines]
+    lines += [f"VEN EN 0 {en}\n", f"VCLK CLK 0 {clk}\n"]
+    lines += ["\n* DUT\n", *bench.macro_lines(resolution_bits, vdd_v, with_logic=True)]
+    return lines + ["\n* CONTROL\n", ".control\n", f"tran {MAX_STEP_NS}n {stop_ns:.3f}n 0 {MAX_STEP_NS}n\n",
+                    f"meas tran done_first when v(DONE)={vdd_v / 2} rise=1\n"]
 
 
 def _pulse(times_ns, vdd_v):
@@ -151,21 +158,22 @@ def _dout_lines(prefix, at, resolution_bits):
     return [f"meas tran {prefix}{bit} find v(DOUT{bit}) at={at}\n" for bit in range(resolution_bits - 1, -1, -1)]
 
 
+def _closing_lines(second, resolution_bits):
+    """DOUT at the first rising DONE and at the one measured as done_<second>, and the end of the deck."""
+    return (_dout_lines("first", "$&done_first", resolution_bits)
+            + _dout_lines(second, f"$&done_{second}", resolution_bits) + [".endc\n", ".end\n"])
+
+
 def main_deck(header, netlist, bridge, vdd_v, before_v, after_v, plan, resolution_bits):
     """Conversion at before_v from wake, power-down with the input stepping to after_v, then a wake with CLK."""
     half = vdd_v / 2
     en = _pulse([(START_NS, 1), (plan.sleep_ns, 0), (plan.wake_ns, 1)], vdd_v)
     clk = _pulse([(START_NS, 1), (START_NS + CLK_HIGH_NS, 0), (plan.wake_ns, 1), (plan.wake_ns + CLK_HIGH_NS, 0)],
                  vdd_v)
-    lines = _header_lines("convert, power down, wake with a new input", header, netlist, bridge)
-    lines += ["\n* SOURCES\n", f"VDDA VDDA 0 {vdd_v}\n", f"VREF VREF 0 {vdd_v}\n"]
-    lines += _input_lines(vdd_v, after_v, before_v, plan.sleep_ns + STEP_DELAY_NS)
-    lines += [f"VEN EN 0 {en}\n", f"VCLK CLK 0 {clk}\n"]
-    lines += ["\n* DUT\n", *bench.macro_lines(resolution_bits, vdd_v, with_logic=True)]
+    lines = _opening_lines("convert, power down, wake with a new input", (header, netlist, bridge), vdd_v,
+                           _input_lines(vdd_v, after_v, before_v, plan.sleep_ns + STEP_DELAY_NS), en, clk,
+                           plan.stop_ns, resolution_bits)
     lines += [
-        "\n* CONTROL\n", ".control\n",
-        f"tran {MAX_STEP_NS}n {plan.stop_ns:.3f}n 0 {MAX_STEP_NS}n\n",
-        f"meas tran done_first when v(DONE)={half} rise=1\n",
         f"meas tran sleep_at when v(EN)={half} fall=1\n",
         f"meas tran wake_at when v(EN)={half} rise=2\n",
         f"meas tran done_wake when v(DONE)={half} rise=2\n",
@@ -177,10 +185,7 @@ def main_deck(header, netlist, bridge, vdd_v, before_v, after_v, plan, resolutio
         f"meas tran boost_n_v find boost_n at={plan.wake_ns:.3f}n\n",
         f"meas tran rail_v find v(xdut.vsw) at={plan.wake_ns:.3f}n\n",
     ]
-    lines += _dout_lines("first", "$&done_first", resolution_bits)
-    lines += _dout_lines("wake", "$&done_wake", resolution_bits)
-    lines += [".endc\n", ".end\n"]
-    return "".join(lines)
+    return "".join(lines + _closing_lines("wake", resolution_bits))
 
 
 def settled_deck(header, netlist, bridge, vdd_v, input_diff_v, plan, resolution_bits):
@@ -189,22 +194,13 @@ def settled_deck(header, netlist, bridge, vdd_v, input_diff_v, plan, resolution_
     en = _pulse([(START_NS, 1)], vdd_v)
     clk = _pulse([(START_NS, 1), (START_NS + CLK_HIGH_NS, 0), (plan.again_ns, 1), (plan.again_ns + CLK_HIGH_NS, 0)],
                  vdd_v)
-    lines = _header_lines("two conversions of one input, no power-down", header, netlist, bridge)
-    lines += ["\n* SOURCES\n", f"VDDA VDDA 0 {vdd_v}\n", f"VREF VREF 0 {vdd_v}\n"]
-    lines += _input_lines(vdd_v, input_diff_v)
-    lines += [f"VEN EN 0 {en}\n", f"VCLK CLK 0 {clk}\n"]
-    lines += ["\n* DUT\n", *bench.macro_lines(resolution_bits, vdd_v, with_logic=True)]
+    lines = _opening_lines("two conversions of one input, no power-down", (header, netlist, bridge), vdd_v,
+                           _input_lines(vdd_v, input_diff_v), en, clk, plan.settled_stop_ns, resolution_bits)
     lines += [
-        "\n* CONTROL\n", ".control\n",
-        f"tran {MAX_STEP_NS}n {plan.settled_stop_ns:.3f}n 0 {MAX_STEP_NS}n\n",
-        f"meas tran done_first when v(DONE)={half} rise=1\n",
         f"meas tran again_at when v(CLK)={half} rise=2\n",
         f"meas tran done_again when v(DONE)={half} rise=2\n",
     ]
-    lines += _dout_lines("first", "$&done_first", resolution_bits)
-    lines += _dout_lines("again", "$&done_again", resolution_bits)
-    lines += [".endc\n", ".end\n"]
-    return "".join(lines)
+    return "".join(lines + _closing_lines("again", resolution_bits))
 
 
 # READING THE RUNS

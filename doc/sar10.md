@@ -28,7 +28,7 @@ The delays come from build/sar10/sar_timing.vh, which `rovsar size` writes from 
 | t_settle, bits 8 to 0 | drivers.bits, at ss_cold with 1.5 times margin | 9.3, 9.2, 9.3, 5.3, 3.2, 2.1, 1.5, 1.1, 0.6 ns |
 | t_setup | logic.t_setup_ns of the spec | 20 ns |
 
-The logic runs in Icarus Verilog for its own tests and in ngspice through d_cosim. `make logic` builds build/sar10/sar_logic.so with ngspice's vlnggen script, run from the command line with Verilator's `--timing`, so the delays act inside ngspice. ngspice 45's verilator_shim.cpp frees the Verilator context at the end of its setup call and reads it at every step afterwards (valgrind counted 8182 invalid reads and writes in a short deck). The Makefile therefore builds from a copy of the shim that keeps the context, and the same deck then shows no invalid read or write. benches/sar_logic.spice wraps the library with bridges for any deck.
+The logic runs in Icarus Verilog for its own tests and in ngspice through d_cosim. `make logic` builds build/sar10/sar_logic.so with ngspice's vlnggen script, run from the command line with Verilator's `--timing`, so the delays act inside ngspice. ngspice 45's verilator_shim.cpp frees the Verilator context at the end of its setup call and reads it at every step afterwards (valgrind counted 8182 invalid reads and writes in a short deck). The Makefile therefore builds from a copy of the shim that keeps the context, and the same deck then shows no invalid read or write. benches/sar_logic.spice wraps the library with bridges for any deck. ngspice folds netlist text, and the values that `set` gives in .spiceinit, to lower case. Under a folder with capitals the absolute path of the library in a deck named no file, and the absolute sourcepath of the shim copy named none either, so vlnggen silently took the stock shim. Every deck therefore names the library as ./sar_logic.so, a link that the run folder holds to build/sar10/sar_logic.so, and the build's .spiceinit puts the shim copy on the sourcepath as ./shim; the Makefile stops when the build's dependency file names any other verilator_shim.cpp. tests/test_sar_logic_dcosim.py converts through a copy of the build in a folder named Build_Copy, and shows that a deck naming the library by its path there fails.
 
 The logic tests (tests/test_sar_logic.py) run full conversions of the codes 0, 1, 255, 256, 511, 512, 767, 768, 1022 and 1023 against a behavioural comparator and array, a CLK edge during a conversion, EN falling in each phase of a conversion, and a convert, sleep and wake sequence. A checker reads the trace and holds every wait against the record: the wake, the track, each t_settle and the setup time of DOUT before every rising DONE. In test_host_never_reads_the_old_code_after_wake a CLK comes with EN or inside the wake wait, and no rising DONE may show the code from before the sleep, with DONE low from EN until the new code. In test_en_falls_during_a_conversion EN falls in each phase, and DONE must fall while DOUT keeps its code. Two planted patches, a t_settle 1 ps short and DONE on the same edge as DOUT (tests/cases/sar_logic_done_with_dout.patch), must each be reported by the checker in test_planted_timing_bug_is_caught. Verilator runs the same bench and gives the same trace. tests/test_sar_logic_dcosim.py converts three inputs through d_cosim with a behavioural array.
 
