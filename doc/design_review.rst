@@ -94,7 +94,7 @@ in signoff/pending.
      - switch gate leads its top plate by nearly 2 VDDA at the start of a track
      - high
      - rhigh resistor before the switch gate, lead at most VDDA - 0.05 V at ff_hot
-     - ``tests/test_bootstrap_ngspice.py::test_gate_rise_holds_the_top_plate``, ff_hot: 1.265 V
+     - ``tests/test_bootstrap_ngspice.py::test_gate_rise_holds_the_top_plate``, ff_hot: 1.284 V
        against 1.270 V predicted (doc/bootstrap.md).
    * - R2.4
      - DONE undefined through sleep and wake
@@ -130,7 +130,7 @@ in signoff/pending.
      - medium
      - each Cb emptied by its own cascoded NMOS clamp in power-down
      - ``tests/test_bootstrap_ngspice.py::test_wake_figures_against_ngspice``, ss_cold: emptied to
-       VDDA/10 in 6.95 ns against 6.07 ns predicted (doc/bootstrap.md).
+       VDDA/10 in 7.93 ns against 6.91 ns predicted (doc/bootstrap.md).
    * - B1
      - clamp cascode carries the boosted gate at the hold edge
      - medium

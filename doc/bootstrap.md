@@ -2,7 +2,7 @@
 
 The cell bootstrap is the sampling switch of one input. It is the classic bootstrapped NMOS switch: in hold the boost capacitor Cb is charged to the switched rail VSW while the switch gate sits at VSSA, and in track Cb is put between the input and the switch gate, so the gate rides at VIN plus nearly VDDA and the switch resistance barely moves with the input (Design of a 10-bit Asynchronous SAR ADC with Monotonic Switching, section 3.2.3). Every size comes from the bootstrap part of build/sar10/sizing.json, which rovsar/netlist/templates/bootstrap.spice.j2 reads.
 
-All figures below come from `make build` on commit 845cdfa and from the runs of rovsar.checks.bootstrap that tests/test_bootstrap_ngspice.py makes, run on that commit by a short script with the same calls.
+The sizes and predictions below come from `make build` in the clean clone of commit 12053dd whose `.ci/run` doc/flow_times.md records (its sizing.json is the same bytes as at commit 7b592ea). The ngspice figures are the runs of rovsar.checks.bootstrap that tests/test_bootstrap_ngspice.py makes, on that record, made by a short uncommitted script with the same calls (run_track at every corner, run_timing at ss_cold, run_leakage and run_stress at ff_hot), which printed each figure.
 
 ## Ports
 
@@ -40,44 +40,44 @@ The gate clamps are cascoded with their gates at VDDA. At ff_hot with VIN = 1.32
 
 rovsar.sizing.kit_facts measures the lv devices in ngspice at every corner of the spec: the off-current per um against length (0.13 to 2 um), and, at the chosen lengths and over widths from 0.15 to 16 um, the triode conductance at 25 bias points (fitted to beta Vov/(1 + theta Vov) with Vth = Vth0 + gamma (sqrt(phi + Vsb) - sqrt(phi)), within 8%), the saturation current, the gate capacitance on and off, the junction capacitance and the off-current. The conductance per um at 0.15 um is 1.6 times that at 1 um in this kit, and the leakage per um 1.9 times, so every figure is taken at the device's own width (doc/drivers.md gives what scaling from 1 um cost). tests/test_kit_facts.py holds the triode conductance and the saturation current of an NMOS at W = 4 um against hand-run operating points within 10%. NMOS leakage rises with length here (1.9 nA/um at 0.13 um, 13 nA/um at 0.5 um at ff_hot), so every device keeps 0.13 um.
 
-- Boost. The charge that Cb and every capacitance on P, GF and G hold in hold is shared in track. Each capacitance is counted with the potential of its other end in hold and in track, so the gate in track is a line in VIN: 1.107 V - 0.056 VIN above the input at tt. The plan's form VIN + VDDA Cb/(Cb + Cg) is its value at VIN = 0 with every load to ground; a switch gate that swings from off to on holds the mean of its off and on capacitance.
+- Boost. The charge that Cb and every capacitance on P, GF and G hold in hold is shared in track. Each capacitance is counted with the potential of its other end in hold and in track, so the gate in track is a line in VIN: 1.116 V - 0.062 VIN above the input at tt. The plan's form VIN + VDDA Cb/(Cb + Cg) is its value at VIN = 0 with every load to ground; a switch gate that swings from off to on holds the mean of its off and on capacitance.
 - Ron(VIN) is the fitted triode resistance at the boost of that input, with the source at VIN and the bulk at VSSA.
 - Gate rise (R2.3). At the start of a track after a sample at 0 and an input at VREF, the top plate lags the gate, which rises to about 2.5 V at ff_hot (the design review, R2.3). The tool integrates the top plate through the switch (a triode slope near Vds = 0, the saturation current beyond) while the gate rises as 1 - exp(-t/tau), and takes the shortest tau that keeps the gate within VDDA - 0.05 V of the top plate at ff_hot. The rhigh length follows from tau and the gate capacitance, with the switch gate at its off value, because the switch passes through saturation while the top plate lags.
 - Settling. The same integration at ss_cold, for full steps up and down, gives the time to LSB/8 per side.
 - Loop devices. MQIN and MPG carry the current that charges the switch gate through the resistor with at most 0.05 V across them at every corner. The clamps discharge G and GF with a time constant under 0.2 ns at ss_cold.
 - Search. Switch width against Cb, with Cb given as a ratio to the switch's gate capacitance: optuna's TPE sampler, seed 1, 120 trials, least area of the Cb MIM and the resistor, subject to droop at most 0.15 at every corner, the steady boost at most VDDA - 0.05 V at ff_hot, t_track at least 1.5 times the settling, and the Ron-variation SFDR at least the sampling row plus 10 dB. sizing.json keeps every trial. On the grids Cb then grows in 5 nm steps until the droop holds again.
-- Wake and power-down. t_wake is the rail's budget of 300 ns plus twice the precharge of an empty Cb to 1% of VDDA at ss_cold. In power-down the clamp MPC, MPD and MCHG (whose source is then Cb and whose gate is at VSSA) empty Cb (R3.5). Leakage is budgeted device by device at ff_hot from the net levels in power-down.
+- Wake and power-down. t_wake is the predicted rise of the switched rail (doc/powerdown.md) plus twice the precharge of an empty Cb to 1% of VDDA at ss_cold, rounded up to a whole ns. In power-down the clamp MPC, MPD and MCHG (whose source is then Cb and whose gate is at VSSA) empty Cb (R3.5). Leakage is budgeted device by device at ff_hot from the net levels in power-down.
 
 ## Sizes
 
 | quantity | value | set by |
 |---|---|---|
-| switch MS | 3.07 / 0.13 um | search (trial 108 of 120; 39 trials feasible) |
-| Cb | 9.85 um square, 147.1 fF at tt | search and the droop |
-| rise resistor | rhigh 0.5 x 39.54 um: 84 kOhm at ff_hot, 128 at tt, 187 at ss_cold | 1.27 V at ff_hot |
-| MQIN, MPG | 0.77 and 1.13 um | 0.05 V while the gate charges |
-| every other device | 0.15 um | minimum; the clamps meet 0.2 ns with it |
-| area of Cb and resistor | 116.8 um2 | objective |
+| switch MS | 2.45 / 0.13 um | search (trial 110 of 120; 39 trials feasible) |
+| Cb | 10.53 um square, 168.0 fF at tt | search and the droop |
+| rise resistor | rhigh 0.5 x 44.70 um: 95 kOhm at ff_hot, 145 at tt, 211 at ss_cold | 1.27 V at ff_hot |
+| MQIN, MPG | 0.66 and 0.93 um | 0.05 V while the gate charges |
+| every other device | 0.15 um wide; MLS and MLF 1 um long, the rest 0.13 um | minimum; the clamps meet 0.2 ns with it |
+| area of Cb and resistor | 133.2 um2 | objective |
 
 | corner | Cg on P, GF, G | boost at VIN = 0 / VREF | droop | rise tau | Ron at 0 / VREF/2 / VREF |
 |---|---|---|---|---|---|
-| tt | 12.6 fF | 1.107 / 1.039 V | 0.134 | 0.79 ns | 239 / 296 / 372 Ohm |
-| ss_cold | 12.5 fF | 1.004 / 0.949 V | 0.122 | 1.13 ns | 297 / 399 / 544 Ohm |
-| ff_hot | 12.9 fF | 1.205 / 1.123 V | 0.149 | 0.52 ns | 233 / 270 / 316 Ohm |
+| tt | 14.4 fF | 1.116 / 1.041 V | 0.132 | 1.01 ns | 300 / 376 / 477 Ohm |
+| ss_cold | 14.2 fF | 1.012 / 0.951 V | 0.120 | 1.45 ns | 376 / 508 / 701 Ohm |
+| ff_hot | 14.6 fF | 1.217 / 1.125 V | 0.148 | 0.67 ns | 293 / 341 / 403 Ohm |
 
-The top plate carries 1310 fF at tt (512 units, the extracted wiring of doc/cdac.md and the switch's drain). The settling to LSB/8 takes 8.2 ns at ss_cold against a track of 250 ns. The Ron-variation SFDR is 113 dB at ss_cold and higher at the other corners: at 48 kHz the first-order lag of a 1 ns time constant is far below the row, and it leaves out charge injection and the mismatch between the sides, which the sampling bench will hold. t_wake is 321 ns, the precharge 10.1 ns, the recharge after a track 3.7 ns and the emptying to VDDA/10 in power-down 6.1 ns. The leakage from VDDA in power-down is 1.23 nA (MINVN 0.53 nA and MYL 0.71 nA).
+The top plate carries 1310 fF at tt (512 units, the extracted wiring of doc/cdac.md and the switch's drain). The settling to LSB/8 takes 10.5 ns at ss_cold against a track of 250 ns. The Ron-variation SFDR is 110 dB at ss_cold and higher at the other corners: at 48 kHz the first-order lag of a 1 ns time constant is far below the row, and it leaves out charge injection and the mismatch between the sides, which the sampling bench will hold. t_wake is 28 ns, the precharge 11.5 ns, the recharge after a track 4.2 ns and the emptying to VDDA/10 in power-down 6.9 ns. The leakage from VDDA in power-down is 1.23 nA (MINVN 0.53 nA and MYL 0.71 nA).
 
 ## Checks against ngspice
 
 | check | bench | tolerance | result |
 |---|---|---|---|
-| Ron over VIN in track | bootstrap_track.sp, every corner | 15% | within 3.6% (ss_cold at VREF: 563 against 544 Ohm) |
-| gate minus VIN in track | same runs | 10% | within 1.4% |
-| Cb precharge from empty | bootstrap_timing.sp, ss_cold | 25% | 11.50 against 10.07 ns (+14%) |
-| Cb emptied in power-down | same run | 25% | 6.95 against 6.07 ns (+15%) |
-| top-plate settling | same run, cdac schematic | 25% | 8.77 against 8.19 ns (+7%) |
-| gate over top plate | bootstrap_stress.sp, ff_hot | 0.05 V of the prediction, at most VDDA | 1.265 against 1.270 V |
-| the same without the rise resistor | same bench, resistor shorted | must overstress | 2.148 V from gate to top plate |
+| Ron over VIN in track | bootstrap_track.sp, every corner | 15% | within 1.5% (ss_cold at VREF/2: 501 against 508 Ohm) |
+| gate minus VIN in track | same runs | 10% | within 0.5% |
+| Cb precharge from empty | bootstrap_timing.sp, ss_cold | 25% | 13.12 against 11.47 ns (+14%) |
+| Cb emptied in power-down | same run | 25% | 7.93 against 6.91 ns (+15%) |
+| top-plate settling | same run, cdac schematic | 25% | 9.87 ns (the step down) against 10.52 ns (-6%) |
+| gate over top plate | bootstrap_stress.sp, ff_hot | 0.05 V of the prediction, at most VDDA | 1.284 against 1.270 V |
+| the same without the rise resistor | same bench, resistor shorted | must overstress | 2.124 V from gate to top plate |
 | device voltages | same bench | 1.32 V | missed: 1.816 V (listed) |
 | power-down leakage | bootstrap_leakage.sp, ff_hot | 10% | 1.30 against 1.23 nA (+5%) |
 | fault ron_without_vin | tests/faults/bootstrap_ron_without_vin.patch, `make ron` | must fail | the Ron test fails at every corner |
@@ -102,7 +102,7 @@ The first two rows come from the clamp itself. A cascode with its gate at VDDA c
 
 ## Clamp study
 
-For the stress row we tried nine changes of the gate discharge and of the Cb bottom in a copy of the project at commit da5af04, each run through benches/bootstrap_stress.sp at ff_hot on the record of that build (MS 2.45 / 0.13 um, Cb 10.53 um square; later issues changed the sizes in the table above). The study's scripts ran in that copy only and are not committed; the figures are the largest device voltage of each run.
+For the stress row we tried nine changes of the gate discharge and of the Cb bottom in a copy of the project at commit da5af04, each run through benches/bootstrap_stress.sp at ff_hot on the record of that build (MS 2.45 / 0.13 um, Cb 10.53 um square, the sizes of the table above). The study's scripts ran in that copy only and are not committed; the figures are the largest device voltage of each run.
 
 | # | change | largest | what limited it |
 |---|---|---|---|
