@@ -2,7 +2,7 @@
 
 The cell bootstrap is the sampling switch of one input. It is the classic bootstrapped NMOS switch: in hold the boost capacitor Cb is charged to the switched rail VSW while the switch gate sits at VSSA, and in track Cb is put between the input and the switch gate, so the gate rides at VIN plus nearly VDDA and the switch resistance barely moves with the input (Design of a 10-bit Asynchronous SAR ADC with Monotonic Switching, section 3.2.3). Every size comes from the bootstrap part of build/sar10/sizing.json, which rovsar/netlist/templates/bootstrap.spice.j2 reads.
 
-The sizes and predictions below come from `make build` in the clean clone of commit 12053dd whose `.ci/run` doc/flow_times.md records (its sizing.json is the same bytes as at commit 7b592ea). The ngspice figures are the runs of rovsar.checks.bootstrap that tests/test_bootstrap_ngspice.py makes, on that record, made by a short uncommitted script with the same calls (run_track at every corner, run_timing at ss_cold, run_leakage and run_stress at ff_hot), which printed each figure.
+The sizes and predictions below come from `make build` in a clean clone of commit 12053dd. Its sizing.json is the same bytes as the record of commit 7b592ea and of the `.ci/run` of commit f58c50e that doc/flow_times.md records. The ngspice figures are the runs of rovsar.checks.bootstrap that tests/test_bootstrap_ngspice.py makes, on that record, made by a short uncommitted script with the same calls (run_track at every corner, run_timing at ss_cold, run_leakage and run_stress at ff_hot), which printed each figure.
 
 ## Ports
 

@@ -76,3 +76,8 @@ The bench times of that run, from signoff's logs (build/signoff/sar10/spec/BENCH
 | startup | ff_hot | 48 s | 45.5 and 36.9 s |
 
 The wall time of a corner runs from signoff's command line to the last line of the bench's log; the leakage time at tt includes signoff's start of the first leakage run.
+
+## Runs under a folder named with capitals
+
+The whole `.ci/run` of commit f58c50e in a clean clone at /tmp/CapsFinal/Rovsar, with HOME empty and pinned by `taskset -c 2,3`, took 12 min 23 s: `rovsar size` and the views, 1364 tests in 292 s, the spec check with the four benches at three corners in 153 s and the eight faults in 200 s. It ended in SIGNOFF OPEN on the spec and rebuilt rows of signoff/pending, as before. Two other clean runs went at the same time on other cores: the same commit at /tmp/lowfinal/rovsar (13 min 15 s on cores 4 and 5, which a test helper shared for its last minutes) and commit 7b592ea at /tmp/before/rovsar (12 min 44 s on cores 0 and 1), while short ngspice runs took cores 6 and 7. All three sized the same sizing.json, byte for byte, and printed the same 231 figures of the sampling, stress, leakage and start-up benches at tt, ss_cold and ff_hot (every line of the form `name = number` in build/signoff/sar10/spec/BENCH/CORNER/command.log, other than run times).
+
