@@ -76,7 +76,8 @@ in signoff/pending.
      - CI time table was guessed
      - medium
      - the table is a set of targets, and each issue records measured times
-     - doc/flow_times.md, whole ``.ci/run`` of commit ee4ead3 on two cores: 21 min 16 s.
+     - doc/flow_times.md, whole ``.ci/run`` of commit f58c50e under a folder named with capitals,
+       on two cores: 12 min 23 s.
    * - R2.1
      - comparator noise sized at VREF/2 only
      - high
