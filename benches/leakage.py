@@ -5,14 +5,23 @@ from rovsar import sim
 from rovsar.checks import bench, leakage
 
 
+def _log(folder):
+    return (folder / "leakage.console").read_text(errors="replace") + (folder / "leakage.log").read_text(errors="replace")
+
+
 def main():
     setup = bench.environment()
     start = time.monotonic()
+    bits = setup.spec.resolution_bits
     folder = setup.folder / "op"
-    text = leakage.deck(setup.header, setup.netlist, setup.vdd_v, setup.spec.resolution_bits)
-    printed = sim.run(text, folder, "leakage")
-    leakage.direct_op((folder / "leakage.console").read_text(errors="replace")
-                      + (folder / "leakage.log").read_text(errors="replace"), str(folder))
+    printed = sim.run(leakage.deck(setup.header, setup.netlist, setup.vdd_v, bits), folder, "leakage")
+    if leakage.fell_back(_log(folder)):
+        # the direct solution failed from ngspice's own start; a shunted run gives it another
+        first = sim.run_values(leakage.deck(setup.header, setup.netlist, setup.vdd_v, bits, shunt=True),
+                               setup.folder / "start", "leakage")
+        folder = setup.folder / "restart"
+        printed = sim.run(leakage.deck(setup.header, setup.netlist, setup.vdd_v, bits, first), folder, "leakage")
+    leakage.direct_op(_log(folder), str(folder))
     figures = leakage.figures(printed, str(folder))
 
     for name in ("powerdown_current_na", "vdda_na", "vref_na"):

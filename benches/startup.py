@@ -54,7 +54,7 @@ def main():
 
     # FIGURES
     enable_to_done_us = (done_wake - wake_at) * 1e6
-    hand_ns = startup.hand_ns(delays, decision, bits)
+    hand_ns = startup.hand_ns(delays, startup.decision_delays_ns(record, corner.name), bits)
     print(f"powerdown_wait_ns = {plan.wake_ns - plan.sleep_ns:.1f}")
     print(f"boost_p_at_sleep_v = {full_p:.4f}")
     print(f"boost_n_at_sleep_v = {full_n:.4f}")

@@ -2,11 +2,11 @@ Design review
 =============
 
 Rows 1 to 10 are the cases of the first review of the sar10 plan, R2.1 to R2.4 those of the second
-review and R3.1 to R3.5 those of the review of the changed plan (the design review, sections of the
-same names). B1 to B5 came up in the ngspice runs of the bootstrap while it was built. Each row
-names the test or run that covers the case and the figure that decides it, and the design note that
-gives the account where there is one. A row whose part is not built yet names the item that holds it
-in signoff/pending.
+review, R3.1 to R3.5 those of the review of the changed plan and R4.1 to R4.5 those of the review of
+the comparator and fft changes (the design review, sections of the same names). B1 to B5 came up in
+the ngspice runs of the bootstrap while it was built. Each row names the test or run that covers the
+case and the figure that decides it, and the design note that gives the account where there is one.
+A row whose part is not built yet names the item that holds it in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -81,16 +81,16 @@ in signoff/pending.
    * - R2.1
      - comparator noise sized at VREF/2 only
      - high
-     - noise from .noise at each decision's common mode, checked at VREF/2 and near 0 V
-     - ``tests/test_comparator_ngspice.py::test_noise_near_ground``, ff_hot: 2.04 times the
+     - noise from .noise at each decision's common mode, over the pair's own integration window
+     - ``tests/test_comparator_ngspice.py::test_noise_near_ground``, ff_hot: 1.50 times the
        prediction against 25%, missed as ``rovsar:miss:comparator_noise_per_decision``
        (doc/comparator.md).
    * - R2.2
      - offset moves with the common mode under mismatch
      - high
      - each mismatch sample's offset at every decision enters the behavioural loop
-     - ``tests/test_comparator_ngspice.py::test_linearity_yield_with_offsets``: yield 0.10 against
-       0.99, missed as ``rovsar:miss:comparator_offset_yield`` (doc/comparator.md).
+     - ``tests/test_comparator_ngspice.py::test_linearity_yield_with_offsets``: 40 of 40 kit
+       samples pass; the numpy prediction is under R4.5 (doc/comparator.md).
    * - R2.3
      - switch gate leads its top plate by nearly 2 VDDA at the start of a track
      - high
@@ -106,8 +106,9 @@ in signoff/pending.
    * - R3.1
      - ngspice puts no device noise into a transient
      - high
-     - noisy comparator copy with a held source of 4kT gamma gm across each channel
-     - ``tests/test_comparator_ngspice.py::test_noisy_copy_sees_noise``, ff_hot: 1.44 times the
+     - noisy comparator copy with a held source of 4kT gamma gm across each channel, following
+       the device's current
+     - ``tests/test_comparator_ngspice.py::test_noisy_copy_sees_noise``, ff_hot: 1.49 times the
        prediction at VREF/2, against at least 0.2 (doc/comparator.md).
    * - R3.2
      - trnoise read at an instant loses part of its rms
@@ -132,6 +133,39 @@ in signoff/pending.
      - each Cb emptied by its own cascoded NMOS clamp in power-down
      - ``tests/test_bootstrap_ngspice.py::test_wake_figures_against_ngspice``, ss_cold: emptied to
        VDDA/10 in 7.93 ns against 6.91 ns predicted (doc/bootstrap.md).
+   * - R4.1
+     - pair's gate charge in track digitised with the input
+     - high
+     - gate charge against VIN measured in track, third harmonic predicted, at most -80 dBc
+     - comparator sizing at every corner, tt: -80.5 dBc; ``tests/test_gate_charge.py::
+       test_third_harmonic_of_the_pair`` holds it against a cubic fit within 1 dB
+       (doc/comparator.md).
+   * - R4.2
+     - drains reach the latch threshold only with the pair in triode
+     - high
+     - long latch inputs; room at least 0.15 V and gds/gm at most 0.05 at the trip
+     - ``tests/test_comparator_ngspice.py::test_sizing_bound``: room 0.184 V; gds/gm 0.1901 at
+       ff_hot, missed as ``rovsar:miss:comparator_gds_over_gm`` (doc/comparator.md).
+   * - R4.3
+     - first decision at ss_cold with the tail in triode, checked only with an ideal supply
+     - medium
+     - check with floating plates, the released common source and the rail through the header
+     - ``tests/test_comparator_ngspice.py::test_first_decision_in_place``, ss_cold: gm/Id spread
+       2.00 against 2, missed as ``rovsar:miss:comparator_gm_over_id_in_place``
+       (doc/comparator.md).
+   * - R4.4
+     - CI stages do not add up; each ns per decision lengthens the fft period
+     - high
+     - comparator delay at ss_cold at most 8 ns per decision; every bench's time recorded
+     - ``tests/test_comparator_ngspice.py::test_sizing_bound``, ss_cold: 7.27 ns; whole
+       ``.ci/run`` in doc/flow_times.md.
+   * - R4.5
+     - 40 samples cannot resolve a yield of 0.99
+     - medium
+     - 10^4 numpy draws through the sensitivities size the comparator; the 40 kit samples check
+     - ``tests/test_comparator_ngspice.py::test_predicted_yield``: 0.9773 of 10000 draws against
+       0.99, missed as ``rovsar:miss:comparator_predicted_yield``; 40 of 40 kit samples pass
+       (doc/comparator.md).
    * - B1
      - clamp cascode carries the boosted gate at the hold edge
      - medium

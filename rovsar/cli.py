@@ -43,7 +43,7 @@ def sizing(spec_path, runs):
     devices = characterise(spec, runs)
     bootstrap = size_bootstrap(spec, cdac, facts, devices)
     drivers = size_drivers(spec, cdac, facts, devices, bootstrap["timing"]["t_track_ns"])
-    comparator = size_comparator(spec, cdac, facts, bootstrap, devices, runs)
+    comparator = size_comparator(spec, cdac, facts, bootstrap, drivers, runs)
     powerdown = size_powerdown(spec, facts, devices, bootstrap, comparator, drivers, runs)
     bootstrap["wake"] = wake_with_rail(spec, bootstrap["wake"], powerdown["rise"]["rise_ns"],
                                        "powerdown.rise.rise_ns")
@@ -74,6 +74,7 @@ def write_views(sized, folder):
     (folder / "bootstrap.spice").write_text(netlist.render("bootstrap", bootstrap=record["bootstrap"]))
     (folder / "drivers.spice").write_text(netlist.render("drivers", drivers=record["drivers"]))
     (folder / "comparator.spice").write_text(netlist.render("comparator", comparator=record["comparator"]))
+    (folder / "comparator.txt").write_text(record["comparator"]["report"])
     (folder / "powerdown.spice").write_text(netlist.render("powerdown", powerdown=record["powerdown"]))
     cells = [(folder / f"{cell}.spice").read_text() for cell in ("cdac", "drivers", "bootstrap", "comparator",
                                                                   "powerdown")]
@@ -165,6 +166,7 @@ def main(argv=None):
     unit = record["cdac"]["unit"]
     print(f"rovsar: {record['name']}: unit {unit['w_um']} x {unit['l_um']} um, {unit['c_ff']:.3f} fF "
           f"({record['cdac']['binding']} binds), views in {Path(arguments.build) / record['name']}")
+    print(record["comparator"]["report"], end="")
     return 0
 
 

@@ -206,3 +206,57 @@ def corner_header(corner, kit=DEFAULT_KIT, pdk_root=None):
             f".lib {models}/cornerCAP.lib cap_{corner.passives}\n"
             f".lib {models}/cornerRES.lib res_{corner.passives}\n"
             f".temp {corner.temp_c}\n")
+
+
+# MOS MISMATCH
+MOS_FIGURES = MODELS / "sg13g2_moslv_mismatch.lib"
+MOS_MISMATCH = MODELS / "sg13g2_moslv_mod_mismatch.lib"
+MOS_NOMINAL = {"delvto": 0.0, "factuo": 1.0}
+
+
+def _mos_figure(path, text, name):
+    line = _once(rf"^\.param\s+{name}\s*=\s*({NUMBER})\s*$", text, path, name)
+    return _positive(float(line.group(1)), path, name)
+
+
+def _mos_divisor(path, text, kind, parameter, name):
+    model = LV_MOS[kind]
+    block = _once(rf"^\.subckt\s+{model}\s.*?^\.ends(?:\s+{model})?\s*$", text, path, f".subckt {model}",
+                  re.MULTILINE | re.IGNORECASE | re.DOTALL).group(0)
+
+    # every instance of the subcircuit must draw the parameter
+    instances = re.findall(rf"^\s*N{model}\s", block, re.MULTILINE | re.IGNORECASE)
+    entries = re.findall(rf"(?<![\w.]){parameter}\s*=\s*'([^']*)'", block, re.IGNORECASE)
+    pattern = rf"agauss\(({NUMBER}),{name}/sqrt\(m\*l\*w\*({NUMBER})\),\(mm_ok!=1\?0:({NUMBER})\)\)"
+    gauss = [re.fullmatch(pattern, entry.replace(" ", ""), re.IGNORECASE) for entry in entries]
+    if not instances or len(gauss) != len(instances) or not all(gauss):
+        raise KitError(f"{path}: {parameter}='agauss(N, {name}/sqrt(m*l*w*K), (mm_ok != 1 ? 0 : S))' "
+                       f"not found on every instance in {model}")
+    forms = {tuple(float(group) for group in match.groups()) for match in gauss}
+    if len(forms) != 1:
+        raise KitError(f"{path}: {parameter} expressions differ in {model}")
+    nominal, per_m2, sigmas = forms.pop()
+    if nominal != MOS_NOMINAL[parameter]:
+        raise KitError(f"{path}: agauss nominal of {parameter} in {model} is {nominal:g}, "
+                       f"expected {MOS_NOMINAL[parameter]:g}")
+    _positive(per_m2, path, f"area factor of {parameter} in {model}")
+    _positive(sigmas, path, f"agauss sigma count of {parameter} in {model}")
+    return sigmas * math.sqrt(per_m2 * 1e-12)
+
+
+def mos_mismatch(kit=DEFAULT_KIT, pdk_root=None):
+    """Pelgrom figures of the lv devices, per kind: delvto in V um and factuo in um (sigma times sqrt(W L))."""
+    root = kit_root(kit, pdk_root)
+    figures = root / MOS_FIGURES
+    figures_text = _read(figures)
+    mismatch = root / MOS_MISMATCH
+    mismatch_text = _read(mismatch)
+
+    table = {}
+    for kind in LV_MOS:
+        table[kind] = {}
+        for parameter in MOS_NOMINAL:
+            name = f"sg13g2_lv_{kind}_{parameter}_mm"
+            figure = _mos_figure(figures, figures_text, name)
+            table[kind][parameter] = figure / _mos_divisor(mismatch, mismatch_text, kind, parameter, name)
+    return table

@@ -106,9 +106,16 @@ class PowerdownDesign:
 @dataclass(frozen=True)
 class ComparatorDesign:
     noise_share: float
-    offset_sigma_max_mv: float
     pair_aspect: float
     decision_max_ns: float
+    room_min_v: float
+    gds_over_gm_max: float
+    gm_over_id_spread_max: float
+    hd3_max_dbc: float
+    reset_latch_min: float
+    reset_residue_max_mv: float
+    yield_samples: int
+    yield_seed: int
     mismatch_samples: int
     mismatch_seed: int
     coefficient_samples: int
@@ -118,6 +125,7 @@ class ComparatorDesign:
 @dataclass(frozen=True)
 class LogicDesign:
     t_setup_ns: float
+    t_reset_min_ns: float
 
 
 @dataclass(frozen=True)
@@ -411,20 +419,30 @@ def _powerdown(table, limits, wake):
 def _comparator(table):
     design = ComparatorDesign(
         noise_share=table.number("noise_share", above=0.0, high=1.0),
-        offset_sigma_max_mv=table.number("offset_sigma_max_mv", above=0.0),
         pair_aspect=table.number("pair_aspect", above=0.0),
         decision_max_ns=table.number("decision_max_ns", above=0.0),
+        room_min_v=table.number("room_min_v", above=0.0),
+        gds_over_gm_max=table.number("gds_over_gm_max", above=0.0, high=1.0),
+        gm_over_id_spread_max=table.number("gm_over_id_spread_max", low=1.0),
+        hd3_max_dbc=table.number("hd3_max_dbc", high=0.0),
+        reset_latch_min=table.number("reset_latch_min", above=0.0, high=1.0),
+        reset_residue_max_mv=table.number("reset_residue_max_mv", above=0.0),
+        yield_samples=table.integer("yield_samples", low=10000, high=1000000),
+        yield_seed=table.integer("yield_seed", low=1),
         mismatch_samples=table.integer("mismatch_samples", low=40, high=10000),
         mismatch_seed=table.integer("mismatch_seed", low=1),
         coefficient_samples=table.integer("coefficient_samples", low=100, high=10000),
         noise_check_decisions=table.integer("noise_check_decisions", low=1000, high=100000),
     )
+    if design.yield_seed in (design.mismatch_seed, design.mismatch_seed + 1):
+        raise SpecError("comparator.yield_seed: the sizing's draws must not reuse the seed of the kit's samples")
     table.close()
     return design
 
 
 def _logic(table):
-    design = LogicDesign(t_setup_ns=table.number("t_setup_ns", above=0.0))
+    design = LogicDesign(t_setup_ns=table.number("t_setup_ns", above=0.0),
+                         t_reset_min_ns=table.number("t_reset_min_ns", above=0.0))
     table.close()
     return design
 

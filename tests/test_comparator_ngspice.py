@@ -10,6 +10,8 @@ from rovsar.sizing import comparator as sizing
 NOISE_TOLERANCE = 0.25          # fitted sigma of the noisy copy against the prediction
 OFFSET_TOLERANCE = 0.20         # tool offset against the trip-point search, or OFFSET_FLOOR_V if larger
 OFFSET_FLOOR_V = 0.3e-3
+STEP_V = 0.01                   # threshold step of one latch input
+STEP_TOLERANCE = 0.3            # offset change against the tool's sensitivity times the step
 
 
 def _worst_noise_corner(result):
@@ -151,3 +153,86 @@ def test_charge_per_conversion_in_the_budget(built):
         decisions = record["comparator"]["decisions"][corner]
         assert value == pytest.approx(sum(row["charge_fc"] for row in decisions))
         assert 100 < value < 20000
+
+
+# SIZING BOUNDS
+@pytest.mark.parametrize("bound, name", [
+    ("delay_ns", "comparator_delay"),
+    ("room_v", "comparator_room"),
+    ("gds_over_gm", "comparator_gds_over_gm"),
+    ("gm_over_id_spread", "comparator_gm_over_id_spread"),
+    ("hd3_dbc", "comparator_gate_charge_hd3"),
+    ("noise_over_budget", "comparator_noise_budget"),
+])
+def test_sizing_bound(built, miss, bound, name):
+    _, record = built
+    check = record["comparator"]["bounds"][bound]
+    miss(name, check["met"], f"{check['figure']:.4g} against {check['limit']:g}")
+
+
+def test_predicted_yield(built, miss):
+    _, record = built
+    predicted = record["comparator"]["predicted_yield"]
+    assert predicted["samples"] >= 10000
+    target = record["comparator"]["offsets"]["yield_target"]
+    miss("comparator_predicted_yield", predicted["yield"] >= target,
+         f"{predicted['yield']:.4f} of {predicted['samples']} draws")
+
+
+def test_search_left_its_trials(built):
+    _, record = built
+    trials = record["comparator"]["trials"]
+    assert len(trials) >= 1
+    kept = {group: device for device in record["comparator"]["devices"] for group in sizing.SEARCHED
+            if device["group"] == group}
+    assert any(all(trial["sizes"][group] == [kept[group]["w_um"], kept[group]["l_um"]] for group in kept)
+               for trial in trials)
+
+
+# THRESHOLD STEP OF ONE LATCH INPUT
+@pytest.fixture(scope="module")
+def stepped(sized, tmp_path_factory):
+    _, result = sized
+    record = result.record["comparator"]
+    corner = result.spec.corner("typical")
+    cell = checks.design(record)
+    modes = [row["common_mode_v"] for row in record["decisions"][corner.name]]
+    evaluate = 3.0 * record["delay_worst_ns"][corner.name] * 1e-9
+    folder = tmp_path_factory.mktemp("stepped")
+    last = len(modes) - 1
+    jobs = [(decision, step) for decision in (0, last) for step in (0.0, STEP_V)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = pool.map(lambda job: checks.stepped_trip_v(corner, cell, modes[job[0]], evaluate, "MLIA", job[1],
+                                                          folder / f"decision_{job[0]}_{job[1]}"), jobs)
+        found = dict(zip(jobs, found))
+    table = np.array(record["sensitivity"]["table"][corner.name])
+    row = sizing.MATCHED.index("MLIA")
+    return {decision: (found[(decision, STEP_V)] - found[(decision, 0.0)], table[decision, row, 0] * STEP_V)
+            for decision in (0, last)}
+
+
+def test_latch_step_against_the_sensitivity(stepped):
+    for decision, (moved, predicted) in stepped.items():
+        assert abs(predicted) > 1e-4, decision
+        assert moved == pytest.approx(predicted, rel=STEP_TOLERANCE), decision
+
+
+def test_latch_step_tolerance_breaks_on_a_factor_of_two(stepped):
+    for moved, predicted in stepped.values():
+        assert 2 * predicted != pytest.approx(moved, rel=STEP_TOLERANCE)
+        assert 0.5 * predicted != pytest.approx(moved, rel=STEP_TOLERANCE)
+
+
+# FIRST DECISION IN PLACE
+def test_first_decision_in_place(sized, tmp_path, miss):
+    _, result = sized
+    record = result.record
+    corner = result.spec.corner("slow")
+    found = checks.first_decision_in_place(record, result.spec, corner, tmp_path)
+    rows = record["comparator"]["decisions"][corner.name]
+    spread = checks.spread_with(rows, found["gm_over_id"])
+    limit = result.spec.comparator.gm_over_id_spread_max
+    assert found["current_ua"] > 0 and found["fire_ns"] > 0
+    miss("comparator_gm_over_id_in_place", spread <= limit,
+         f"gm/Id {found['gm_over_id']:.1f} at the first decision in place against {found['sizing_gm_over_id']:.1f} "
+         f"with an ideal supply, spread {spread:.2f} against {limit:g}")

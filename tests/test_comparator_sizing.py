@@ -79,6 +79,7 @@ def test_pair_size_on_the_grid():
 
 def test_design_needs_every_group():
     sizes = {group: (w_um, l_um) for group, (w_um, l_um, _) in sizing.FIXED.items()}
+    sizes.update({group: sizing.CANDIDATES[0][group] for group in sizing.SEARCHED if group != "pair"})
     with pytest.raises(sizing.ComparatorError, match="pair"):
         sizing.Design(sizes)
     sizes["pair"] = (0.14, 0.5)
@@ -94,7 +95,73 @@ def test_netlist_holds_kit_devices_only():
     assert len(lines) == len(sizing.TOPOLOGY)
     assert all(line.startswith("XM") and line.split()[5] in ("sg13_lv_nmos", "sg13_lv_pmos") for line in lines)
     assert " m=" not in text
-    assert "XMINA DA INP TAIL VDDS sg13_lv_pmos w=18.87u l=0.59u" in text
+    assert "XMINA DA INP CS CS sg13_lv_pmos w=18.87u l=0.59u" in text
+
+
+# BOUNDS
+def _rows(delay_ns=5.0, room_v=0.2, gds_over_gm=0.02, gm_over_id=(20.0, 15.0), noise_uv=300.0,
+          reset_latch_share=0.95, reset_residue_mv=0.1):
+    rows = []
+    for index in range(10):
+        rows.append({"delay_ns": delay_ns if index == 0 else 2.0, "room_v": room_v if index == 9 else 0.5,
+                     "gds_over_gm": gds_over_gm if index == 9 else 0.01,
+                     "gm_over_id": gm_over_id[0] if index == 0 else gm_over_id[1], "noise_uv": noise_uv,
+                     "reset_latch_share": reset_latch_share if index == 9 else 0.99,
+                     "reset_residue_mv": reset_residue_mv if index == 9 else 0.01})
+    return rows
+
+
+def _bounds(changes=None):
+    corners = {corner.name: corner for corner in SPEC.corners}
+    rows = {name: _rows() for name in corners}
+    gates = {name: {"hd3_dbc": -85.0} for name in corners}
+    for name, field, value in changes or []:
+        if field == "hd3_dbc":
+            gates[name]["hd3_dbc"] = value
+        else:
+            rows[name] = _rows(**{field: value})
+    return sizing.bounds(SPEC, corners, gates, {name: 0.9 for name in corners}, rows)
+
+
+def test_bounds_of_a_design_inside_every_limit():
+    found = _bounds()
+    assert all(check["met"] for check in found.values())
+    assert found["gm_over_id_spread"]["figure"] == pytest.approx(20.0 / 15.0)
+    assert found["delay_ns"]["figure"] == 5.0 and found["room_v"]["figure"] == 0.2
+
+
+@pytest.mark.parametrize("corner, field, value, bound", [
+    ("ss_cold", "delay_ns", 8.01, "delay_ns"),
+    ("ff_hot", "room_v", 0.149, "room_v"),
+    ("tt", "gds_over_gm", 0.0501, "gds_over_gm"),
+    ("ss_cold", "gm_over_id", (30.0, 14.9), "gm_over_id_spread"),
+    ("ff_hot", "hd3_dbc", -79.9, "hd3_dbc"),
+    ("tt", "reset_latch_share", 0.899, "reset_latch_share"),
+    ("ss_cold", "reset_residue_mv", 1.01, "reset_residue_mv"),
+])
+def test_bounds_just_past_each_limit(corner, field, value, bound):
+    found = _bounds([(corner, field, value)])
+    assert not found[bound]["met"]
+    assert sum(not check["met"] for check in found.values()) == 1
+
+
+def test_delay_bound_reads_the_slow_corner_only():
+    assert _bounds([("tt", "delay_ns", 9.0)])["delay_ns"]["met"]
+
+
+@pytest.mark.parametrize("first, second", [(0.16, 0.3), (0.3, 0.16)])
+def test_bounds_take_the_worst_corner_in_both_orders(first, second):
+    found = _bounds([("tt", "room_v", first), ("ff_hot", "room_v", second)])
+    assert found["room_v"]["figure"] == 0.16
+    found = _bounds([("tt", "hd3_dbc", -first * 500), ("ff_hot", "hd3_dbc", -second * 500)])
+    assert found["hd3_dbc"]["figure"] == -80.0
+
+
+def test_noise_bound_against_the_budget():
+    allowed = sizing.noise_budget_uv(SPEC, {"tt": SPEC.corner("typical")}, {"tt": 0.9})["tt"]
+    found = _bounds([("tt", "noise_uv", allowed * 1.01)])
+    assert not found["noise_over_budget"]["met"]
+    assert found["noise_over_budget"]["figure"] == pytest.approx(1.01)
 
 
 # NOISE
@@ -147,7 +214,7 @@ def test_spectrum_file(tmp_path):
 
 
 # OFFSETS
-def _sensitivity_figures(moved, name="mcra", parameter="delvto"):
+def _sensitivity_figures(moved, name="mlia", parameter="delvto"):
     figures = {"reference_0": 0.020, "balanced_0": 0.0}
     for device in sizing.MATCHED:
         for each in sizing.PARAMETERS:
@@ -159,7 +226,7 @@ def _sensitivity_figures(moved, name="mcra", parameter="delvto"):
 def test_sensitivity_from_the_latch_difference():
     # the reference input of 0.2 mV gives 20 mV; a step that gives 4 mV is worth a -40 uV input shift per step
     table = sizing.sensitivities(_sensitivity_figures(0.004), [0.6])
-    row = sizing.MATCHED.index("MCRA")
+    row = sizing.MATCHED.index("MLIA")
     assert table[0, row, 0] == pytest.approx(-0.04e-3 / sizing.STEP["delvto"])
     assert np.count_nonzero(table) == 1
 
@@ -311,3 +378,82 @@ def test_within_rejects_garbled_figures():
         checks.within(float("nan"), 1.0, 0.25)
     with pytest.raises(checks.CheckError):
         checks.within(1.0, 0.0, 0.25)
+
+
+# SEARCH
+def _check(figure, limit, met):
+    return {"figure": figure, "limit": limit, "met": met}
+
+
+def test_shortfall_counts_misses_then_the_yield():
+    clean = {"delay_ns": _check(7.0, 8.0, True), "gds_over_gm": _check(0.04, 0.05, True)}
+    assert sizing.shortfall(clean, 0.99, 0.99) == (0, 0.0)
+    assert sizing.shortfall(clean, 0.991, 0.99) == (0, 0.0)
+    assert sizing.shortfall(clean, 0.9899, 0.99) == (1, pytest.approx(0.0001))
+    over = dict(clean, gds_over_gm=_check(0.06, 0.05, False))
+    assert sizing.shortfall(over, 0.99, 0.99) == (1, 0.0)
+    assert sizing.shortfall(over, 0.98, 0.99) == (2, pytest.approx(0.01))
+
+
+@pytest.mark.parametrize("first, second", [(0.97, 0.98), (0.98, 0.97)])
+def test_shortfall_prefers_the_better_yield_in_both_orders(first, second):
+    over = {"gds_over_gm": _check(0.06, 0.05, False)}
+    scores = [sizing.shortfall(over, value, 0.99) for value in (first, second)]
+    assert min(scores) == sizing.shortfall(over, 0.98, 0.99)
+    # a miss fewer outweighs any yield
+    assert sizing.shortfall({}, 0.5, 0.99) < sizing.shortfall(over, 0.989, 0.99)
+
+
+def test_spread_with_the_first_decision_replaced():
+    rows = [{"gm_over_id": value} for value in (20.0, 15.0, 12.0)]
+    assert checks.spread_with(rows, 24.0) == pytest.approx(2.0)
+    assert checks.spread_with(rows, 10.0) == pytest.approx(1.5)
+    with pytest.raises(checks.CheckError):
+        checks.spread_with(rows, float("nan"))
+    with pytest.raises(checks.CheckError):
+        checks.spread_with(rows, -1.0)
+
+
+# NOISE FOLLOWING THE CURRENT
+def test_sense_source_on_each_noisy_device_only():
+    cell = sizing.design_with_pair(2.0, 0.3)
+    names = ("XMINA ", "XMLIA ", "XMCKP ")
+    text = checks.sensed_netlist(cell.netlist(), [cell.device(name[1:-1]) for name in names])
+    assert "XMINA DA INP CS_MINA CS sg13_lv_pmos w=2.0u l=0.3u\nVSMINA CS_MINA CS 0\n" in text
+    assert "XMLIA XA DA LT_MLIA VSSA " in text and "XMCKP CKB CKC VDDS_MCKP VDDS " in text
+    senses = [line.split()[0] for line in text.splitlines() if line.startswith("VS")]
+    assert sorted(senses) == ["VSMCKP", "VSMINA", "VSMLIA"]
+    kept = [line for line in text.splitlines() if not line.startswith(names + ("VS",))]
+    assert kept == [line for line in cell.netlist().splitlines() if not line.startswith(names)]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XMLIA XA DA LT VSSA", "XMLIA XA DA"),
+    ("XMLIA ", "* XMLIA "),
+    ("XMLIB XB DB LT VSSA", "XMLIA XA DA LT VSSA"),
+    ("XMLIA XA DA LT", "XMLIA XA LT DA"),
+])
+def test_sense_fails_on_a_garbled_or_missing_line(old, new):
+    cell = sizing.design_with_pair(2.0, 0.3)
+    with pytest.raises(checks.CheckError, match="XMLIA"):
+        checks.sensed_netlist(cell.netlist().replace(old, new), [cell.device("MLIA")])
+
+
+def test_noise_source_carries_the_held_sigma_and_current():
+    device = sizing.design_with_pair(2.0, 0.3).device("MINA")
+    unit, branch = checks.noise_source(device, 8.24e-8, 4.38e-6, 1e-10).splitlines()
+    assert unit == "VUMINA UNIT_MINA 0 dc 0 trrandom(2 1.0000e-10 0 1 0)"
+    assert branch == "BNMINA x1.da x1.cs I=v(UNIT_MINA)*8.240000e-08*sqrt(abs(i(v.x1.vsmina))/4.380000e-06)"
+    with pytest.raises(checks.CheckError, match="MINA"):
+        checks.noise_source(device, 8.24e-8, 0.0, 1e-10)
+
+
+def test_noisy_deck_senses_exactly_the_noisy_devices():
+    cell = sizing.design_with_pair(2.0, 0.3)
+    transconductance = {device["name"]: 0.0 for device in cell.devices()}
+    transconductance.update(MINA=5e-5, MINB=5e-5, MLIA=6e-5)
+    deck, _ = checks.noisy_deck(SPEC.corner("typical"), cell, transconductance, dict.fromkeys(transconductance, 4e-6),
+                                1.3, 0.6, [1e-4, -1e-4], 1e-10, 3e-9, 1, "waves.raw")
+    lines = deck.splitlines()
+    assert sorted(line.split()[0] for line in lines if line.startswith("VS")) == ["VSMINA", "VSMINB", "VSMLIA"]
+    assert sorted(line.split()[0] for line in lines if line.startswith("BN")) == ["BNMINA", "BNMINB", "BNMLIA"]

@@ -141,14 +141,18 @@ def test_end_voltage_is_an_eighth_lsb_at_the_top(record):
 
 
 # T_SETTLE
-def test_t_settle_per_bit_in_decision_order(record):
+def test_t_settle_per_bit_in_decision_order(record, inputs):
     assert [bit["bit"] for bit in record["bits"]] == [8, 7, 6, 5, 4, 3, 2, 1, 0]
     assert [bit["input"] for bit in record["bits"]] == [f"D{bit}" for bit in range(8, -1, -1)]
     for bit in record["bits"]:
         members = [net for net in record["nets"] if net["bit"] == bit["bit"]]
         assert bit["nets"] == [net["net"] for net in members]
         slowest = max(net["nmos"]["settle_ns"] for net in members) * record["settle_margin"]
-        assert slowest <= bit["t_settle_ns"] < slowest + 0.1 + 1e-9
+        assert slowest <= bit["t_settle_ns"]
+        if bit["wait_set_by"] == "settling":
+            assert bit["t_settle_ns"] < slowest + 0.1 + 1e-9
+        else:
+            assert bit["t_settle_ns"] == inputs[0].logic.t_reset_min_ns > slowest
         assert bit["t_settle_ns"] == round(bit["t_settle_ns"], 1)
         assert next(net for net in members if net["net"] == bit["set_by"])["nmos"]["settle_ns"] \
             == max(net["nmos"]["settle_ns"] for net in members)

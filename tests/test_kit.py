@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from rovsar.kit import DEFAULT_KIT, DRC_RULES, MODELS, KitError, cmim_facts, corner_header, kit_root
+from rovsar.kit import (DEFAULT_KIT, DRC_RULES, MODELS, MOS_FIGURES, MOS_MISMATCH, KitError, cmim_facts,
+                        corner_header, kit_root, mos_mismatch)
 from rovsar.spec import Corner
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -140,3 +141,73 @@ def test_kit_imports_no_simulator():
     imported |= {"." * node.level + (node.module or "") for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)}
     assert not {name for name in imported if name.startswith(".") or name.split(".")[0] in ("rovsar", "spicelib")}, \
         imported
+
+
+# MOS MISMATCH
+@pytest.fixture
+def mos_copied(tmp_path):
+    for name in (MOS_FIGURES, MOS_MISMATCH):
+        target = tmp_path / DEFAULT_KIT / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(PDK_ROOT / DEFAULT_KIT / name, target)
+    return tmp_path
+
+
+def test_mos_mismatch_real_kit():
+    table = mos_mismatch(pdk_root=PDK_ROOT)
+    assert table == {"nmos": {"delvto": pytest.approx(0.0039), "factuo": pytest.approx(0.005)},
+                     "pmos": {"delvto": pytest.approx(0.0022), "factuo": pytest.approx(0.0033)}}
+
+
+def test_mos_mismatch_copy_reads_like_kit(mos_copied):
+    assert mos_mismatch(pdk_root=mos_copied) == mos_mismatch(pdk_root=PDK_ROOT)
+
+
+@pytest.mark.parametrize("name, old, new, count, kind, parameter, value", [
+    (MOS_FIGURES, "nmos_delvto_mm  = 0.0039", "nmos_delvto_mm  = 0.0078", 1, "nmos", "delvto", 0.0078),
+    (MOS_FIGURES, "pmos_factuo_mm  = 0.0033", "pmos_factuo_mm  = 0.0066", 1, "pmos", "factuo", 0.0066),
+    (MOS_MISMATCH, "factuo_mm/sqrt(m*l*w*1e12), (mm_ok != 1 ? 0 : 1)",
+     "factuo_mm/sqrt(m*l*w*1e12), (mm_ok != 1 ? 0 : 2)", 12, "pmos", "factuo", 0.00165),
+    (MOS_MISMATCH, "delvto_mm/sqrt(m*l*w*1e12)", "delvto_mm/sqrt(m*l*w*4e12)", 12, "nmos", "delvto", 0.00195),
+])
+def test_mos_values_come_from_files(mos_copied, name, old, new, count, kind, parameter, value):
+    edit(mos_copied, name, old, new, count)
+    assert mos_mismatch(pdk_root=mos_copied)[kind][parameter] == pytest.approx(value)
+
+
+@pytest.mark.parametrize("name, old, new, count, message", [
+    (MOS_FIGURES, ".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n", "", 1, "sg13g2_lv_nmos_delvto_mm not found"),
+    (MOS_FIGURES, "pmos_factuo_mm  = 0.0033", "pmos_factuo_mm  = 3.3m", 1, "sg13g2_lv_pmos_factuo_mm not found"),
+    (MOS_FIGURES, ".param sg13g2_lv_pmos_delvto_mm  = 0.0022\n",
+     ".param sg13g2_lv_pmos_delvto_mm  = 0.0022\n.param sg13g2_lv_pmos_delvto_mm  = 0.0022\n", 1,
+     "sg13g2_lv_pmos_delvto_mm found 2 times"),
+    (MOS_FIGURES, "nmos_factuo_mm  = 0.005", "nmos_factuo_mm  = -0.005", 1, "sg13g2_lv_nmos_factuo_mm is -0.005"),
+    (MOS_MISMATCH, "delvto='agauss(0,", "delvto='gauss(0,", 1, "delvto='agauss(N, sg13g2_lv_nmos_delvto_mm"),
+    (MOS_MISMATCH, "nmos_factuo_mm/sqrt(m*l*w*1e12)", "nmos_factuo_mm/sqrt(l*w*1e12)", 1,
+     "factuo='agauss(N, sg13g2_lv_nmos_factuo_mm"),
+    (MOS_MISMATCH, "+ delvto='agauss(0, sg13g2_lv_nmos_delvto_mm/sqrt(m*l*w*1e12), (mm_ok != 1 ? 0 : 1))'",
+     "+", 1, "delvto='agauss(N, sg13g2_lv_nmos_delvto_mm"),
+    (MOS_MISMATCH, "sg13g2_lv_pmos_factuo_mm/sqrt(m*l*w*1e12)", "sg13g2_lv_nmos_factuo_mm/sqrt(m*l*w*1e12)", 1,
+     "factuo='agauss(N, sg13g2_lv_pmos_factuo_mm"),
+    (MOS_MISMATCH, "pmos_delvto_mm/sqrt(m*l*w*1e12), (mm_ok != 1 ? 0 : 1)",
+     "pmos_delvto_mm/sqrt(m*l*w*1e12), (mm_ok != 1 ? 0 : 3)", 1, "delvto expressions differ in sg13_lv_pmos"),
+    (MOS_MISMATCH, "factuo='agauss(1,", "factuo='agauss(0,", 12,
+     "agauss nominal of factuo in sg13_lv_nmos is 0, expected 1"),
+    (MOS_MISMATCH, "\n.ends\n", "\n.end\n", 2, ".subckt sg13_lv_nmos not found"),
+])
+def test_mos_missing_or_garbled(mos_copied, name, old, new, count, message):
+    edit(mos_copied, name, old, new, count)
+    with pytest.raises(KitError, match=re.escape(f"{name.name}: {message}")):
+        mos_mismatch(pdk_root=mos_copied)
+
+
+@pytest.mark.parametrize("name", [MOS_FIGURES, MOS_MISMATCH])
+def test_mos_missing_file(mos_copied, name):
+    (mos_copied / DEFAULT_KIT / name).unlink()
+    with pytest.raises(KitError, match=re.escape(f"{name.name}: cannot be read")):
+        mos_mismatch(pdk_root=mos_copied)
+
+
+def test_mos_nokit():
+    with pytest.raises(KitError, match="nokit: kit folder not found"):
+        mos_mismatch("nokit", pdk_root=PDK_ROOT)

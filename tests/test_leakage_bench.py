@@ -68,6 +68,26 @@ def test_deck_holds_the_power_down_state():
     assert sum(line.startswith("XDUT ") for line in lines) == 1
 
 
+def test_first_run_shunts_and_the_second_starts_from_it():
+    plain = leakage.deck("header.spice", "cells.spice", VDD, BITS)
+    assert "rshunt" not in plain and "print all" not in plain and ".nodeset" not in plain
+    first = leakage.deck("header.spice", "cells.spice", VDD, BITS, shunt=True)
+    assert "rshunt=1e+13" in first and "print all" in first and ".nodeset" not in first
+    start = {"xdut.topp": 1.1, "xdut.xcmp.cs": 1e-3, "vdda#branch": -2e-10, "vdda_a": -2e-10, "rail_v": 1e-6}
+    second = leakage.deck("header.spice", "cells.spice", VDD, BITS, start)
+    assert "rshunt" not in second and "print all" not in second
+    assert ".nodeset v(xdut.topp)=1.1" in second and ".nodeset v(xdut.xcmp.cs)=0.001" in second
+    assert second.count(".nodeset") == 2
+
+
+@pytest.mark.parametrize("start", [{}, {"vdda#branch": 1.0, "rail_v": 0.0}, {"xdut.topp": float("nan")},
+                                   {"xdut.topp": "garbled"}])
+def test_a_start_without_good_node_voltages_fails(start):
+    assert leakage.fell_back("Note: Transient op started") and not leakage.fell_back("Note: op done")
+    with pytest.raises(leakage.LeakageError):
+        leakage.nodeset_lines(start)
+
+
 # READING A RUN
 def printed(vdda_a=-13e-9, vref_a=-14e-9, rail_v=3e-5):
     return {"vdda_a": vdda_a, "vref_a": vref_a, "rail_v": rail_v}

@@ -7,6 +7,7 @@ import pytest
 
 from rovsar import netlist
 from rovsar.sizing import budget
+from rovsar.sizing import comparator as comparator_sizing
 from rovsar.sizing import powerdown as sizing
 from rovsar.sizing.bootstrap import wake_with_rail
 from rovsar.spec import load_spec
@@ -261,7 +262,7 @@ def test_read_wave_refuses_garbled_files(tmp_path):
 def test_still_load_counts_only_nets_that_hold_still():
     facts = {"nmos": Linear(), "pmos": Linear()}
     rows = [("bootstrap", "MLS", "nmos", "VSW", "G", "XS", "VSSA", 1.0, 0.13),
-            ("comparator", "MTAIL", "pmos", "TAIL", "CKB", "VDDS", "VDDS", 1.0, 0.13),
+            ("comparator", "MTAIL", "pmos", "CS", "CKB", "VDDS", "VDDS", 1.0, 0.13),
             ("bootstrap", "MCHG", "pmos", "P", "GF", "VSW", "P", 1.0, 0.13)]
     out = {row["name"]: row["c_ff"] for row in sizing.still_load_ff(rows, facts)}
     # MLS: drain junction to VSSA and half its off gate capacitance to G, which is clamped in hold
@@ -269,6 +270,30 @@ def test_still_load_counts_only_nets_that_hold_still():
     # MTAIL sits between the rail and nodes that move, and MCHG's well is the boost capacitor itself
     assert "MTAIL" not in out
     assert out["MCHG"] == pytest.approx(0.5 * 2.0)
+
+
+def test_decide_load_follows_the_measured_header():
+    clamp = Linear()
+    base = sizing.decide_load_ff(1.2, clamp, 10.0, 1.0)
+    assert sizing.decide_load_ff(1.2, clamp, 20.0, 1.0) - base == pytest.approx(12.0)
+    assert sizing.decide_load_ff(2.4, clamp, 10.0, 1.0) - base == pytest.approx(12.0)
+    for garbled in (0.0, -1.0, float("nan")):
+        with pytest.raises(sizing.PowerdownError):
+            sizing.decide_load_ff(garbled, clamp, 10.0, 1.0)
+
+
+def test_header_ac_deck_floats_the_gate():
+    deck = sizing.header_ac_deck(SPEC.corner("fast"), 0.5)
+    assert deck.startswith("* header drain capacitance, ff_hot")
+    for line in ("LG PD G 1", "IAC 0 D DC 0 AC 1", "ng=10", "ac lin 1 1e+10 1e+10"):
+        assert line in deck
+
+
+def test_every_comparator_net_is_named_moving_or_rail():
+    # a net missing from both would count as a still load on the rail
+    nets = {net for _, _, drain, gate, source, bulk, _ in comparator_sizing.TOPOLOGY for net in (drain, gate, source, bulk)}
+    unnamed = nets - sizing.MOVING["comparator"] - sizing.RAIL["comparator"] - {"VSSA", "INP", "INN"}
+    assert not unnamed
 
 
 # POWER-DOWN RAIL

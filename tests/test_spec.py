@@ -206,10 +206,13 @@ def test_sar10_design_sections():
     assert (spec.drivers.settle_max_ns, spec.drivers.settle_margin) == (20.0, 1.5)
     assert (spec.wake.rail_rise_ns, spec.wake.precharge_error, spec.wake.precharge_margin) == (300.0, 0.01, 2.0)
     comparator = spec.comparator
-    assert (comparator.noise_share, comparator.offset_sigma_max_mv, comparator.pair_aspect) == (0.5, 1.0, 32.0)
-    assert (comparator.decision_max_ns, comparator.mismatch_samples, comparator.mismatch_seed) == (20.0, 40, 7)
+    assert (comparator.noise_share, comparator.pair_aspect, comparator.decision_max_ns) == (0.5, 32.0, 8.0)
+    assert (comparator.room_min_v, comparator.gds_over_gm_max, comparator.gm_over_id_spread_max) == (0.15, 0.05, 2.0)
+    assert (comparator.hd3_max_dbc, comparator.yield_samples, comparator.yield_seed) == (-80.0, 10000, 11)
+    assert (comparator.mismatch_samples, comparator.mismatch_seed) == (40, 7)
+    assert (comparator.reset_latch_min, comparator.reset_residue_max_mv) == (0.9, 1.0)
     assert (comparator.coefficient_samples, comparator.noise_check_decisions) == (120, 1000)
-    assert spec.logic.t_setup_ns == 20.0
+    assert (spec.logic.t_setup_ns, spec.logic.t_reset_min_ns) == (20.0, 1.1)
     powerdown = spec.powerdown
     assert (powerdown.rail_drop_max_v, powerdown.header_leakage_max_na, powerdown.empty_max_ns) == (0.03, 50.0, 20.0)
     assert powerdown.rise_min_ns == 2.0
@@ -242,14 +245,22 @@ def test_sar10_design_sections():
     ("precharge_error = 0.01", "wake.precharge_error"),
     ("precharge_margin = 2.0", "wake.precharge_margin"),
     ("noise_share = 0.5", "comparator.noise_share"),
-    ("offset_sigma_max_mv = 1.0", "comparator.offset_sigma_max_mv"),
     ("pair_aspect = 32.0", "comparator.pair_aspect"),
-    ("decision_max_ns = 20.0", "comparator.decision_max_ns"),
+    ("decision_max_ns = 8.0", "comparator.decision_max_ns"),
+    ("room_min_v = 0.15", "comparator.room_min_v"),
+    ("gds_over_gm_max = 0.05", "comparator.gds_over_gm_max"),
+    ("gm_over_id_spread_max = 2.0", "comparator.gm_over_id_spread_max"),
+    ("hd3_max_dbc = -80.0", "comparator.hd3_max_dbc"),
+    ("reset_latch_min = 0.9", "comparator.reset_latch_min"),
+    ("reset_residue_max_mv = 1.0", "comparator.reset_residue_max_mv"),
+    ("yield_samples = 10000", "comparator.yield_samples"),
+    ("yield_seed = 11", "comparator.yield_seed"),
     ("mismatch_samples = 40", "comparator.mismatch_samples"),
     ("mismatch_seed = 7", "comparator.mismatch_seed"),
     ("coefficient_samples = 120", "comparator.coefficient_samples"),
     ("noise_check_decisions = 1000", "comparator.noise_check_decisions"),
     ("t_setup_ns = 20.0", "logic.t_setup_ns"),
+    ("t_reset_min_ns = 1.1", "logic.t_reset_min_ns"),
     ("rail_drop_max_v = 0.03", "powerdown.rail_drop_max_v"),
     ("header_leakage_max_na = 50.0", "powerdown.header_leakage_max_na"),
     ("empty_max_ns = 20.0", "powerdown.empty_max_ns"),
@@ -354,15 +365,26 @@ def test_extra_extracted_net(tmp_path, old, new, field):
     ("precharge_margin = 2.0", "precharge_margin = 0.99", "wake.precharge_margin"),
     ("noise_share = 0.5", "noise_share = 0.0", "comparator.noise_share"),
     ("noise_share = 0.5", "noise_share = 1.001", "comparator.noise_share"),
-    ("offset_sigma_max_mv = 1.0", "offset_sigma_max_mv = 0.0", "comparator.offset_sigma_max_mv"),
     ("pair_aspect = 32.0", "pair_aspect = 0.0", "comparator.pair_aspect"),
-    ("decision_max_ns = 20.0", "decision_max_ns = 0.0", "comparator.decision_max_ns"),
+    ("decision_max_ns = 8.0", "decision_max_ns = 0.0", "comparator.decision_max_ns"),
+    ("room_min_v = 0.15", "room_min_v = 0.0", "comparator.room_min_v"),
+    ("gds_over_gm_max = 0.05", "gds_over_gm_max = 1.001", "comparator.gds_over_gm_max"),
+    ("gm_over_id_spread_max = 2.0", "gm_over_id_spread_max = 0.999", "comparator.gm_over_id_spread_max"),
+    ("hd3_max_dbc = -80.0", "hd3_max_dbc = 0.001", "comparator.hd3_max_dbc"),
+    ("reset_latch_min = 0.9", "reset_latch_min = 1.001", "comparator.reset_latch_min"),
+    ("reset_latch_min = 0.9", "reset_latch_min = 0.0", "comparator.reset_latch_min"),
+    ("reset_residue_max_mv = 1.0", "reset_residue_max_mv = 0.0", "comparator.reset_residue_max_mv"),
+    ("yield_samples = 10000", "yield_samples = 9999", "comparator.yield_samples"),
+    ("yield_seed = 11", "yield_seed = 0", "comparator.yield_seed"),
+    ("yield_seed = 11", "yield_seed = 7", "comparator.yield_seed"),
+    ("yield_seed = 11", "yield_seed = 8", "comparator.yield_seed"),
     ("mismatch_samples = 40", "mismatch_samples = 39", "comparator.mismatch_samples"),
     ("mismatch_seed = 7", "mismatch_seed = 0", "comparator.mismatch_seed"),
     ("coefficient_samples = 120", "coefficient_samples = 99", "comparator.coefficient_samples"),
     ("noise_check_decisions = 1000", "noise_check_decisions = 999", "comparator.noise_check_decisions"),
     ("t_setup_ns = 20.0", "t_setup_ns = 0.0", "logic.t_setup_ns"),
     ("t_setup_ns = 20.0", "t_setup_ns = -20.0", "logic.t_setup_ns"),
+    ("t_reset_min_ns = 1.1", "t_reset_min_ns = 0.0", "logic.t_reset_min_ns"),
     ("rail_drop_max_v = 0.03", "rail_drop_max_v = 0.0", "powerdown.rail_drop_max_v"),
     ("rail_drop_max_v = 0.03", "rail_drop_max_v = 0.501", "powerdown.rail_drop_max_v"),
     ("header_leakage_max_na = 50.0", "header_leakage_max_na = 0.0", "powerdown.header_leakage_max_na"),
@@ -404,6 +426,10 @@ def test_corner_at_the_limit(tmp_path, old, new, attribute, value):
     ("noise_share = 0.5", "noise_share = 1.0", "comparator", "noise_share", 1.0),
     ("mismatch_samples = 40", "mismatch_samples = 40", "comparator", "mismatch_samples", 40),
     ("coefficient_samples = 120", "coefficient_samples = 100", "comparator", "coefficient_samples", 100),
+    ("yield_samples = 10000", "yield_samples = 10000", "comparator", "yield_samples", 10000),
+    ("gds_over_gm_max = 0.05", "gds_over_gm_max = 1.0", "comparator", "gds_over_gm_max", 1.0),
+    ("gm_over_id_spread_max = 2.0", "gm_over_id_spread_max = 1.0", "comparator", "gm_over_id_spread_max", 1.0),
+    ("yield_seed = 11", "yield_seed = 9", "comparator", "yield_seed", 9),
     ("noise_check_decisions = 1000", "noise_check_decisions = 1000", "comparator", "noise_check_decisions",
      1000),
     ("t_setup_ns = 20.0", "t_setup_ns = 0.001", "logic", "t_setup_ns", 0.001),

@@ -67,6 +67,27 @@ def test_hand_sum_follows_the_wake_and_the_decisions():
     assert startup.hand_ns(timing(), 5.0, BITS) == pytest.approx(plain + 25)
 
 
+@pytest.mark.parametrize("first, rest", [(7.0, 2.0), (2.0, 7.0)])
+def test_hand_sum_takes_each_decision_s_own_delay(first, rest):
+    plain = startup.hand_ns(timing(), 2.5, BITS)
+    own = startup.hand_ns(timing(), [first] + [rest] * (BITS - 1), BITS)
+    assert own == pytest.approx(plain + first + (BITS - 1) * rest - BITS * 2.5)
+
+
+@pytest.mark.parametrize("delays", [[2.5] * (BITS - 1), [2.5] * (BITS - 1) + [0.0], [2.5] * (BITS - 1) + ["x"]])
+def test_hand_sum_with_garbled_decision_delays_fails(delays):
+    with pytest.raises(startup.StartupError):
+        startup.hand_ns(timing(), delays, BITS)
+
+
+def test_decision_delays_from_the_record():
+    rows = {"comparator": {"decisions": {"tt": [{"delay_ns": 3.0}, {"delay_ns": 2.0}], "ff_hot": []}}}
+    assert startup.decision_delays_ns(rows, "tt") == [3.0, 2.0]
+    for corner in ("ff_hot", "ss_cold"):
+        with pytest.raises(startup.StartupError):
+            startup.decision_delays_ns(rows, corner)
+
+
 @pytest.mark.parametrize("name", ["T_WAKE_NS", "T_SETUP_NS", "T_SETTLE_BIT0_NS"])
 def test_hand_sum_without_a_delay_fails(name):
     delays = timing()

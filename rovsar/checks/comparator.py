@@ -6,8 +6,9 @@ from scipy.optimize import minimize
 from scipy.stats import norm
 
 from rovsar import kit, sim
-from rovsar.checks import bench
+from rovsar.checks import bench, powerdown
 from rovsar.checks.noise_sources import read_waves
+from rovsar.sizing import budget
 from rovsar.sizing import comparator as sizing
 
 BOLTZMANN = 1.380649e-23
@@ -39,18 +40,20 @@ def _node(name):
 
 # NOISY COPY
 def operating_deck(corner, cell, mode, hold_v):
-    """The integration phase held still, as in the .noise run, with every device's gm printed."""
+    """The first stage held still, as in the .noise run, with every device's gm and |ids| printed."""
     lines = [f"* comparator operating point, {corner.name}\n", kit.corner_header(corner), cell.netlist(),
              f"VDD VDDS 0 {corner.vdda_v}\n", f"VCK CKC 0 {corner.vdda_v}\n",
              f"VP INP 0 {mode}\n", f"VN INN 0 {mode}\n",
              "X1 INP INN CKC OUTP OUTN RDY VDDS 0 comparator\n",
-             f"VHA x1.da 0 {hold_v}\n", f"VHB x1.db 0 {hold_v}\n", "VLA x1.la 0 0\n", "VLB x1.lb 0 0\n",
+             f"VHA x1.da 0 {hold_v}\n", f"VHB x1.db 0 {hold_v}\n",
+             f"VLA x1.la 0 {corner.vdda_v}\n", f"VLB x1.lb 0 {corner.vdda_v}\n",
              ".control\nop\n"]
     names = []
     for device in cell.devices():
-        name = device["name"].lower()
-        lines.append(f"let gm_{name} = abs({sizing.model_vector(1, device['name'], 'gm', device['kind'])})\n")
-        names.append(f"gm_{name}")
+        for figure in ("gm", "ids"):
+            vector = sizing.model_vector(1, device["name"], figure, device["kind"])
+            lines.append(f"let {figure}_{device['name'].lower()} = abs({vector})\n")
+            names.append(f"{figure}_{device['name'].lower()}")
     lines.append("print " + " ".join(names) + "\n.endc\n.end\n")
     return "".join(lines)
 
@@ -76,21 +79,49 @@ def input_levels(sigma_v, decisions, seed):
     return levels[order]
 
 
-def noisy_deck(corner, cell, transconductance, noise_gamma, mode, inputs, step_s, evaluate_s, seed, raw_path):
+def sensed_netlist(text, devices):
+    """The cell's subckt with a 0 V source VS<name> between each of devices and its source node."""
+    lines = text.splitlines(keepends=True)
+    for device in devices:
+        name, source = device["name"], device["source"]
+        found = [index for index, line in enumerate(lines) if line.split()[:1] == [f"X{name}"]]
+        pins = [device[pin] for pin in ("drain", "gate", "source", "bulk")]
+        if len(found) != 1 or lines[found[0]].split()[1:5] != pins:
+            raise CheckError(f"the cell has no single line X{name} {' '.join(pins)} to sense")
+        terminals = lines[found[0]].split()
+        terminals[3] = f"{source}_{name}"
+        lines[found[0]] = " ".join(terminals) + f"\nVS{name} {source}_{name} {source} 0\n"
+    return "".join(lines)
+
+
+def noise_source(device, sigma_a, current_a, step_s):
+    """A held unit Gaussian and the channel current it drives, of rms sigma_a at the held current current_a.
+
+    The channel noise is 4kT gamma gm with gm taken proportional to the drain current, as in weak inversion,
+    so the variance follows the current in the device's own sense source relative to current_a.
+    """
+    name = device["name"]
+    if not current_a > 0:
+        raise CheckError(f"{name} carries {current_a} A at the operating point")
+    return (f"VU{name} UNIT_{name} 0 dc 0 trrandom(2 {step_s:.4e} 0 1 0)\n"
+            f"BN{name} {_node(device['drain'])} {_node(device['source'])} "
+            f"I=v(UNIT_{name})*{sigma_a:.6e}*sqrt(abs(i(v.x1.vs{name.lower()}))/{current_a:.6e})\n")
+
+
+def noisy_deck(corner, cell, transconductance, currents, noise_gamma, mode, inputs, step_s, evaluate_s, seed,
+               raw_path):
     """The comparator with a held Gaussian current across each channel, deciding once per input."""
     vdd = corner.vdda_v
     sources, period = sizing.cycle_sources(vdd, [(mode, value) for value in inputs], RESET_NS * 1e-9, evaluate_s)
     kt4 = 4.0 * BOLTZMANN * (corner.temp_c + 273.15)
-    lines = [f"* comparator with channel noise, {corner.name}\n", kit.corner_header(corner), cell.netlist(),
-             f".options seed={seed}\n", f"VDD VDDS 0 {vdd}\n", sources,
-             "X1 INP INN CKC OUTP OUTN RDY VDDS 0 comparator\n"]
     floor = QUIET * transconductance["MINA"]
-    for device in cell.devices():
-        gm = transconductance[device["name"]]
-        if gm > floor:
-            sigma = held_sigma_a(kt4 * noise_gamma * gm, step_s)
-            lines.append(f"IN{device['name']} {_node(device['drain'])} {_node(device['source'])} "
-                         f"dc 0 trrandom(2 {step_s:.4e} 0 {sigma:.6e} 0)\n")
+    noisy = [device for device in cell.devices() if transconductance[device["name"]] > floor]
+    lines = [f"* comparator with channel noise, {corner.name}\n", kit.corner_header(corner),
+             sensed_netlist(cell.netlist(), noisy), f".options seed={seed}\n", f"VDD VDDS 0 {vdd}\n", sources,
+             "X1 INP INN CKC OUTP OUTN RDY VDDS 0 comparator\n"]
+    for device in noisy:
+        sigma = held_sigma_a(kt4 * noise_gamma * transconductance[device["name"]], step_s)
+        lines.append(noise_source(device, sigma, currents[device["name"]], step_s))
     lines += [".control\n", f"tran {step_s:.4e} {len(inputs) * period:.6e}\n",
               f"write {raw_path} v(OUTP)\n", ".endc\n.end\n"]
     return "".join(lines), period
@@ -136,15 +167,16 @@ def noise_check(record, spec, corner, decision, folder, seed=1):
     mode = row["common_mode_v"]
     hold = record["pair"]["vth_v"][corner.name]["pmos"] / 2
     figures = sim.run(operating_deck(corner, cell, mode, round(hold, 4)), folder / "operating", "op")
-    transconductance = {device["name"]: sim.require(figures, [f"gm_{device['name'].lower()}"], "operating point")[0]
-                        for device in cell.devices()}
+    transconductance, currents = (
+        {device["name"]: sim.require(figures, [f"{figure}_{device['name'].lower()}"], "operating point")[0]
+         for device in cell.devices()} for figure in ("gm", "ids"))
     noise_gamma = gamma(row["white_nv_rthz"] * 1e-9, transconductance["MINA"], corner.temp_c)
     count = spec.comparator.noise_check_decisions
     inputs = input_levels(predicted_v, count, seed)
     window = min(item["window_ns"] for item in record["decisions"][corner.name]) * 1e-9
     evaluate = 1.5 * max(item["delay_ns"] for item in record["decisions"][corner.name]) * 1e-9 + 0.5e-9
     raw = folder / "noisy" / "noisy_waves.raw"
-    deck, period = noisy_deck(corner, cell, transconductance, noise_gamma, mode, inputs,
+    deck, period = noisy_deck(corner, cell, transconductance, currents, noise_gamma, mode, inputs,
                               window / STEPS_PER_WINDOW, evaluate, seed, raw.name)
     sim.run(deck, folder / "noisy", "noisy")
     time, (outp,) = read_waves(raw, ["v(outp)"])
@@ -201,3 +233,105 @@ def trip_point_v(corner, cell, seed, mode, evaluate_s, folder):
         above, _ = decide(corner, cell, seed, mode, middle, evaluate_s, folder / f"step_{step}", "decide")
         low, high = (low, middle) if above else (middle, high)
     return (low + high) / 2, figures
+
+
+# OFFSET STEP OF ONE DEVICE
+def stepped_deck(corner, cell, mode, vin_v, evaluate_s, device, step_v):
+    """The nominal comparator deciding once, with device's threshold moved by step_v."""
+    vdd = corner.vdda_v
+    edge = RESET_NS * 1e-9
+    vector = sizing.model_vector(0, device, "delvto", cell.device(device)["kind"])
+    return "".join([
+        f"* comparator with {device} stepped by {step_v * 1e3:g} mV, {corner.name}\n", kit.corner_header(corner),
+        cell.netlist(), f"VDD VDDS 0 {vdd}\n",
+        f"VCK CKC 0 PWL(0 0 {edge:.4e} 0 {edge + 50e-12:.4e} {vdd})\n",
+        f"VP IP 0 {mode + vin_v / 2:.9g}\n", f"VN IN 0 {mode - vin_v / 2:.9g}\n",
+        "X0 IP IN CKC OUTP OUTN RDY VDDS 0 comparator\n", ".control\n",
+        f"alter {vector} = {step_v:.9g}\n",
+        f"tran 20p {edge + evaluate_s:.4e}\n",
+        f"meas tran outp find v(OUTP) at={edge + evaluate_s - 1e-10:.4e}\n",
+        f"meas tran outn find v(OUTN) at={edge + evaluate_s - 1e-10:.4e}\n",
+        ".endc\n.end\n"])
+
+
+def stepped_trip_v(corner, cell, mode, evaluate_s, device, step_v, folder):
+    """Bisection of the input at which the stepped comparator's decision changes."""
+    folder = Path(folder)
+
+    def above(vin_v, name):
+        figures = sim.run(stepped_deck(corner, cell, mode, vin_v, evaluate_s, device, step_v), folder / name,
+                          "decide")
+        outp, outn = sim.require(figures, ["outp", "outn"], name)
+        if (outp > corner.vdda_v / 2) == (outn > corner.vdda_v / 2):
+            raise CheckError(f"{name}: OUTP {outp:.3f} V and OUTN {outn:.3f} V give no decision")
+        return outp > corner.vdda_v / 2
+
+    low, high = -SEARCH_SPAN_V, SEARCH_SPAN_V
+    if above(low, "low") or not above(high, "high"):
+        raise CheckError(f"the decision does not change between {low * 1e3} and {high * 1e3} mV")
+    for step in range(SEARCH_STEPS):
+        middle = (low + high) / 2
+        low, high = (low, middle) if above(middle, f"step_{step}") else (middle, high)
+    return (low + high) / 2
+
+
+# FIRST DECISION IN PLACE
+def in_place_deck(corner, comparator_text, cells, supply, plate_ff, mode, vin_v, evaluate_s):
+    """One decision with the top plates floating on their capacitance, the common source released from its
+    hold and VDDS fed through the power-down switch; the pair at the instant the latch fires."""
+    vdd = corner.vdda_v
+    edge = RESET_NS * 1e-9
+    plus, minus = mode + vin_v / 2, mode - vin_v / 2
+    pair = {figure: sizing.model_vector(1, "MINA", figure, "pmos") for figure in ("gm", "ids", "gds")}
+    return "".join([
+        f"* comparator first decision in place, {corner.name}\n", kit.corner_header(corner), cells,
+        comparator_text, supply,
+        f"CP INP 0 {plate_ff:.6g}f\n", f"CN INN 0 {plate_ff:.6g}f\n",
+        f".ic v(INP)={plus:.9g} v(INN)={minus:.9g}\n",
+        f"VCK CKC 0 PWL(0 0 {edge:.4e} 0 {edge + 50e-12:.4e} {vdd})\n",
+        "X1 INP INN CKC OUTP OUTN RDY VDDS 0 comparator\n",
+        ".save all " + " ".join(pair.values()) + "\n",
+        ".control\n", f"tran 20p {edge + evaluate_s:.4e}\n",
+        "let split = abs(v(x1.la) - v(x1.lb))\n",
+        *[f"let pair_{figure} = abs({vector})\n" for figure, vector in pair.items()],
+        "let plates = (v(INP) + v(INN)) / 2\n",
+        f"meas tran fire when split={sizing.SPLIT_V} rise=1 td={edge:.4e}\n",
+        "meas tran gm find pair_gm at=fire\n", "meas tran ids find pair_ids at=fire\n",
+        "meas tran gds find pair_gds at=fire\n",
+        "meas tran kick find plates at=fire\n",
+        "meas tran rail min v(VDDS) from=0 to=fire\n",
+        f"meas tran outp find v(OUTP) at={edge + evaluate_s - 1e-10:.4e}\n",
+        f"let kick = kick - {mode:.9g}\n",
+        "let gm_over_id = gm / ids\n",
+        "print fire gm ids gds kick rail outp gm_over_id\n",
+        ".endc\n.end\n"])
+
+
+def first_decision_in_place(record, spec, corner, folder):
+    """gm/Id and current of the pair at the first decision, with the plates, the hold and the rail as in the
+    macro."""
+    folder = Path(folder)
+    paths = powerdown.write_cells(record, folder)
+    comparator = record["comparator"]
+    row = comparator["decisions"][corner.name][0]
+    quarter = budget.lsb_v(spec, corner, comparator["attenuation"][corner.name]) / 4.0
+    plate_ff = float(record["bootstrap"]["top_plate_ff"][corner.name])
+    cells = "".join(f".include {paths[cell]}\n" for cell in ("powerdown", "bootstrap"))
+    evaluate = 2.0 * comparator["delay_worst_ns"][corner.name] * 1e-9
+    deck = in_place_deck(corner, paths["comparator"].read_text(), cells, powerdown.drop_supply(record, corner),
+                         plate_ff, row["common_mode_v"], quarter, evaluate)
+    figures = sim.run(deck, folder / "in_place", "in_place")
+    fire, gm, ids, gds, kick, rail, outp, ratio = sim.require(
+        figures, ["fire", "gm", "ids", "gds", "kick", "rail", "outp", "gm_over_id"], "in-place run")
+    if outp < corner.vdda_v / 2:
+        raise CheckError(f"{corner.name}: the first decision in place gave OUTN for a quarter-LSB input")
+    return {"gm_over_id": ratio, "current_ua": ids * 1e6, "gds_over_gm": gds / gm, "kick_mv": kick * 1e3,
+            "rail_min_v": rail, "fire_ns": fire * 1e9 - RESET_NS, "sizing_gm_over_id": row["gm_over_id"]}
+
+
+def spread_with(rows, first_gm_over_id):
+    """Largest over smallest gm/Id over the decisions, with the first decision's figure replaced."""
+    values = [first_gm_over_id] + [row["gm_over_id"] for row in rows[1:]]
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise CheckError(f"gm/Id figures must be positive: {values}")
+    return max(values) / min(values)

@@ -6,6 +6,10 @@ REVERSE_FLOOR_NA = 0.001            # current into a pin beyond this is a wrong 
 # With the rail up (a header held on) Newton needs more than its default 100 iterations, and the transient
 # fallback that ngspice tries next gives no steady state.
 OPTIONS = ".options abstol=1e-15 itl1=1000\n"
+# The comparator's nodes and the pair's n-well float in power-down, held only by leakage, and the direct
+# solution can fail from ngspice's own start. A run with 10 TOhm on every node then finds a solution close to
+# the true one, whose node voltages start a second run without the shunt.
+START_SHUNT_OHM = 1e13
 
 
 class LeakageError(RuntimeError):
@@ -17,13 +21,17 @@ def _finite(value, name):
 
 
 # DECK
-def deck(header, netlist, vdd_v, resolution_bits):
-    """The sar10 schematic powered down at DC, with the logic's power-down state held by sources."""
+def deck(header, netlist, vdd_v, resolution_bits, start=None, shunt=False):
+    """The sar10 schematic powered down at DC, with the logic's power-down state held by sources.
+
+    shunt=True puts START_SHUNT_OHM on every node and prints every node voltage; start holds such voltages as
+    the point that the run starts from."""
     controls = ["SAMPLE", "CKC"] + bench.bit_names("DP", resolution_bits) + bench.bit_names("DN", resolution_bits)
     return "".join([
         "* leakage: sar10 schematic with PD high, operating point\n",
         f".include {header}\n", f".include {netlist}\n",
-        OPTIONS,
+        OPTIONS.replace("\n", f" rshunt={START_SHUNT_OHM:g}\n") if shunt else OPTIONS,
+        *([] if start is None else nodeset_lines(start)),
         "\n* SOURCES\n",
         f"VDDA VDDA 0 {vdd_v}\n",
         f"VREF VREF 0 {vdd_v}\n",
@@ -39,17 +47,35 @@ def deck(header, netlist, vdd_v, resolution_bits):
         *(f"let {pin}_a = i({pin})\n" for pin in PINS),
         "let rail_v = v(xdut.vsw)\n",
         f"print {' '.join(f'{pin}_a' for pin in PINS)} rail_v\n",
+        *(["print all\n"] if shunt else []),
         ".endc\n", ".end\n"])
 
 
+def nodeset_lines(values):
+    """A .nodeset line for every node voltage of a first run's `print all`; branch currents are left out."""
+    lines = []
+    for name, value in sorted(values.items()):
+        if "#" in name or "(" in name or name.endswith("_a") or name == "rail_v":
+            continue
+        value = _finite(value, f"node {name}")
+        lines.append(f".nodeset v({name})={value:.9g}\n")
+    if not lines:
+        raise LeakageError("the first run printed no node voltage to start from")
+    return lines
+
+
 # FIGURES
+def fell_back(text):
+    return "transient op" in str(text).lower()
+
+
 def direct_op(text, where="leakage"):
     """Fails a run whose operating point came from ngspice's transient fallback.
 
     That fallback ends wherever its ramp stops, with the floating top plates and boost capacitors still
     moving; with tighter tolerances it once gave 181 nA from VDDA where the direct solution gives 13 nA.
     """
-    if "transient op" in str(text).lower():
+    if fell_back(text):
         raise LeakageError(f"{where}: the operating point did not converge and ngspice fell back to a transient")
 
 

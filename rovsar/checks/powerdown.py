@@ -43,7 +43,7 @@ def _run(deck, folder, name):
         raise CheckError(str(error)) from None
 
 
-def _cells(record, folder, powerdown_text=None):
+def write_cells(record, folder, powerdown_text=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     texts = {"powerdown": powerdown_text if powerdown_text is not None
@@ -59,7 +59,7 @@ def _cells(record, folder, powerdown_text=None):
 
 # WAKE AND POWER-DOWN ENTRY AT THE SLOW CORNER
 def _edge(record, corner, folder, powerdown_text, bench, figure, predicted_ns, step_ps):
-    paths = _cells(record, folder, powerdown_text)
+    paths = write_cells(record, folder, powerdown_text)
     deck = bench.read_text().format(
         header=kit.corner_header(corner), vdd_v=corner.vdda_v, stop_ns=round(0.5 + RUN_OVER * predicted_ns, 3),
         step_ps=step_ps, rise_to=sizing.RISE_TO, empty_to=sizing.EMPTY_TO, **paths)
@@ -93,7 +93,7 @@ def run_empty(record, corner, folder, powerdown_text=None):
 # POWER-DOWN OPERATING POINT AT THE FAST CORNER
 def run_leakage(record, corner, folder, powerdown_text=None):
     """Header current and rail voltage with PD high."""
-    paths = _cells(record, folder, powerdown_text)
+    paths = write_cells(record, folder, powerdown_text)
     deck = LEAKAGE_BENCH.read_text().format(header=kit.corner_header(corner), vdd_v=corner.vdda_v, **paths)
     return parse_leakage(_run(deck, folder, "powerdown_leakage"), f"{folder}/powerdown_leakage")
 
@@ -120,7 +120,7 @@ def drop_supply(record, corner, count=2):
 def run_drop(record, spec, corner, folder, powerdown_text=None):
     """Largest drop of the rail inside each decision of one conversion at the logic's timing."""
     folder = Path(folder)
-    paths = _cells(record, folder, powerdown_text)
+    paths = write_cells(record, folder, powerdown_text)
     comparator = record["comparator"]
     decisions = comparator["decisions"][corner.name]
     edges = [tuple(edge) for edge in record["powerdown"]["drop"][corner.name]["decisions_ns"]]

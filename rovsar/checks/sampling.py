@@ -122,7 +122,10 @@ def _head(title, header, netlist, vdd_v, sample_rate_hz, speedup):
     return [
         f"* sampling: {title}\n",
         f".include {header}\n", f".include {netlist}\n",
-        ".options reltol=1e-5\n",
+        # the top plates float in power-down, held only by junction leakage; 100 TOhm on every node (12 fA at
+        # 1.2 V) gives the first operating point a solution (at ss_cold the figures do not move, at ff_hot the
+        # unquantised SFDR moves by 0.12 dB)
+        ".options reltol=1e-5 rshunt=1e14\n",
         "\n* PARAMETERS\n",
         f".param vref={vdd_v}\n",
         f".param points={POINTS}                 $ coherent samples\n",

@@ -60,6 +60,14 @@ def decision_ns(record, corner_name):
     return _record_value(record, ("comparator", "delay_worst_ns", corner_name))
 
 
+def decision_delays_ns(record, corner_name):
+    """Each decision's own delay at corner_name, first to last."""
+    rows = record.get("comparator", {}).get("decisions", {}).get(corner_name) if isinstance(record, dict) else None
+    if not isinstance(rows, list) or not rows:
+        raise StartupError(f"comparator.decisions.{corner_name} holds no decisions")
+    return [_record_value(row, ("delay_ns",)) for row in rows]
+
+
 def input_v(vref_v, attenuation_ratio, share=INPUT_SHARE):
     """Differential input at share of full scale, whose end is VREF times the array's attenuation."""
     share = _finite(share, "share of full scale")
@@ -72,7 +80,8 @@ def input_v(vref_v, attenuation_ratio, share=INPUT_SHARE):
 def hand_ns(timing_ns, decision_delay_ns, resolution_bits):
     """Rising EN to rising DONE: wake, track, hold gap, the decisions, the settling waits, setup and the bridges.
 
-    timing_ns holds the logic's delays as rovsar.views.timing.logic_timing names them, in ns.
+    timing_ns holds the logic's delays as rovsar.views.timing.logic_timing names them, in ns. decision_delay_ns
+    is one delay for every decision or a list of each decision's own.
     """
     names = ["T_WAKE_NS", "T_TRACK_NS", "T_HOLD_NS", "T_SETUP_NS"]
     names += [f"T_SETTLE_BIT{bit}_NS" for bit in range(resolution_bits - 2, -1, -1)]
@@ -80,7 +89,13 @@ def hand_ns(timing_ns, decision_delay_ns, resolution_bits):
     if missing:
         raise StartupError(f"the logic's timing has no {missing[0]}")
     total = INPUT_DELAY_NS + sum(_finite(timing_ns[name], name) for name in names)
-    total += resolution_bits * (OUTPUT_DELAY_NS + _positive(decision_delay_ns, "decision delay") + INPUT_DELAY_NS)
+    if isinstance(decision_delay_ns, (list, tuple)):
+        if len(decision_delay_ns) != resolution_bits:
+            raise StartupError(f"{len(decision_delay_ns)} decision delays for {resolution_bits} decisions")
+        delays = [_positive(value, "decision delay") for value in decision_delay_ns]
+    else:
+        delays = [_positive(decision_delay_ns, "decision delay")] * resolution_bits
+    total += sum(OUTPUT_DELAY_NS + delay + INPUT_DELAY_NS for delay in delays)
     return total + OUTPUT_DELAY_NS
 
 

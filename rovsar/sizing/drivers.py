@@ -199,12 +199,15 @@ def size_drivers(spec, cdac, cmim, devices, t_track_ns):
     for bit in sorted({net["bit"] for net in nets}, reverse=True):
         members = [net for net in nets if net["bit"] == bit]
         slowest = max(members, key=lambda net: net["nmos"]["settle_ns"])
+        settle = bit_settle_ns([net["nmos"]["settle_ns"] for net in members], margin)
+        # the logic's wait after this bit is also the comparator's reset before the next decision
         bits.append({
             "bit": bit,
             "input": f"D{bit}",
             "nets": [net["net"] for net in members],
-            "t_settle_ns": bit_settle_ns([net["nmos"]["settle_ns"] for net in members], margin),
+            "t_settle_ns": max(settle, spec.logic.t_reset_min_ns),
             "set_by": slowest["net"],
+            "wait_set_by": "settling" if settle >= spec.logic.t_reset_min_ns else "comparator reset",
         })
 
     # POWER DOWN AT THE FAST CORNER

@@ -28,6 +28,8 @@ DECAP_SIDE_UM = 20.0            # one square of the decoupling MIM
 DECAP_MAX = 64                  # squares before the sizing gives up
 LOAD_START_NS = 0.5             # ramp of the rail load run starts here
 ROUNDS = 4                      # load runs at the ramp time that the prediction gives
+DECIDE_HZ = 10e9                # rail capacitance read at the rate of the comparator's reset edge
+HEADER_AC_FINGERS = 10          # shared drain diffusions, as in the sized header
 
 # name, type, drain, gate, source, bulk
 HEADER = ("MHEADER", "pmos", "VSW", "PDH", "VDDA", "VDDA")
@@ -35,11 +37,11 @@ CLAMP = ("MCLAMP", "nmos", "VSW", "PD", "VSSA", "VSSA")
 PORTS = ["PD", "VSW", "VDDA", "VSSA"]
 
 # nets that are high while the rail is up (hold, CKC low, reset)
-HIGH = {"bootstrap": {"VSW", "N", "VDDA", "SB", "Y"}, "comparator": {"VDDS", "CKB", "LAB", "LBB"}}
+HIGH = {"bootstrap": {"VSW", "N", "VDDA", "SB", "Y"}, "comparator": {"VDDS", "CKB", "LA", "LB"}}
 
 # nets that hold still while the comparator decides, and the rail with what sits on it through an on device
 RAIL = {"bootstrap": {"VSW", "N"}, "comparator": {"VDDS"}}
-MOVING = {"bootstrap": {"P"}, "comparator": {"CKC", "CKB", "TAIL", "DA", "DB", "LA", "LB", "LAB", "LBB", "OUTP",
+MOVING = {"bootstrap": {"P"}, "comparator": {"CKC", "CKB", "CS", "DA", "DB", "LT", "XA", "XB", "LA", "LB", "OUTP",
                                              "OUTN", "RDY", "RYM"}}
 
 
@@ -212,12 +214,26 @@ def load_ff(curve):
     return lambda v: np.interp(v, voltage, slope)
 
 
-def decide_load_ff(header, clamp, header_w_um, clamp_w_um):
-    """Header (on, in triode) and clamp (off) on the rail while the comparator decides.
+def header_ac_deck(corner, l_um, w_um=HEADER_AC_FINGERS * FINGER_MAX_UM):
+    """Capacitance per um at the header's drain, in triode with its gate floating, as during a decision.
 
-    The header's gate sits behind its gate resistor, far slower than a decision, so the drain half of its
-    gate capacitance reaches a quiet node only in series with the source half (a quarter of the whole)."""
-    return (float(header.cjunction_ff(header_w_um)) + 0.25 * float(header.cgate_on_ff(header_w_um))
+    The inductor holds the gate at 0 V for the operating point and leaves it free at DECIDE_HZ, as the gate
+    resistor does. The gate's share that the device facts give (a quarter of the on capacitance) is about 1.7
+    times what the model shows there."""
+    vdd, pmos = corner.vdda_v, kit.LV_MOS["pmos"]
+    return (f"* header drain capacitance, {corner.name}\n" + kit.corner_header(corner)
+            + f"VDDA VDDA 0 {vdd}\nVG PD 0 0\nLG PD G 1\nRD VDDA D 1e6\nIAC 0 D DC 0 AC 1\n"
+            + f"XH D G VDDA VDDA {pmos} w={w_um:g}u l={l_um:g}u ng={HEADER_AC_FINGERS}\n"
+            + f".control\nop\nac lin 1 {DECIDE_HZ:g} {DECIDE_HZ:g}\n"
+            + f"let header_ff_per_um = imag(1 / v(D)) / (2 * pi * {DECIDE_HZ:g}) * 1e15 / {w_um:g}\n"
+            + "print header_ff_per_um\n.endc\n.end\n")
+
+
+def decide_load_ff(header_ff_per_um, clamp, header_w_um, clamp_w_um):
+    """Header (on, in triode, gate floating) and clamp (off) on the rail while the comparator decides."""
+    if not header_ff_per_um > 0:
+        raise PowerdownError(f"header capacitance {header_ff_per_um} fF/um must be positive")
+    return (header_ff_per_um * header_w_um
             + float(clamp.cjunction_ff(clamp_w_um)) + 0.5 * float(clamp.cgate_off_ff(clamp_w_um)))
 
 
@@ -508,6 +524,15 @@ class Rail:
         self.comparator_text = netlist.render("comparator", comparator=comparator)
         self.bootstrap_text = netlist.render("bootstrap", bootstrap=bootstrap)
 
+    # HEADER ON THE RAIL
+    def read_header_ff(self):
+        runs = parallel([
+            (lambda name=name, corner=corner: sim.require(
+                sim.run(header_ac_deck(corner, self.l_header), self.folder / "header_ac" / name, "header_ac"),
+                ["header_ff_per_um"], f"{self.folder}/header_ac/{name}")[0])
+            for name, corner in self.corners.items()])
+        self.header_ff_per_um = dict(zip(self.corners, runs))
+
     # SUPPLY CURRENT OF ONE CONVERSION
     def run_conversions(self, comparator, drivers):
         self.settle = [row["t_settle_ns"] for row in sorted(drivers["bits"], key=lambda row: -row["bit"])]
@@ -532,7 +557,7 @@ class Rail:
             header, clamp, wave = self.header[name], self.clamp[name], self.waves[name]
             ohm = float(header.ron_ohm(w_um, corner.vdda_v))
             rail_ff = (sum(row["c_ff"] for row in self.still_rows[name]) + squares * self.decap_ff[name]
-                       + decide_load_ff(header, clamp, w_um, W_MIN_UM))
+                       + decide_load_ff(self.header_ff_per_um[name], clamp, w_um, W_MIN_UM))
             time, current = wave["wave"]
             wave_v = drop_wave_v(time, current, ohm, rail_ff, self.cb[name])
             per_decision = decision_drops_v(time, wave_v, wave["edges"])
@@ -699,6 +724,7 @@ class Rail:
                           "rise": load_summary(self.rise_load), "rise_budget": load_summary(self.budget_load),
                           "rise_fast": load_summary(self.fast_load), "fall": load_summary(self.fall_load),
                           "decide_ff": {name: final[name]["rail_ff"] for name in corners},
+                          "header_ff_per_um": self.header_ff_per_um,
                           "still_devices": self.still_rows[slow.name], "cb": self.cb},
             "rise": {"corner": slow.name, "to": RISE_TO, "rise_ns": self.rise_slow_ns,
                      "rise_at_budget_load_ns": self.rise_budget_ns,
@@ -723,6 +749,7 @@ class Rail:
 def size_powerdown(spec, cmim, devices, bootstrap, comparator, drivers, folder):
     rail = Rail(spec, devices, Path(folder) / "powerdown")
     rail.choose_header_length()
+    rail.read_header_ff()
     rail.add_other_blocks(cmim, bootstrap, comparator)
     rail.run_conversions(comparator, drivers)
     rail.size_header_and_decoupling()

@@ -1,62 +1,82 @@
 # Comparator
 
-The comparator is a clocked PMOS-input latch (a StrongARM turned upside down) on the switched rail VDDS. While CKC is low, four NMOS reset devices hold the integration nodes DA and DB and the latch nodes LA and LB at VSSA, so OUTP, OUTN and RDY are low. When CKC rises, the tail MTAIL turns on and the input pair MINA and MINB charges DA and DB. The cross-coupled PMOS MCRA and MCRB, whose sources sit on DA and DB, turn on once those nodes pass their threshold, and together with the NMOS pair MLTA and MLTB they regenerate. LB wins when INP (TOPP) is above INN (TOPN). Two inverters take each latch node to OUTP and OUTN, and a NAND of the first inverters gives RDY, high as soon as either output is. `rovsar size` writes the cell from sizing.json into build/sar10/comparator.spice; rovsar.sizing.comparator holds the device table.
+The comparator is a double-tail dynamic comparator on the switched rail VDDS. The first stage is a PMOS pair (MINA, MINB) that integrates onto its own drain nodes DA and DB. The second stage is a latch with its own clocked tail, driven by DA and DB through NMOS inputs, and none of its devices sits on DA or DB. `rovsar size` writes the cell from sizing.json into build/sar10/comparator.spice and prints the table of build/sar10/comparator.txt. rovsar.sizing.comparator holds the device table and the search.
+
+While CKC is low the cell is in reset. MHOLD holds the pair's common source CS, and with it the pair's n-well, at VSSA, and MRDA and MRDB hold DA and DB at VSSA. MRLA, MRLB, MRXA and MRXB hold the latch nodes LA and LB and the nodes XA and XB under them at VDDS, so OUTP, OUTN and RDY are low. When CKC rises, MHOLD lets go of CS and the tail MTAIL feeds it from VDDS. The pair charges DA and DB, the side with the lower input faster. DA and DB drive the latch inputs MLIA and MLIB, which sit under the cross-coupled NMOS of the latch (MCNA, MCNB) on the latch's tail MLTAIL. The side whose drain rises first pulls its latch node down, and the cross-coupled PMOS and NMOS regenerate. LB falls when INP (TOPP) is above INN (TOPN). OUTP and OUTN are the inverted latch nodes, and RDY is the NAND of LA and LB, high as soon as either falls. In reset no path runs from VDDS to VSSA, because DA and DB are low and the latch inputs are off. In power-down the header holds VDDS at VSSA and the logic holds CKC low, so every node of the cell sits at VSSA and no current flows (`test_power_down_state`).
 
 | device | W/L (um) | set by |
 |---|---|---|
-| MINA, MINB | 18.87 / 0.59 | offset budget (1 mV sigma at the first decision), then noise |
-| MTAIL | 1.0 / 0.3 | evaluation current at the lowest common mode |
-| MCRA, MCRB | 0.15 / 0.13 | smallest offset share at the lowest common modes |
-| MLTA, MLTB | 1.0 / 0.13 | regeneration |
-| MRDA, MRDB, MRLA, MRLB | 0.5 / 0.13 | reset within the low half of CKC |
-| clock inverter, buffers, NAND | 0.3 to 1.0 / 0.13 | drive |
+| MINA, MINB | 2.0 / 0.3 | search: the gate charge's third harmonic, the room at the last decision and gds/gm at the trip |
+| MTAIL | 0.4 / 0.8 | search: the first decision at ss_cold against the current of the later ones |
+| MLIA, MLIB | 5.0 / 0.5 | search: long for a low input threshold, wide so that the latch fires before the pair leaves saturation |
+| MCNA, MCNB | 0.5 / 0.4 | search: regeneration against the share of their threshold in the drift, which their area sets |
+| MHOLD | 0.5 / 0.13 | holds CS and the n-well at VSSA while the bottom plates switch |
+| MRDA, MRDB | 1.0 / 0.13 | empty DA and DB, with the latch inputs' gates on them, within the logic's shortest wait |
+| MRLA, MRLB, MRXA, MRXB | 0.3 / 0.13 | lift the latch nodes and the nodes under them within the logic's shortest wait |
+| MLTAIL | 2.0 / 0.13 | switch of the latch's tail, wide so that it does not limit the latch |
+| MCPA, MCPB | 0.15 / 0.13 | regeneration, narrow so that the latch nodes stay light |
+| clock inverter, output inverters, NAND | 0.3 to 1.0 / 0.13 | drive |
 
-The pair's n-well is tied to VDDS, so its source rides a body-effect step above the common mode, and each cross-coupled PMOS has its own well on its source. Both choices give the integration nodes room at the lowest common modes. In power-down the header holds VDDS at VSSA and the logic holds CKC low, so every node of the cell sits at VSSA and no current flows (`test_power_down_state`).
+The logic waits between two decisions for the settling of the bit it has just switched, and the last of those waits (0.6 ns for bit 0) is too short for the drains and the latch to reset. The spec therefore gives the logic a shortest wait of 1.1 ns (`t_reset_min_ns`), which the drivers' record applies to bit 0 and which every view of the timing reads from there. In the sizing's transient each decision follows the reset that the logic gives it, with the input's sign alternating, and the latch nodes and the drains are read at each rising CKC: at every corner both latch nodes are back at the rail and DA - DB is below 4 uV. Without MRXA and MRXB, or with the logic's 0.6 ns wait, a quarter-LSB input after a decision of the other sign came out wrong at decision 7 to 9 at tt and ss_cold, and the convert bench at ss_cold was 2 LSB off at the carries of codes 256 and 768.
 
 ## Common mode and pair type
 
-Each switching drops one side by VREF times the bit's share of the top plate, so the common mode starts at VREF/2 and falls by VREF/4, VREF/8 and so on, scaled by the attenuation. The attenuation counts the array, its wiring, the top plate's ground capacitance and the sampling switch (from the bootstrap record) and, in a second pass, the pair's own gate (91 fF). At tt the common mode runs from 0.600 V to 0.076 V (attenuation 0.875). The tool reads the model's threshold of each device kind at every corner and keeps the type with gate drive left over the whole range. PMOS keeps 92 mV at its worst (ss_cold, first decision), while NMOS lacks 327 mV at the last decision.
+Each switching drops one side by VREF times the bit's share of the top plate, so the common mode starts at VREF/2 and falls by VREF/4, VREF/8 and so on, scaled by the attenuation. The attenuation counts the array, its wiring, the top plate's ground capacitance, the sampling switch (from the bootstrap record) and the pair's gate in reset, read from the gate charge curve below (3.3 to 4.2 fF at VREF/2). At tt the common mode runs from 0.600 V to 0.041 V (attenuation 0.934). The tool reads the model's threshold of each device kind at every corner and keeps the type with gate drive left over the whole range, which is PMOS.
+
+## First stage at the instant the latch fires
+
+A transient of ten decisions at a quarter of the LSB seen at the comparator gives, for each decision, the instant at which the latch nodes are 50 mV apart. At that instant it reads the common source, the mean of DA and DB (the latch's trip level), their difference over the input (the first stage's gain), and the pair's current, gm and gds. The figures below are those of `make build` on the commit that brings this note (3 min 7 s on four cores of the shared machine). The sizing has fixed seeds, and the clean `.ci/run` that doc/flow_times.md records for the same commit built the same record.
+
+| corner | current (uA), first to last | gm/Id | gain | room at the last decision (V) | largest gds/gm | delay (ns) | charge per conversion (fC) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.86 to 7.67 | 15.3 to 9.6 | 8.8 to 9.9 | 0.190 | 0.110 | 1.62 to 3.27 | 1689 |
+| ss_cold | 1.13 to 5.81 | 24.6 to 12.4 | 9.2 to 13.2 | 0.184 | 0.074 | 2.37 to 7.27 | 1301 |
+| ff_hot | 4.81 to 9.76 | 11.6 to 7.7 | 6.8 to 9.5 | 0.185 | 0.190 | 1.23 to 2.11 | 2163 |
+
+The first decision at ss_cold is the slowest. There the common mode is 0.54 V on a 1.08 V rail, so the tail is in triode and the pair runs on about 1 uA. In the later decisions the tail limits the current. The pair leaves weak inversion there, so its gm/Id falls from 25 to 12 at ss_cold, a spread of 1.99 against the bound of 2 in specs/sar10.toml. The gain at the trip stays within 6.8 to 13.2 at every decision and corner, and the share of each latch device's mismatch at the input moves little (below). The room between the common source and the trip level at the last decision is 0.184 V at its least, above the 0.15 V of R4.2. gds/gm at the trip reaches 0.190 at ff_hot against 0.05, so that bound is missed (`rovsar:miss:comparator_gds_over_gm`). The latch with the larger cross-coupled NMOS fires later, so the drains climb to the edge of the pair's saturation before it does; the trials below show the trade against the delay and the yield.
+
+`test_first_decision_in_place` runs the first decision at ss_cold with the plates floating on their capacitance (the bootstrap record's top-plate load), CS released from its hold and VDDS fed through the power-down switch with both bootstraps in hold, and holds the spread of gm/Id with that decision's figure in place of the sizing's.
+
+## Gate charge in track
+
+In track the pair's gates are part of the sampled node, and the hold puts CS and the n-well at VSSA, so each gate runs from depletion toward accumulation over 0 to VREF. rovsar.sizing.gate_charge ramps INP slowly with the cell in reset and reads the charge into it. The converter digitises the sampled charge, so the difference of the two plates' charges over a differential sine at 0.9 of full scale (0.9 VREF times the attenuation, peak) gives the third harmonic by a 64-point coherent FFT. A cubic fit over the same swing gives the hand figure.
+
+| corner | gate at 0.05 VREF, VREF/2, 0.95 VREF (fF) | third harmonic (dBc) | cubic fit (dBc) |
+|---|---|---|---|
+| tt | 3.06, 3.67, 6.96 | -80.5 | -80.0 |
+| ss_cold | 2.98, 3.31, 6.16 | -82.6 | -82.6 |
+| ff_hot | 3.15, 4.24, 7.54 | -81.6 | -80.9 |
+
+The bound is -80 dBc at every corner (R4.1), so the pair's gate area is capped near 0.6 um2. `test_third_harmonic_of_the_pair` runs the charge curve again and holds the FFT against the cubic figure within 1 dB and against the record within 0.01 dB. The fft bench will compare its SFDR with this prediction.
 
 ## Noise
 
-A .noise run holds the integration phase still (tail on, DA and DB at half the PMOS threshold, LA and LB at ground) at the common mode of each decision and gives the input-referred density. A transient of ten decisions at a quarter of the LSB seen at the comparator (the LSB times the attenuation of the array) gives, for each decision, the integration window (CKC rising to DA and DB reaching the cross pair's threshold), the delay to RDY and the charge drawn from VDDS. The noise of a decision is the density through a sinc of that window. We take it at every decision's own common mode because the last decisions, which set most of the noise in the code, run near 0 V, where the PMOS pair has more overdrive and more input noise. In the design review (R2.1), 0.5 mV injected read about 59 dB, while 1.1 mV near 0 V would give about 55.3 dB, under the 56 dB row. The budget (rovsar.sizing.budget) is half the noise power that the 56 dB SNDR row leaves after quantisation, kT/C at its design fraction and a sampling spur at the 70 dB SFDR row: 0.61 to 0.73 mV over the corners.
+A .noise run holds the first stage still (tail on, DA and DB at half the pair's threshold, LA and LB at the rail) at each decision's common mode and gives the pair's input-referred density. The noise of a decision is that density through a sinc whose length is the pair's gm integrated from the clock edge to the latch's decision, divided by its gm in the .noise run, so a pair that speeds up or nears triode during the integration is weighted as it is. The worst decision gives 531, 422 and 647 uV at tt, ss_cold and ff_hot, against budgets of 713, 645 and 779 uV from rovsar.sizing.budget (half the noise power that the 56 dB SNDR row leaves after quantisation, kT/C at its design fraction and a sampling spur at the 70 dB SFDR row).
 
-| corner | noise, decision 0 to 9 (uV) | delay (ns) | charge per conversion (fC) |
-|---|---|---|---|
-| tt | 296 to 305 | 2.0 to 2.5 | 2270 |
-| ss_cold | 216 to 239 | 3.5 to 5.0 | 1733 |
-| ff_hot | 350 to 360 | 1.3 to 1.6 | 2889 |
+The check runs a noisy copy at ff_hot, the corner with the most predicted noise. Every device gets a held Gaussian source (trrandom, seeded) across its channel, sized as 4kT gamma gm from its gm at the same held operating point, with gamma taken from the pair's .noise density. The source's variance follows the device's own drain current through a sense source in the copied cell, as gm does in weak inversion, so a device that is off (the latch before it fires, the pair before CS has risen) adds no noise. A fit of the decision probability over 1000 decisions at 11 input levels gives the sigma, which tests/test_comparator_ngspice.py holds within 25% of the prediction at VREF/2 (`test_noise_at_half_vref`) and near 0 V (`test_noise_near_ground`). In the whole pytest run of this build the copy gives 1.49 and 1.50 times the prediction, so both stand in signoff/pending. In diagnostic runs on an earlier sizing of the same topology (pair 2.0/0.3, latch inputs 8.0/0.5), the pair's sources alone gave 1.57 and 1.33 times the prediction, and the copy with sources of constant rms gave 4.18 and 3.00 times. The remainder is the latch's own noise while it fires, which the prediction leaves out, and the pair's noise while its drains near the common source.
 
-These are the figures of `make build` run on 2026-12-25 with the power-down switch and the 1 um clamp lifts of the bootstrap (3 min 9 s on the shared 8-core machine). The charge per conversion, 2.3 pC at tt, is 0.23 uA at 100 kS/s.
+In the fft bench, which is not built yet, the comparator noise will enter as a bench-only held source, grounded while SAMPLE is high and renewed at each rising CKC with the rms of that decision. A coupling capacitor onto the top plate would store the noise of the sampling instant, so each decision would see the difference of two values (1.36 mV rms against 0.97 mV in a stand-in run of the design review, row 6). Every source that is read at an instant is a held trrandom source, because trnoise is interpolated linearly between its points. In the design review (R3.2), a trnoise value held at an asynchronous CKC edge kept 0.82 of its rms, and 64 values per decision would give an 8.8% standard error, so the rms of each decision is held in a static run of 1000 values (tests/test_noise_sources_ngspice.py). The bench's row, check_comparator_noise_rms_pct, stays in signoff/pending until the bench is built.
 
-The check runs a noisy copy at ff_hot, the corner with the most predicted noise: every device gets a held Gaussian current (trrandom, seeded, because ngspice puts no device noise into a transient and ngspice 45 takes no seed for trnoise) across its channel, sized as 4kT gamma gm from its gm at the same held operating point, with gamma taken from the pair's .noise density. A fit of the decision probability over 1000 decisions at 11 input levels gives the sigma. In the whole pytest run of that build (13 min 23 s on the shared 8-core machine) it comes out 1.44 times the prediction at VREF/2 and 2.04 times near 0 V. tests/test_comparator_ngspice.py allows 25% in test_noise_at_half_vref and test_noise_near_ground, so both cases stand as `rovsar:miss:comparator_noise_first_decision` and `rovsar:miss:comparator_noise_per_decision`. test_noisy_copy_sees_noise requires a fitted sigma above 0.2 of the prediction, which a copy without its sources cannot give. A diagnostic run near 0 V, with an earlier timing of the check (2 ns reset, ten held values per window), gave 0.76 mV with sources on the input pair alone against 0.67 mV with every source, so the excess is the pair's own noise and the window is too long: the pair nears triode before DA and DB reach the cross pair's threshold, and the noise that comes late weighs more than a flat window gives. The next step is to take the window from the pair's impulse response to the latch, as the sensitivity runs below already do for the offset.
+## Offset and linearity yield
 
-In the fft bench, which is not built yet, the comparator noise will enter as a bench-only held source, grounded while SAMPLE is high and renewed at each rising CKC with the rms of that decision. A coupling capacitor onto the top plate would store the noise of the sampling instant, so each decision would see the difference of two values (1.36 mV rms against 0.97 mV in a stand-in run of the design review, row 6). Every source that is read at an instant is a held trrandom source, because trnoise is interpolated linearly between its points. In the design review (R3.2), a trnoise value held at an asynchronous CKC edge kept 0.82 of its rms, and 64 values per decision would give an 8.8% standard error, so the rms of each decision is held in a static run of 1000 values. tests/test_noise_sources_ngspice.py holds this. trnoise into an RC agrees with .noise within 10%, but read at instants it gives 0.80 to 0.83 of its rms, against 1.01 for trrandom. The held source gives every decision its own rms within 10% over 1000 values per decision, for a list of test targets and for the comparator's own per-decision noise. The bench's row, check_comparator_noise_rms_pct, stays in signoff/pending until the bench is built.
+The kit's statistical model draws `delvto` and `factuo` for every device, with sigmas over the root of the device's area that rovsar.kit.mos_mismatch reads from the kit (3.9 mV um and 0.5 % um for NMOS, 2.2 mV um and 0.33 % um for PMOS). A Monte Carlo of 120 reference pairs (11.32 x 0.36 um, tt, seed 7), each device's current read at two gate drives, gives A_vt = 2.36 mV um and A_beta = 1.0 % um for the PMOS; the larger current-factor figure includes the drawn width and length.
 
-## Offset
+For the offset at each decision the tool steps `delvto` and `factuo` of one device of each matched pair (MINA, MLIA, MCNA, MCPA, MRDA, MRLA) and reads the latch difference at the instant where a 0.2 mV input has grown it to 20 mV; the mirror device gives the opposite sign. This runs at every corner. The pair's threshold reaches the input at 1.00 to 1.01 at every decision and corner. A latch input's threshold reaches it at 0.17 to 0.22 at tt, 0.10 to 0.16 at ss_cold and 0.27 to 0.31 at ff_hot from the first decision to the last, and a cross-coupled NMOS's at 0.05 to 0.06 at tt. The pair's current factor moves most: 0.65 to 0.95 mV per % at tt, as gm/Id falls.
 
-The kit's statistical model draws `delvto` and `factuo` for every device (σ 2.2 mV um and 0.33 % um for PMOS). A Monte Carlo of 120 pairs (11.32 x 0.36 um, tt, seed 7), each device's current read at two gate drives, gives A_vt = 2.36 mV um and A_beta = 1.0 % um per device; the larger current-factor figure includes the drawn width and length. The pair's area follows from 1 mV of offset at the first decision.
+The sizing draws 10^4 samples in numpy from the kit's sigmas through these sensitivities at tt (seed 11) and takes the capacitor weights of each sample from the next seed (12). Those offsets give a largest drift of 0.31 mV (sigma, first decision to last) and a predicted linearity yield of 0.9773 against the design target of 0.99 (`rovsar:miss:comparator_predicted_yield`). The array alone gives 0.9995 on the same draws of weights, so the drift costs the yield, and most of it is the pair's current factor through the falling gm/Id. The kit's mismatch run of 40 comparator copies (seed 7, which the sizing never draws from) supplies each sample's own draws, and through the same sensitivities all 40 pass (`test_linearity_yield_with_offsets`). The check decides one of those samples by bisection over transients at the first and the last decision's common mode (`test_offset_at_the_first_decision`, `test_offset_at_the_last_decision`). `test_latch_step_against_the_sensitivity` moves MLIA's threshold by 10 mV on the nominal cell and holds the change of the trip point at the first and the last decision against the sensitivity times the step within 30%.
 
-For the offset at each decision the tool steps `delvto` and `factuo` of one device of each matched pair (MINA, MCRA, MLTA, MRDA, MRLA) and reads the latch difference at the instant where a 0.2 mV input has grown it to 20 mV; the mirror device gives the opposite sign. The kit's mismatch run of 40 comparator copies (seed 7) supplies each sample's draws, and the offsets follow by superposition. The check decides one sample (copy 0, whose draws a single-copy run reproduces exactly) by bisection over transients at the first and the last decision's common mode. Both agree with the tool within the check's 20% or 0.3 mV in that run (test_offset_at_the_first_decision and test_offset_at_the_last_decision of tests/test_comparator_ngspice.py).
+The tool tries five sets of the searched sizes in a fixed order, each with its figures at every corner and its predicted yield, and keeps the one with the fewest misses, then the best predicted yield, because the bounds on gain and drift serve that yield. sizing.json keeps every trial. The pair is 2.0/0.3 um in all of them.
 
-The behavioural loop takes an offset per decision, because an offset that moves with the common mode is held by no other row. In the design review (R2.2), 2% current-factor mismatch moved it by about 3.5 mV from the first decision to the last. tests/test_sar_model.py holds the loop: a common offset shifts every transition and leaves the DNL unchanged, and a step of 1 LSB after the first decision gives 1 LSB of DNL at mid-scale.
+| trial | tail | latch inputs | cross-coupled NMOS | delay at ss_cold (ns) | gds/gm | gm/Id spread | predicted yield | result |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 0.4/0.8 | 5.0/0.5 | 0.3/0.13 | 7.41 | 0.083 | 1.98 | 0.9100 | gds/gm and yield missed |
+| 2 | 0.4/0.8 | 5.0/0.5 | 1.0/0.13 | 7.60 | 0.151 | 1.99 | 0.9660 | gds/gm and yield missed |
+| 3 | 0.35/0.8 | 6.0/0.5 | 0.5/0.3 | 8.58 | 0.068 | 1.92 | 0.9827 | delay, gds/gm and yield missed |
+| 4 | 0.4/0.8 | 5.0/0.5 | 0.5/0.4 | 7.27 | 0.190 | 1.99 | 0.9773 | gds/gm and yield missed, kept |
+| 5 | 0.45/0.8 | 6.0/0.5 | 0.5/0.4 | 7.68 | 0.130 | 2.02 | 0.9745 | gds/gm, spread and yield missed |
 
-The input pair's threshold passes to the input at 1.01 to 1.02 at every decision. The cross pair's passes at 0.09 at VREF/2 and at 0.39 at 0.08 V, because there DA and DB cannot rise far past the pair's source before the cross pair turns on, and the pair's gain collapses. With the cross pair's area, this drifts the offset by up to 8.2 mV (sigma over 40 samples) between the first decision and the last, and the behavioural loop with each sample's drawn capacitors and offsets gives a linearity yield of 0.10 against the target of 0.99 (test_linearity_yield_with_offsets). It stands as `rovsar:miss:comparator_offset_yield`.
-
-Attempts recorded on the way, each with the sensitivity of the cross pair's threshold at tt from the first to the last decision:
-
-| attempt | cross pair share | drift |
-|---|---|---|
-| pair well on the tail, cross pair 2/0.13, tail 2/0.13 | 0.16 to 1.8 | |
-| pair well on VDDS, cross pair on its source | 0.16 to 1.35 | |
-| weak tail 0.5/0.5, pair 16/0.5, cross pair 0.3/0.5 | 0.07 to 1.06 | |
-| cross pair 0.15/0.13 (kept) | 0.09 to 0.39 | 8.2 mV |
-| cross pair 0.5/0.5 | | 6.6 mV |
-| cross pair 0.3/1, latch 1/0.5 | 0.11 to 1.31, latch NMOS 0.19 to 1.43 | 12.4 mV |
-| cross pair 1/1, latch 2/0.5 | no decision within 12 ns | |
-
-The cause is the topology at a common mode near ground, not a size. A latch whose devices do not sit on the integration nodes (a double-tail stage with its own supply-referred latch, or a level shift between the top plates and the pair) is the way out, and it is left to the next comparator issue.
+The narrow cross-coupled NMOS of trial 1 (19.7 mV of threshold sigma) carries most of its drift. Every trial gives -80.5 dBc of third harmonic at tt, so a longer pair leaves the gate-charge bound (1.6/0.35 gave -80.7 dBc and 2.0/0.35 -78.7 dBc in runs outside the record). A lower current in the later decisions would bring gds/gm and the pair's share of the drift down but lengthens the first decision at ss_cold past 8 ns, because the tail is in triode there whatever its length.
 
 ## Not run here
 
-The checks run at one corner each (noise at ff_hot, offsets at tt). The delay and charge figures come from the tool's own transients and are not compared with a second simulation yet; the comparator bench on the extracted cell carries them with the block rows. That includes the fault of a tail eight times too wide, which moves the charge per decision by about 19% (the design review, row 3), far inside the 10 uA of analog_current. It will be judged on block_comparator_charge, whose limit is the tool's worst-corner prediction plus a stated margin, and it stays in signoff/pending as `rovsar:fault:comparator_tail_oversized` until then.
+The offsets of the mismatch samples and both yields are taken at tt. The delay and charge figures come from the tool's own transients; the comparator bench of the next issue compares them with a second simulation and carries the block rows, with the fault of a tail eight times too wide (`rovsar:fault:comparator_tail_oversized`).

@@ -36,23 +36,21 @@ The logic tests (tests/test_sar_logic.py) run full conversions of the codes 0, 1
 
 benches/convert.py is a signoff command bench. Each input is its own transient of the sar10 schematic with the d_cosim logic, from EN and CLK rising together to the rising DONE, where DOUT is read. The first runs take the two ends (codes 16 and 1007) and one input on each major-carry transition (255/256, 511/512 and 767/768). The attenuation of each run follows from its MSB step, the move of the top-plate difference between the first and the second decision. The runs that follow sit a quarter LSB below and above each transition, at the attenuation found there. Every code is compared with the behavioural loop for unit weights at the run's own attenuation.
 
-`signoff sim signoff/sar10.toml convert --schematic --corner tt` took 2 min 45 s on two threads of the shared machine, at most 51 s for one conversion, with a 35 um header in the power-down switch. The same bench in the whole pytest run of the final build (42.2 um header) gave the same codes and figures:
+With the double-tail comparator every input at every corner lies within 1 LSB of the loop, the ends included. The tt run is the one in the whole pytest run of the build that brings the comparator; ss_cold and ff_hot ran once outside CI on the same build with `signoff sim signoff/sar10.toml convert --schematic --corner CORNER --out DIR` (68 s and 88 s on two threads of the shared machine):
 
-| input | code | behavioural loop |
-|---|---|---|
-| end_16 | 12 | 8 |
-| at_256, below_256, above_256 | 252, 256, 256 | 251, 255, 256 |
-| at_512, below_512, above_512 | 510, 510, 513 | 511, 511, 512 |
-| at_768, below_768, above_768 | 771, 767, 767 | 772, 767, 768 |
-| end_1007 | 1011 | 1015 |
+| input | tt | ss_cold | ff_hot | behavioural loop |
+|---|---|---|---|---|
+| end_16 | 15 | 15 | 15 | 14 |
+| at_256, below_256, above_256 | 255, 256, 256 | 255, 256, 256 | 255, 256, 256 | 255, 255, 256 |
+| at_512, below_512, above_512 | 512, 511, 512 | 512, 511, 512 | 512, 511, 512 | 511, 511, 512 |
+| at_768, below_768, above_768 | 768, 767, 767 | 768, 767, 767 | 768, 766, 767 | 768, 767, 768 |
+| end_1007 | 1008 | 1008 | 1008 | 1009 |
 
-Every code on a carry lies within 1 LSB of the loop, so the weights, the drivers and the logic's order of switching are right. At both ends the codes are 4 LSB off, which stands as `rovsar:miss:convert_codes`. The schematic has no wiring on its top plates, so a step reaches them with an attenuation of 0.966 instead of the 0.875 that the extracted wiring gives, and the common mode falls to about 0.02 V by the last decisions. There the comparator took a difference of -8.7 mV as positive in the run near code 8 (read from the top plates at each rising CKC). The plate that stays put also moves up by about 1 mV while the far one falls by 1.1 V, through the gates of the pair, whose common source floats in reset.
+The loop, at each run's own attenuation, gives the same codes at all three corners. The first comparator, whose latch sat on its integration nodes, gave codes 4 LSB off at both ends at tt (12 for 8, 1011 for 1015), because near 0 V common mode it took -8.7 mV as positive; a first sizing of the double-tail comparator whose latch did not reset within the logic's 0.6 ns wait gave 2 LSB at the carries at ss_cold. The first difference lies within 0.15% of the input at both ends at every corner. The MSB step of the mid-scale run gives an attenuation of 0.9950 against 0.9975 by hand at tt (0.25%).
 
-The first difference lies within 0.13% of the input at both ends. The MSB step of the mid-scale run gives an attenuation of 0.9658 against 0.9815 by hand (1.6%).
+The top plates hold the input at the first decision, because no bottom plate has moved yet. The array's attenuation first acts on the MSB step, and it is set by the load on the top plate while the bottom plates switch. The comparator is then in reset, with its common source held at VSSA, so the pair's gate adds only 1.9 fF at tt (an operating point of the comparator alone in reset). The bench's hand check therefore holds the first difference against the input, and the MSB step against the array over the array plus the switch's junction and the pair's gate in reset. The code needs only the step, because each decision compares the sign of the difference.
 
-The top plates hold the input at the first decision, because no bottom plate has moved yet. The array's attenuation first acts on the MSB step, and it is set by the load on the top plate while the bottom plates switch. The comparator is then in reset, with its tail off, so the pair's gate adds only 19.9 fF (an operating point of the comparator alone in reset), against 85 fF in evaluation. The bench's hand check therefore holds the first difference against the input, and the MSB step against the array over the array plus the switch's junction and the pair's gate in reset. The code needs only the step, because each decision compares the sign of the difference. The noise budget of the comparator uses the attenuation with the pair in evaluation, which is what the comparator sees at the instant of its decision.
-
-Not run yet: the bench at ss_cold and ff_hot, on an extracted netlist, with noise sources or with mismatch.
+Not run yet: the bench on an extracted netlist, with noise sources or with mismatch.
 
 ## Benches of the specification's rows
 
