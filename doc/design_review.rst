@@ -40,13 +40,13 @@ A row whose part is not built yet names the item that holds it in signoff/pendin
      - power-down header held on barely moves the current
      - high
      - long PMOS header with an NMOS clamp on the switched rail, and block_pd_rail_v at most 0.1 V
-     - benches/leakage.py with tests/faults/powerdown_gate_opened.patch, ff_hot: 236 uA against
+     - benches/leakage.py with tests/faults/powerdown_gate_opened.patch, ff_hot: 238 uA against
        200 nA (doc/leakage.md).
    * - 5
      - first code after a wake can be stale
      - high
      - SAMPLE held low for t_wake, and the bench times only a code within 2 LSB of the settled one
-     - benches/startup.py, ss_cold: 0.369 us against 2 us, and ``no_wake_wait`` fails at every
+     - benches/startup.py, ss_cold: 0.365 us against 2 us, and ``no_wake_wait`` fails at every
        corner (doc/startup.md).
    * - 6
      - comparator noise coupled onto the top plate is frozen at sampling
@@ -58,7 +58,7 @@ A row whose part is not built yet names the item that holds it in signoff/pendin
      - NMOS leakage rises with channel length in this kit
      - medium
      - long channels on PMOS only, NMOS at the least leaky length, leakage budgeted per device
-     - ``tests/test_leakage_bench.py``, ff_hot: 26.96 nA against the 26.94 nA budget, within a
+     - ``tests/test_leakage_bench.py``, ff_hot: 38.02 nA against the 38.23 nA budget, within a
        factor of 1.2 (doc/leakage.md).
    * - 8
      - one lv clamp would see the whole boosted gate
@@ -76,8 +76,8 @@ A row whose part is not built yet names the item that holds it in signoff/pendin
      - CI time table was guessed
      - medium
      - the table is a set of targets, and each issue records measured times
-     - doc/flow_times.md, whole ``.ci/run`` of commit f58c50e under a folder named with capitals,
-       on two cores: 12 min 23 s.
+     - doc/flow_times.md, whole ``.ci/run`` of commit 4465c13 under a folder named with capitals,
+       on two cores: 20 min 31 s.
    * - R2.1
      - comparator noise sized at VREF/2 only
      - high
@@ -120,7 +120,7 @@ A row whose part is not built yet names the item that holds it in signoff/pendin
      - a stress row over any two terminals can never pass
      - medium
      - the row holds Vgs, Vgd and Vds, and gate to bulk is printed apart
-     - benches/stress.py, ff_hot: ``switch_gate_bulk_v`` 2.458 V, outside the row (doc/stress.md).
+     - benches/stress.py, ff_hot: ``switch_gate_bulk_v`` 2.457 V, outside the row (doc/stress.md).
    * - R3.4
      - DOUT changes on the DONE edge
      - medium

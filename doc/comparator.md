@@ -35,7 +35,7 @@ A transient of ten decisions at a quarter of the LSB seen at the comparator give
 
 The first decision at ss_cold is the slowest. There the common mode is 0.54 V on a 1.08 V rail, so the tail is in triode and the pair runs on about 1 uA. In the later decisions the tail limits the current. The pair leaves weak inversion there, so its gm/Id falls from 25 to 12 at ss_cold, a spread of 1.99 against the bound of 2 in specs/sar10.toml. The gain at the trip stays within 6.8 to 13.2 at every decision and corner, and the share of each latch device's mismatch at the input moves little (below). The room between the common source and the trip level at the last decision is 0.184 V at its least, above the 0.15 V of R4.2. gds/gm at the trip reaches 0.190 at ff_hot against 0.05, so that bound is missed (`rovsar:miss:comparator_gds_over_gm`). The latch with the larger cross-coupled NMOS fires later, so the drains climb to the edge of the pair's saturation before it does; the trials below show the trade against the delay and the yield.
 
-`test_first_decision_in_place` runs the first decision at ss_cold with the plates floating on their capacitance (the bootstrap record's top-plate load), CS released from its hold and VDDS fed through the power-down switch with both bootstraps in hold, and holds the spread of gm/Id with that decision's figure in place of the sizing's.
+`test_first_decision_in_place` runs the first decision at ss_cold with the plates floating on their capacitance (the bootstrap record's top-plate load), CS released from its hold and VDDS fed through the power-down switch with both bootstraps in hold, and holds the spread of gm/Id with that decision's figure in place of the sizing's. In place the pair runs at a gm/Id of 24.8 against 24.6 with an ideal supply, which puts the spread at 2.00 against the bound of 2 (`rovsar:miss:comparator_gm_over_id_in_place`).
 
 ## Gate charge in track
 
@@ -61,7 +61,7 @@ In the fft bench, which is not built yet, the comparator noise will enter as a b
 
 The kit's statistical model draws `delvto` and `factuo` for every device, with sigmas over the root of the device's area that rovsar.kit.mos_mismatch reads from the kit (3.9 mV um and 0.5 % um for NMOS, 2.2 mV um and 0.33 % um for PMOS). A Monte Carlo of 120 reference pairs (11.32 x 0.36 um, tt, seed 7), each device's current read at two gate drives, gives A_vt = 2.36 mV um and A_beta = 1.0 % um for the PMOS; the larger current-factor figure includes the drawn width and length.
 
-For the offset at each decision the tool steps `delvto` and `factuo` of one device of each matched pair (MINA, MLIA, MCNA, MCPA, MRDA, MRLA) and reads the latch difference at the instant where a 0.2 mV input has grown it to 20 mV; the mirror device gives the opposite sign. This runs at every corner. The pair's threshold reaches the input at 1.00 to 1.01 at every decision and corner. A latch input's threshold reaches it at 0.17 to 0.22 at tt, 0.10 to 0.16 at ss_cold and 0.27 to 0.31 at ff_hot from the first decision to the last, and a cross-coupled NMOS's at 0.05 to 0.06 at tt. The pair's current factor moves most: 0.65 to 0.95 mV per % at tt, as gm/Id falls.
+For the offset at each decision the tool steps `delvto` and `factuo` of one device of each matched pair (MINA, MLIA, MCNA, MCPA, MRDA, MRLA) and reads the latch difference at the instant where a 0.2 mV input has grown it to 20 mV; the mirror device gives the opposite sign. This runs at every corner. The pair's threshold reaches the input at 1.00 to 1.01 at every decision and corner. A latch input's threshold reaches it at 0.17 to 0.22 at tt, 0.10 to 0.16 at ss_cold and 0.27 to 0.31 at ff_hot from the first decision to the last, and a cross-coupled NMOS's at 0.045 to 0.058 at tt. The pair's current factor moves most: 0.65 to 0.95 mV per % at tt, as gm/Id falls.
 
 The sizing draws 10^4 samples in numpy from the kit's sigmas through these sensitivities at tt (seed 11) and takes the capacitor weights of each sample from the next seed (12). Those offsets give a largest drift of 0.31 mV (sigma, first decision to last) and a predicted linearity yield of 0.9773 against the design target of 0.99 (`rovsar:miss:comparator_predicted_yield`). The array alone gives 0.9995 on the same draws of weights, so the drift costs the yield, and most of it is the pair's current factor through the falling gm/Id. The kit's mismatch run of 40 comparator copies (seed 7, which the sizing never draws from) supplies each sample's own draws, and through the same sensitivities all 40 pass (`test_linearity_yield_with_offsets`). The check decides one of those samples by bisection over transients at the first and the last decision's common mode (`test_offset_at_the_first_decision`, `test_offset_at_the_last_decision`). `test_latch_step_against_the_sensitivity` moves MLIA's threshold by 10 mV on the nominal cell and holds the change of the trip point at the first and the last decision against the sensitivity times the step within 30%.
 

@@ -81,3 +81,16 @@ The wall time of a corner runs from signoff's command line to the last line of t
 
 The whole `.ci/run` of commit f58c50e in a clean clone at /tmp/CapsFinal/Rovsar, with HOME empty and pinned by `taskset -c 2,3`, took 12 min 23 s: `rovsar size` and the views, 1364 tests in 292 s, the spec check with the four benches at three corners in 153 s and the eight faults in 200 s. It ended in SIGNOFF OPEN on the spec and rebuilt rows of signoff/pending, as before. Two other clean runs went at the same time on other cores: the same commit at /tmp/lowfinal/rovsar (13 min 15 s on cores 4 and 5, which a test helper shared for its last minutes) and commit 7b592ea at /tmp/before/rovsar (12 min 44 s on cores 0 and 1), while short ngspice runs took cores 6 and 7. All three sized the same sizing.json, byte for byte, and printed the same 231 figures of the sampling, stress, leakage and start-up benches at tt, ss_cold and ff_hot (every line of the form `name = number` in build/signoff/sar10/spec/BENCH/CORNER/command.log, other than run times).
 
+## The double-tail comparator
+
+The whole `.ci/run` of commit 4465c13 (the double-tail comparator) in a clean clone at /tmp/Caps17/Rovsar, with HOME empty and pinned by `taskset -c 2,3`, took 20 min 31 s: 1523 tests in 318 s, the spec check with the four benches at three corners in 171 s and the eight faults in 502 s; the rest (install, `rovsar size`, the views, the logic, the array's rules and weights) took about 3.5 min. It ended in SIGNOFF OPEN on the spec and rebuilt rows of signoff/pending. The same commit at /tmp/low17/rovsar on cores 4 and 5 at the same time took 20 min 12 s and printed the same bench figures. Against the run of f58c50e the faults take 5 min more, because the two faults that change a source (ron_without_vin and conventional_energy_sum) size afresh, and the comparator's search now runs five trials at three corners, each with its sensitivity runs and 10^4 numpy draws.
+
+| bench | corner | ngspice runs, one thread each |
+|---|---|---|
+| sampling | tt, ss_cold, ff_hot | 32.2 and 26.6 s, 33.1 and 26.3 s, 27.2 and 32.4 s |
+| stress | tt, ss_cold, ff_hot | 20.6 s, 27.7 s, 21.3 s |
+| leakage | tt, ss_cold, ff_hot | 2.3 s, 2.1 s, 1.4 s |
+| startup | tt, ss_cold, ff_hot | 37.5 and 37.7 s, 53.9 and 54.1 s, 39.2 and 37.6 s |
+
+The convert bench, outside the spec check, ran at ss_cold and ff_hot once on the build of the same commit in /work/main, each its 11 conversions on two threads: 68 s and 88 s (`signoff sim signoff/sar10.toml convert --schematic --corner CORNER --out DIR`). `make build` of that commit took 3 min 7 s on four cores of the shared machine.
+

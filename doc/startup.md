@@ -9,63 +9,63 @@ The main run converts, sleeps and wakes. A second run, started at the same time 
 | step | main run, tt | what happens |
 |---|---|---|
 | EN and CLK rise | 5 ns | wake from the operating point, conversion of -0.9 FS |
-| DONE rises | 364.4 ns | code before the sleep, 96 |
-| EN falls | 449 ns | power-down, then the input steps to +0.9 FS (450 to 451 ns) |
-| EN and CLK rise | 492 ns | both Cb and the switched rail are read as EN starts to rise |
-| DONE rises | 851.5 ns | DOUT is read, 927 |
+| DONE rises | 363.8 ns | code before the sleep, 80 |
+| EN falls | 465 ns | power-down, then the input steps to +0.9 FS (466 to 467 ns) |
+| EN and CLK rise | 524 ns | both Cb and the switched rail are read as EN starts to rise |
+| DONE rises | 882.8 ns | DOUT is read, 944 |
 
-The settled run holds EN high and converts +0.9 FS twice, with the second CLK at 449 ns, after the first DONE. Its second code is the settled code. Each run checks that its edges come in this order, so a DONE that falls outside its slot voids the bench.
+The settled run holds EN high and converts +0.9 FS twice, with the second CLK at 465 ns, after the first DONE. Its second code is the settled code. Each run checks that its edges come in this order, so a DONE that falls outside its slot voids the bench.
 
-We take the full-scale amplitude as VREF times the array's attenuation in the sizing record (comparator.attenuation, 0.876 at tt with the extracted wiring), so +0.9 FS is 0.946 V differential at tt about a common mode of VREF/2. The schematic has no top-plate wiring and attenuates less (0.966, doc/sar10.md), so the inputs land near codes 94 and 930 rather than 51 and 972. Each conversion has a slot of the hand sum below with the decisions at twice the record's delay, plus 50 ns (444 ns at tt).
+We take the full-scale amplitude as VREF times the array's attenuation in the sizing record (comparator.attenuation, 0.934 at tt with the extracted wiring), so +0.9 FS is 1.009 V differential at tt about a common mode of VREF/2. The schematic has no top-plate wiring and attenuates less (0.995, doc/sar10.md), so the inputs land near codes 80 and 944 rather than 51 and 972. Each conversion has a slot of the hand sum below with every decision at twice the record's slowest delay (comparator.delay_worst_ns), plus 50 ns (460 ns at tt).
 
-The power-down lasts 4 times the slower of the two emptying times in the record, both to VDDA/10 at ss_cold: the switched rail's bound of 10.59 ns (powerdown.empty.empty_ns) and Cb's 6.91 ns (bootstrap.wake.pd_discharge_to_tenth_ns). This gives 43 ns. The factor keeps the wake well clear of the predicted crossing of the check's own limit, so a modest error in either prediction cannot decide the check.
+The power-down lasts 4 times the slower of the two emptying times in the record, both to VDDA/10 at ss_cold: the switched rail's bound of 14.59 ns (powerdown.empty.empty_ns) and Cb's 6.91 ns (bootstrap.wake.pd_discharge_to_tenth_ns). Rounded up to whole nanoseconds this gives 59 ns. The factor keeps the wake well clear of the predicted crossing of the check's own limit, so a modest error in either prediction cannot decide the check.
 
 The bench exits non-zero with its reason on stderr when either Cb (v(P) - v(Q) of xdut.xswp and xdut.xswn) or the switched rail holds more than VDDA/10 as EN rises, because a wake from a charged Cb passes whatever t_wake is (R3.5). Left to leakage, Cb would stay charged, since at ss_cold the off-current of about 0.1 pA/um holds its charge for seconds (the design review, R3.5). It fails in the same way when the code before the sleep lies within 2 LSB of the settled code, since the bench could not then tell a stale sample from a valid one. `enable_to_code_us` runs from the rising EN of the wake to the first rising DONE after it, and it is printed only when the code at that edge lies within 2 LSB of the settled code. Otherwise the bench prints the codes, no `enable_to_code_us`, and exits 0, so the row fails as not measured. The bench times the code and not the first DONE, because a wrong first code can come in time. In a stand-in run of the design review (row 5), Cb leaked empty in about 130 us of power-down, and the first track left the top plate 45 LSB low while DONE still came within 1 us.
 
 The run ends shortly after that DONE. A host at 100 kS/s gives its next CLK 10 us after EN, so any later DONE lies far past the 2 us row anyway.
 
-The largest time step is 0.1 ns, equal to the d_cosim output delay. A run of both decks at tt with 0.05 ns gave the same codes and an enable-to-DONE time of 359.32 ns against 359.45 ns, and took 87 s per run against about 50 s.
+The largest time step is 0.1 ns, equal to the d_cosim output delay. With the earlier comparator, a run of both decks at tt with 0.05 ns gave the same codes and an enable-to-DONE time of 359.32 ns against 359.45 ns, and took 87 s per run against about 50 s.
 
 ## Results
 
-`signoff sim signoff/sar10.toml startup --schematic -j 1` gave, on the sizing record and d_cosim library in build/sar10:
+The figures come from the clean `.ci/run` of commit 4465c13, in a clone under a folder named with capitals, with HOME empty and pinned to two cores (build/signoff/sar10/spec/startup/CORNER/command.log), on the sizing record and d_cosim library of that run:
 
 | corner | Cb at the sleep | Cb at the wake, larger | rail at the wake | code before sleep | code after wake | settled code | enable_to_code_us | hand sum | error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.200 V | 2.5 uV | 45 uV | 96 | 927 | 927 | 0.35945 | 0.36776 us | 2.26% |
-| ss_cold | 1.080 V | 0.3 uV | 45 uV | 92 | 931 | 931 | 0.36857 | 0.39233 us | 6.06% |
-| ff_hot | 1.320 V | 5.5 uV | 74 uV | 100 | 923 | 923 | 0.35515 | 0.35889 us | 1.04% |
+| tt | 1.200 V | 1.9 uV | 43 uV | 80 | 944 | 944 | 0.35878 | 0.36240 us | 1.00% |
+| ss_cold | 1.080 V | 0.4 uV | 36 uV | 77 | 946 | 946 | 0.36459 | 0.37357 us | 2.40% |
+| ff_hot | 1.320 V | 4.6 uV | 114 uV | 82 | 941 | 941 | 0.35563 | 0.35758 us | 0.54% |
 
-The first code after the wake is the settled code at every corner, and so is the first code of the settled run. The row holds 0.369 us at ss_cold against 2 us. The Cb voltages at the wake are a few microvolts below zero.
+The first code after the wake is the settled code at every corner, and so is the first code of the settled run. The row holds 0.365 us at ss_cold against 2 us. The Cb voltages at the wake are a few microvolts or less below zero.
 
-The three corners ran one after the other in 140 s. Each corner's two runs ran together on one thread each:
+In that run signoff ran two corners at a time, and each corner's two runs ran together on one thread each, so up to four ngspice runs shared the two cores. The bench took 79 s from the first corner's start to the last corner's end:
 
 | corner | bench | main run | settled run |
 |---|---|---|---|
-| tt | 47 s | 45.7 s | 42.1 s |
-| ss_cold | 57 s | 51.9 s | 54.4 s |
-| ff_hot | 36 s | 33.1 s | 34.9 s |
+| tt | 38 s | 37.5 s | 37.7 s |
+| ss_cold | 55 s | 53.9 s | 54.1 s |
+| ff_hot | 40 s | 39.2 s | 37.6 s |
 
-These are wall times on the shared 8-core machine. An earlier run of tt alone took 60 s (49.4 s and 56.4 s per run).
+The bench column runs from signoff's command line to the last line of the bench's log. An earlier run of tt alone on the shared 8-core machine, before commit 4465c13, took 60 s (49.4 s and 56.4 s per run).
 
 ## Hand comparison
 
-The bench prints `startup_hand_us` and `startup_hand_error_pct` at every corner. The hand sum is t_wake + t_track + the hold gap + ten decisions at the record's comparator delay for the corner (comparator.delay_worst_ns) + the nine t_settle waits + t_setup, with the logic's delays as sar_timing.vh rounds them, plus the bridges of benches/sar_logic.spice. Each logic output leaves 100 ps after its event and crosses VDD/2 50 ps later, and each input is seen 1 ps after it crosses. At tt this is 28 + 250 + 1.2 + 25.3 + 41.6 + 20 + 1.7 = 367.8 ns. The error is taken against the time to the first DONE after the wake, which is printed as `enable_to_done_us` even when its code is wrong.
+The bench prints `startup_hand_us` and `startup_hand_error_pct` at every corner. The hand sum is t_wake + t_track + the hold gap + the ten decisions + the nine t_settle waits + t_setup, with the logic's delays as sar_timing.vh rounds them, plus the bridges of benches/sar_logic.spice. Each decision takes its own delay from the record for the corner (comparator.decisions, read by decision_delays_ns in rovsar/checks/startup.py). Before commit 4465c13 the sum took the slowest delay (comparator.delay_worst_ns) ten times. Each logic output leaves 100 ps after its event and crosses VDD/2 50 ps later, and each input is seen 1 ps after it crosses. At tt this is 29 + 250 + 1.2 + 18.4 + 42.1 + 20 + 1.7 = 362.4 ns. The error is taken against the time to the first DONE after the wake, which is printed as `enable_to_done_us` even when its code is wrong.
 
-We hold the error to 10%. The record's delay is the slowest of the ten decisions at a quarter-LSB input, and most decisions here see large inputs, so the hand sum lies above the run by 23.8 ns (6.1%) at ss_cold, where that delay is 5.0 ns. A figure off by a factor of 2 reads 50% or 100%, and a track of twice or half its length reads 68% or 34%. A t_wake of twice its 28 ns moves the figure by only 7.6%. A missing wake is caught by the start-up row instead (see the fault below).
+We hold the error to 10%. The record gives each decision's delay at a quarter-LSB input, and most decisions here see large inputs, so the hand sum lies above the run by 9.0 ns (2.4%) at ss_cold. The first decision there takes 7.3 ns and the others 2.4 to 3.0 ns, so the slowest delay taken ten times would give 416.6 ns and an error of 12.5%, which fails the row. A figure off by a factor of 2 reads 50% or 100%, and a track of twice or half its length reads 69% or 34%. A t_wake of twice its 29 ns moves the figure by only 8.0%. A missing wake is caught by the start-up row instead (see the fault below).
 
 ## Fault
 
-tests/faults/no_wake_wait.patch removes the wake wait from rtl/sar_logic.v, so the first track starts as soon as EN rises. In a copy of the project with the patch applied, `make logic` (20 s) and `signoff sim signoff/sar10.toml startup --schematic -j 1` (172 s) gave:
+tests/faults/no_wake_wait.patch removes the wake wait from rtl/sar_logic.v, so the first track starts as soon as EN rises. signoff/sar10.toml runs it as the fault entry no_wake_wait. In the same `.ci/run` of commit 4465c13 that entry applied the patch in a copy of the project, ran `make logic` (8 s) and then the start-up bench at every corner with `-j 1` (71 s), which gave:
 
 | corner | code before sleep | code after wake | settled code | enable_to_done_us | hand error |
 |---|---|---|---|---|---|
-| tt | 96 | 96 | 927 | 0.33204 | 9.71% |
-| ss_cold | 92 | 92 | 931 | 0.34057 | 13.19% |
-| ff_hot | 100 | 631 | 923 | 0.33273 | 7.29% |
+| tt | 79 | 83 | 944 | 0.32992 | 8.96% |
+| ss_cold | 77 | 77 | 946 | 0.33534 | 10.24% |
+| ff_hot | 82 | 695 | 941 | 0.32683 | 8.60% |
 
-At tt and ss_cold the code from before the sleep comes back, and at ff_hot the code falls 292 LSB short. No corner printed `enable_to_code_us`, and signoff reported the row as not measured in 3 of 3 runs, so it fails.
+At ss_cold the code from before the sleep comes back. At tt the code after the wake lies 4 LSB from it and 861 LSB short of the settled code, and at ff_hot the code falls 246 LSB short. No corner printed `enable_to_code_us`, and signoff reported the row as not measured in 3 of 3 runs, so it fails.
 
 ## Not run
 
-The bench has not run on an extracted netlist (sar10 is not laid out yet), with noise sources, with mismatch or at the crossings. No pytest test reruns the bench, because the signoff row and the bench's exit code hold all that it checks. tests/test_startup_check.py holds the check module: the 2 LSB window just inside and just past, Cb just past a tenth of VDDA in both orders, the hand sum, and missing or garbled figures, delays and record entries, which must fail.
+The bench has not run on an extracted netlist (sar10 is not laid out yet), with noise sources, with mismatch or at the crossings. No pytest test reruns the bench, because the signoff row and the bench's exit code hold all that it checks. tests/test_startup_check.py holds the check module: the 2 LSB window just inside and just past, Cb just past a tenth of VDDA in both orders, the hand sum with one delay and with each decision's own, and missing or garbled figures, delays and record entries, which must fail.
