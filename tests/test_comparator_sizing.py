@@ -457,3 +457,22 @@ def test_noisy_deck_senses_exactly_the_noisy_devices():
     lines = deck.splitlines()
     assert sorted(line.split()[0] for line in lines if line.startswith("VS")) == ["VSMINA", "VSMINB", "VSMLIA"]
     assert sorted(line.split()[0] for line in lines if line.startswith("BN")) == ["BNMINA", "BNMINB", "BNMLIA"]
+
+
+# LOGIC'S WAITS
+def test_resets_follow_the_bits_switched_before_each_decision():
+    drivers = {"bits": [{"bit": bit, "t_settle_ns": 1.0 + bit} for bit in range(8, -1, -1)]}
+    assert sizing.logic_resets_ns(drivers, 10) == [9.0, 8.0, 7.0, 6.0, 5.0, 4.0, 3.0, 2.0, 1.0]
+    drivers["bits"] = drivers["bits"][:-1]
+    with pytest.raises(sizing.ComparatorError, match="bit 0"):
+        sizing.logic_resets_ns(drivers, 10)
+
+
+def test_decision_sources_take_each_reset():
+    sources, edges = sizing.decision_sources(1.2, [(0.6, 1e-3), (0.3, -1e-3)], [2e-9, 1e-9], 5e-9)
+    assert [round(edge * 1e9, 3) for edge in edges[0]] == [0.0, 2.0, 7.0]
+    assert [round(edge * 1e9, 3) for edge in edges[1]] == [7.05, 8.05, 13.05]
+    assert "VCK CKC 0 PWL(" in sources and "0.6005" in sources and "0.2995" in sources
+    for resets in ([2e-9], [2e-9, 0.0], [2e-9, 5e-11]):
+        with pytest.raises(sizing.ComparatorError):
+            sizing.decision_sources(1.2, [(0.6, 1e-3), (0.3, -1e-3)], resets, 5e-9)
