@@ -212,27 +212,38 @@ def sample_deck(corner, cell, seed, mode, vin_v, evaluate_s):
     return "".join(lines)
 
 
-def decide(corner, cell, seed, mode, vin_v, evaluate_s, folder, name):
-    figures = sim.run(sample_deck(corner, cell, seed, mode, vin_v, evaluate_s), folder, name)
+def decide(corner, deck, folder, name):
+    """One decision: True where the comparator took the input as positive, and the run's figures."""
+    figures = sim.run(deck, folder, name)
     outp, outn = sim.require(figures, ["outp", "outn"], name)
     if (outp > corner.vdda_v / 2) == (outn > corner.vdda_v / 2):
         raise CheckError(f"{name}: OUTP {outp:.3f} V and OUTN {outn:.3f} V give no decision")
     return outp > corner.vdda_v / 2, figures
 
 
-def trip_point_v(corner, cell, seed, mode, evaluate_s, folder):
-    """Bisection on the input between -SEARCH_SPAN_V and +SEARCH_SPAN_V, one transient a step."""
-    folder = Path(folder)
+def bisect_v(above):
+    """The input at which above(vin_v, name) changes, by bisection between -SEARCH_SPAN_V and +SEARCH_SPAN_V,
+    one transient a step; name is the run's folder."""
     low, high = -SEARCH_SPAN_V, SEARCH_SPAN_V
-    at_low, figures = decide(corner, cell, seed, mode, low, evaluate_s, folder / "low", "decide")
-    at_high, _ = decide(corner, cell, seed, mode, high, evaluate_s, folder / "high", "decide")
-    if at_low or not at_high:
+    if above(low, "low") or not above(high, "high"):
         raise CheckError(f"the decision does not change between {low * 1e3} and {high * 1e3} mV")
     for step in range(SEARCH_STEPS):
         middle = (low + high) / 2
-        above, _ = decide(corner, cell, seed, mode, middle, evaluate_s, folder / f"step_{step}", "decide")
-        low, high = (low, middle) if above else (middle, high)
-    return (low + high) / 2, figures
+        low, high = (low, middle) if above(middle, f"step_{step}") else (middle, high)
+    return (low + high) / 2
+
+
+def trip_point_v(corner, cell, seed, mode, evaluate_s, folder):
+    """The trip point of copy 0 of the sizing's mismatch run, with the figures of its first run."""
+    folder = Path(folder)
+    runs = {}
+
+    def above(vin_v, name):
+        decided, runs[name] = decide(corner, sample_deck(corner, cell, seed, mode, vin_v, evaluate_s), folder / name,
+                                     "decide")
+        return decided
+
+    return bisect_v(above), runs["low"]
 
 
 # OFFSET STEP OF ONE DEVICE
@@ -255,28 +266,14 @@ def stepped_deck(corner, cell, mode, vin_v, evaluate_s, device, step_v):
 
 
 def stepped_trip_v(corner, cell, mode, evaluate_s, device, step_v, folder):
-    """Bisection of the input at which the stepped comparator's decision changes."""
+    """The trip point of the nominal comparator with device's threshold moved by step_v."""
     folder = Path(folder)
-
-    def above(vin_v, name):
-        figures = sim.run(stepped_deck(corner, cell, mode, vin_v, evaluate_s, device, step_v), folder / name,
-                          "decide")
-        outp, outn = sim.require(figures, ["outp", "outn"], name)
-        if (outp > corner.vdda_v / 2) == (outn > corner.vdda_v / 2):
-            raise CheckError(f"{name}: OUTP {outp:.3f} V and OUTN {outn:.3f} V give no decision")
-        return outp > corner.vdda_v / 2
-
-    low, high = -SEARCH_SPAN_V, SEARCH_SPAN_V
-    if above(low, "low") or not above(high, "high"):
-        raise CheckError(f"the decision does not change between {low * 1e3} and {high * 1e3} mV")
-    for step in range(SEARCH_STEPS):
-        middle = (low + high) / 2
-        low, high = (low, middle) if above(middle, f"step_{step}") else (middle, high)
-    return (low + high) / 2
+    return bisect_v(lambda vin_v, name: decide(
+        corner, stepped_deck(corner, cell, mode, vin_v, evaluate_s, device, step_v), folder / name, "decide")[0])
 
 
 # FIRST DECISION IN PLACE
-def in_place_deck(corner, comparator_text, cells, supply, plate_ff, mode, vin_v, evaluate_s):
+def in_place_deck(corner, cells, supply, plate_ff, mode, vin_v, evaluate_s):
     """One decision with the top plates floating on their capacitance, the common source released from its
     hold and VDDS fed through the power-down switch; the pair at the instant the latch fires."""
     vdd = corner.vdda_v
@@ -284,8 +281,7 @@ def in_place_deck(corner, comparator_text, cells, supply, plate_ff, mode, vin_v,
     plus, minus = mode + vin_v / 2, mode - vin_v / 2
     pair = {figure: sizing.model_vector(1, "MINA", figure, "pmos") for figure in ("gm", "ids", "gds")}
     return "".join([
-        f"* comparator first decision in place, {corner.name}\n", kit.corner_header(corner), cells,
-        comparator_text, supply,
+        f"* comparator first decision in place, {corner.name}\n", kit.corner_header(corner), cells, supply,
         f"CP INP 0 {plate_ff:.6g}f\n", f"CN INN 0 {plate_ff:.6g}f\n",
         f".ic v(INP)={plus:.9g} v(INN)={minus:.9g}\n",
         f"VCK CKC 0 PWL(0 0 {edge:.4e} 0 {edge + 50e-12:.4e} {vdd})\n",
@@ -316,10 +312,10 @@ def first_decision_in_place(record, spec, corner, folder):
     row = comparator["decisions"][corner.name][0]
     quarter = budget.lsb_v(spec, corner, comparator["attenuation"][corner.name]) / 4.0
     plate_ff = float(record["bootstrap"]["top_plate_ff"][corner.name])
-    cells = "".join(f".include {paths[cell]}\n" for cell in ("powerdown", "bootstrap"))
+    cells = "".join(f".include {paths[cell]}\n" for cell in ("powerdown", "bootstrap", "comparator"))
     evaluate = 2.0 * comparator["delay_worst_ns"][corner.name] * 1e-9
-    deck = in_place_deck(corner, paths["comparator"].read_text(), cells, powerdown.drop_supply(record, corner),
-                         plate_ff, row["common_mode_v"], quarter, evaluate)
+    deck = in_place_deck(corner, cells, powerdown.drop_supply(record, corner), plate_ff, row["common_mode_v"],
+                         quarter, evaluate)
     figures = sim.run(deck, folder / "in_place", "in_place")
     fire, gm, ids, gds, kick, rail, outp, ratio = sim.require(
         figures, ["fire", "gm", "ids", "gds", "kick", "rail", "outp", "gm_over_id"], "in-place run")

@@ -52,10 +52,12 @@ def deck(header, netlist, vdd_v, resolution_bits, start=None, shunt=False):
 
 
 def nodeset_lines(values):
-    """A .nodeset line for every node voltage of a first run's `print all`; branch currents are left out."""
+    """A .nodeset line for every node voltage of a first run's `print all`; branch currents and the deck's own
+    figures are left out."""
+    printed = {f"{pin}_a" for pin in PINS} | {"rail_v"}
     lines = []
     for name, value in sorted(values.items()):
-        if "#" in name or "(" in name or name.endswith("_a") or name == "rail_v":
+        if "#" in name or "(" in name or name in printed:
             continue
         value = _finite(value, f"node {name}")
         lines.append(f".nodeset v({name})={value:.9g}\n")

@@ -685,7 +685,7 @@ def predicted_yield(spec, cdac, corner, design, sensitivity, plates, gate_ff):
     return dict(result, corner=corner.name, device_seed=seed, weight_seed=seed + 1)
 
 
-def kit_samples(spec, cdac, corner, design, sensitivity, modes, plates, gate_ff, folder):
+def kit_samples(spec, cdac, corner, design, sensitivity, plates, gate_ff, folder):
     """The kit's own mismatch samples (a seed that the sizing does not draw from) through the same
     sensitivities: each sample's offsets and the linearity yield with drawn capacitor weights."""
     count = spec.comparator.mismatch_samples
@@ -750,7 +750,7 @@ def search(spec, cdac, corners, pair, plates, folder, resets_ns):
 
 
 # RECORD
-def _table(spec, corners, design, found, trials, offsets, predicted, sensitivity):
+def _table(corners, design, found, trials, offsets, predicted, sensitivity):
     lines = [f"comparator: {design.device('MINA')['w_um']}/{design.device('MINA')['l_um']} um pair, "
              f"tail {design.device('MTAIL')['w_um']}/{design.device('MTAIL')['l_um']} um, "
              f"latch inputs {design.device('MLIA')['w_um']}/{design.device('MLIA')['l_um']} um"]
@@ -781,7 +781,7 @@ def record(spec, corners, pair, coefficients, found, trials, offsets, sensitivit
     design, rows, ratio = found["design"], found["rows"], found["ratio"]
     charges = {name: budget.comparator_charge_fc([-row["charge_fc"] * 1e-15 for row in rows[name]])
                for name in corners}
-    predicted = found.get("predicted")
+    predicted = found["predicted"]
     return {
         "pair": pair,
         "devices": [dict(device, set_by=(SEARCHED[device["group"]] if device["group"] in SEARCHED
@@ -800,7 +800,7 @@ def record(spec, corners, pair, coefficients, found, trials, offsets, sensitivit
         "sensitivity": sensitivity,
         "predicted_yield": predicted,
         "offsets": offsets,
-        "report": _table(spec, corners, design, found, trials, offsets, predicted, sensitivity),
+        "report": _table(corners, design, found, trials, offsets, predicted, sensitivity),
     }
 
 
@@ -827,6 +827,6 @@ def size_comparator(spec, cdac, cmim, bootstrap, drivers, folder):
         for name in corners])))
     sensitivity = {"matched": list(MATCHED), "parameters": list(PARAMETERS),
                    "table": {name: table.tolist() for name, table in tables.items()}}
-    offsets = kit_samples(spec, cdac, typical, design, found["shares"], modes[typical.name], plates[typical.name],
+    offsets = kit_samples(spec, cdac, typical, design, found["shares"], plates[typical.name],
                           gates[typical.name]["gate_ff"], found["place"])
     return record(spec, corners, pair, coefficients, found, trials, offsets, sensitivity)
