@@ -5,7 +5,7 @@ BUILD := build/sar10
 # the sources of this folder, not an installed copy, so a planted fault reaches every view
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all install build views logic rules weights energy ron test clean
+.PHONY: all install build views blocks logic rules weights energy ron test clean
 
 all: install build logic
 
@@ -19,6 +19,11 @@ build:
 views:
 	@test -f $(BUILD)/sizing.json || { echo "make: no $(BUILD)/sizing.json; make build writes it" >&2; exit 1; }
 	$(PYTHON) -m rovsar views $(BUILD)/sizing.json
+
+# the block rows whose limits the sizing sets; signoff holds the committed copy equal to the built one
+blocks:
+	@test -f $(BUILD)/sar10.blocks.toml || { echo "make: no $(BUILD)/sar10.blocks.toml; make build writes it" >&2; exit 1; }
+	cp $(BUILD)/sar10.blocks.toml signoff/sar10.blocks.toml
 
 # d_cosim library of the SAR logic, built by the vlnggen script of the ngspice on PATH
 NGSPICE_SCRIPTS = $(abspath $(dir $(realpath $(shell command -v ngspice)))../share/ngspice/scripts)

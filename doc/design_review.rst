@@ -35,7 +35,8 @@ A row whose part is not built yet names the item that holds it in signoff/pendin
      - 8x comparator tail cannot fail analog_current
      - high
      - judge the fault on block_comparator_charge, the tool's worst corner plus a margin
-     - Not built: ``rovsar:fault:comparator_tail_oversized`` (doc/comparator.md).
+     - benches/comparator.py with tests/faults/comparator_tail_oversized.patch, ff_hot: 1853.2 fC
+       against the row's 1170.5 fC; the design gives 964.6 fC (doc/comparator.md).
    * - 4
      - power-down header held on barely moves the current
      - high
@@ -82,7 +83,7 @@ A row whose part is not built yet names the item that holds it in signoff/pendin
      - comparator noise sized at VREF/2 only
      - high
      - noise from .noise at each decision's common mode, over the pair's own integration window
-     - ``tests/test_comparator_ngspice.py::test_noise_near_ground``, ff_hot: 1.50 times the
+     - ``tests/test_comparator_ngspice.py::test_noise_near_ground``, ff_hot: 1.48 times the
        prediction against 25%, missed as ``rovsar:miss:comparator_noise_per_decision``
        (doc/comparator.md).
    * - R2.2
@@ -108,7 +109,7 @@ A row whose part is not built yet names the item that holds it in signoff/pendin
      - high
      - noisy comparator copy with a held source of 4kT gamma gm across each channel, following
        the device's current
-     - ``tests/test_comparator_ngspice.py::test_noisy_copy_sees_noise``, ff_hot: 1.49 times the
+     - ``tests/test_comparator_ngspice.py::test_noisy_copy_sees_noise``, ff_hot: 1.40 times the
        prediction at VREF/2, against at least 0.2 (doc/comparator.md).
    * - R3.2
      - trnoise read at an instant loses part of its rms
@@ -144,7 +145,7 @@ A row whose part is not built yet names the item that holds it in signoff/pendin
      - drains reach the latch threshold only with the pair in triode
      - high
      - long latch inputs; room at least 0.15 V and gds/gm at most 0.05 at the trip
-     - ``tests/test_comparator_ngspice.py::test_sizing_bound``: room 0.184 V; gds/gm 0.1901 at
+     - ``tests/test_comparator_ngspice.py::test_sizing_bound``: room 0.183 V; gds/gm 0.1126 at
        ff_hot, missed as ``rovsar:miss:comparator_gds_over_gm`` (doc/comparator.md).
    * - R4.3
      - first decision at ss_cold with the tail in triode, checked only with an ideal supply
@@ -157,13 +158,13 @@ A row whose part is not built yet names the item that holds it in signoff/pendin
      - CI stages do not add up; each ns per decision lengthens the fft period
      - high
      - comparator delay at ss_cold at most 8 ns per decision; every bench's time recorded
-     - ``tests/test_comparator_ngspice.py::test_sizing_bound``, ss_cold: 7.27 ns; whole
+     - ``tests/test_comparator_ngspice.py::test_sizing_bound``, ss_cold: 7.26 ns; whole
        ``.ci/run`` in doc/flow_times.md.
    * - R4.5
      - 40 samples cannot resolve a yield of 0.99
      - medium
      - 10^4 numpy draws through the sensitivities size the comparator; the 40 kit samples check
-     - ``tests/test_comparator_ngspice.py::test_predicted_yield``: 0.9773 of 10000 draws against
+     - ``tests/test_comparator_ngspice.py::test_predicted_yield``: 0.9705 of 10000 draws against
        0.99, missed as ``rovsar:miss:comparator_predicted_yield``; 40 of 40 kit samples pass
        (doc/comparator.md).
    * - B1

@@ -20,6 +20,7 @@ from rovsar.sizing.drivers import size_drivers
 from rovsar.sizing.hold import size_hold
 from rovsar.sizing.powerdown import size_powerdown
 from rovsar.spec import SpecError, load_spec
+from rovsar.views import blocks as blocks_view
 from rovsar.views import timing as timing_view
 
 
@@ -59,7 +60,7 @@ def sizing(spec_path, runs):
         "comparator": comparator,
         "powerdown": powerdown,
         "logic": logic,
-        "budget": {**budget.record(spec, comparator),
+        "budget": {**budget.record(spec, comparator, powerdown),
                    "powerdown_leakage": budget.powerdown_leakage(spec, drivers, bootstrap, powerdown)},
     }
     return Sized(spec, facts, tech, devices, record)
@@ -113,6 +114,8 @@ def size(spec_path, build_root="build"):
         digest = sources_digest(spec_path)
         sized = sizing(spec_path, staging / "runs")
         write_views(sized, staging)
+        # the limits that the sizing sets, written here only, so a view rebuilt from a changed record keeps them
+        (staging / f"{sized.spec.name}.blocks.toml").write_text(blocks_view.text(sized.record))
         with open(staging / "sized.pickle", "wb") as stream:
             pickle.dump({"digest": digest, "sized": sized}, stream)
         target = Path(build_root) / sized.spec.name

@@ -120,6 +120,7 @@ class ComparatorDesign:
     mismatch_seed: int
     coefficient_samples: int
     noise_check_decisions: int
+    charge_margin_pct: float
 
 
 @dataclass(frozen=True)
@@ -433,6 +434,7 @@ def _comparator(table):
         mismatch_seed=table.integer("mismatch_seed", low=1),
         coefficient_samples=table.integer("coefficient_samples", low=100, high=10000),
         noise_check_decisions=table.integer("noise_check_decisions", low=1000, high=100000),
+        charge_margin_pct=table.number("charge_margin_pct", above=0.0, high=100.0),
     )
     if design.yield_seed in (design.mismatch_seed, design.mismatch_seed + 1):
         raise SpecError("comparator.yield_seed: the sizing's draws must not reuse the seed of the kit's samples")

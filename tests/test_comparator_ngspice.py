@@ -150,9 +150,12 @@ def test_charge_per_conversion_in_the_budget(built):
     charge = record["budget"]["comparator_charge_fc"]
     assert set(charge) == {"tt", "ss_cold", "ff_hot"}
     for corner, value in charge.items():
-        decisions = record["comparator"]["decisions"][corner]
-        assert value == pytest.approx(sum(row["charge_fc"] for row in decisions))
-        assert 100 < value < 20000
+        # the logic's timing: the power-down sizing's conversion, below the comparator's fixed windows
+        assert value == record["powerdown"]["drop"][corner]["charge_fc"]
+        assert 100 < value < record["comparator"]["charge_per_conversion_fc"][corner]
+    limit = record["budget"]["comparator_charge_limit"]
+    assert limit["corner"] == max(charge, key=charge.get)
+    assert limit["limit_fc"] == pytest.approx(max(charge.values()) * 1.2, abs=0.05)
 
 
 # SIZING BOUNDS

@@ -212,6 +212,7 @@ def test_sar10_design_sections():
     assert (comparator.mismatch_samples, comparator.mismatch_seed) == (40, 7)
     assert (comparator.reset_latch_min, comparator.reset_residue_max_mv) == (0.9, 1.0)
     assert (comparator.coefficient_samples, comparator.noise_check_decisions) == (120, 1000)
+    assert comparator.charge_margin_pct == 20.0
     assert (spec.logic.t_setup_ns, spec.logic.t_reset_min_ns) == (20.0, 1.1)
     powerdown = spec.powerdown
     assert (powerdown.rail_drop_max_v, powerdown.header_leakage_max_na, powerdown.empty_max_ns) == (0.03, 50.0, 20.0)
@@ -259,6 +260,7 @@ def test_sar10_design_sections():
     ("mismatch_seed = 7", "comparator.mismatch_seed"),
     ("coefficient_samples = 120", "comparator.coefficient_samples"),
     ("noise_check_decisions = 1000", "comparator.noise_check_decisions"),
+    ("charge_margin_pct = 20.0", "comparator.charge_margin_pct"),
     ("t_setup_ns = 20.0", "logic.t_setup_ns"),
     ("t_reset_min_ns = 1.1", "logic.t_reset_min_ns"),
     ("rail_drop_max_v = 0.03", "powerdown.rail_drop_max_v"),
@@ -382,6 +384,8 @@ def test_extra_extracted_net(tmp_path, old, new, field):
     ("mismatch_seed = 7", "mismatch_seed = 0", "comparator.mismatch_seed"),
     ("coefficient_samples = 120", "coefficient_samples = 99", "comparator.coefficient_samples"),
     ("noise_check_decisions = 1000", "noise_check_decisions = 999", "comparator.noise_check_decisions"),
+    ("charge_margin_pct = 20.0", "charge_margin_pct = 0.0", "comparator.charge_margin_pct"),
+    ("charge_margin_pct = 20.0", "charge_margin_pct = 100.001", "comparator.charge_margin_pct"),
     ("t_setup_ns = 20.0", "t_setup_ns = 0.0", "logic.t_setup_ns"),
     ("t_setup_ns = 20.0", "t_setup_ns = -20.0", "logic.t_setup_ns"),
     ("t_reset_min_ns = 1.1", "t_reset_min_ns = 0.0", "logic.t_reset_min_ns"),
@@ -432,6 +436,8 @@ def test_corner_at_the_limit(tmp_path, old, new, attribute, value):
     ("yield_seed = 11", "yield_seed = 9", "comparator", "yield_seed", 9),
     ("noise_check_decisions = 1000", "noise_check_decisions = 1000", "comparator", "noise_check_decisions",
      1000),
+    ("charge_margin_pct = 20.0", "charge_margin_pct = 100.0", "comparator", "charge_margin_pct", 100.0),
+    ("charge_margin_pct = 20.0", "charge_margin_pct = 0.001", "comparator", "charge_margin_pct", 0.001),
     ("t_setup_ns = 20.0", "t_setup_ns = 0.001", "logic", "t_setup_ns", 0.001),
     ("rail_drop_max_v = 0.03", "rail_drop_max_v = 0.5", "powerdown", "rail_drop_max_v", 0.5),
     ("header_leakage_max_na = 50.0", "header_leakage_max_na = 200.0", "powerdown", "header_leakage_max_na", 200.0),

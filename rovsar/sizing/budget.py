@@ -43,17 +43,38 @@ def comparator_charge_fc(charges_c):
     return -sum(charges) * 1e15
 
 
-def record(spec, comparator):
-    """Per-corner budget figures of the blocks sized so far."""
+def charge_limit_fc(charges_fc, margin_pct):
+    """Limit of the comparator's charge row: the largest corner's charge plus margin_pct, to 0.1 fC."""
+    if not charges_fc:
+        raise BudgetError("no corner's comparator charge to set the limit from")
+    for name, value in charges_fc.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise BudgetError(f"{name}: comparator charge {value!r} is not a positive number")
+    if not (math.isfinite(margin_pct) and margin_pct > 0):
+        raise BudgetError(f"charge margin {margin_pct!r} % is not positive")
+    worst = max(charges_fc, key=charges_fc.get)
+    return {"limit_fc": round(charges_fc[worst] * (1 + margin_pct / 100), 1), "corner": worst,
+            "charge_fc": charges_fc[worst], "margin_pct": margin_pct}
+
+
+def record(spec, comparator, powerdown):
+    """Per-corner budget figures of the blocks sized so far.
+
+    The comparator's charge is that of the power-down sizing's conversion at the logic's timing (CKC high for
+    each decision's delay and the logic's reaction); the comparator's own runs hold CKC high for a fixed
+    window and give more.
+    """
     corners = [corner.name for corner in spec.corners]
     try:
-        charge = {name: float(comparator["charge_per_conversion_fc"][name]) for name in corners}
+        charge = {name: float(powerdown["drop"][name]["charge_fc"]) for name in corners}
         noise = {name: {"allowed_uv": float(comparator["noise_budget_uv"][name]),
                         "worst_uv": float(comparator["noise_worst_uv"][name])} for name in corners}
     except (KeyError, TypeError, ValueError) as error:
-        raise BudgetError(f"the comparator record lacks a corner figure ({error!r})") from None
+        raise BudgetError(f"the comparator or power-down record lacks a corner figure ({error!r})") from None
     return {
         "comparator_charge_fc": charge,
+        "comparator_charge_timing": "the logic's, from powerdown.drop",
+        "comparator_charge_limit": charge_limit_fc(charge, spec.comparator.charge_margin_pct),
         "comparator_current_ua": {name: charge[name] * 1e-15 * spec.sample_rate_hz * 1e6 for name in corners},
         "comparator_noise": noise,
     }

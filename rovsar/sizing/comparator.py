@@ -52,8 +52,10 @@ TOPOLOGY = (
     ("MOPP", "pmos", "OUTP", "LB", "VDDS", "VDDS", "output_p"),
     ("MONN", "nmos", "OUTN", "LA", "VSSA", "VSSA", "output_n"),
     ("MONP", "pmos", "OUTN", "LA", "VDDS", "VDDS", "output_p"),
-    ("MRYA", "nmos", "RDY", "LA", "RYM", "VSSA", "ready_n"),
-    ("MRYB", "nmos", "RYM", "LB", "VSSA", "VSSA", "ready_n"),
+    ("MRYA", "nmos", "RDY", "LA", "RYA", "VSSA", "ready_n"),
+    ("MRYB", "nmos", "RYA", "LB", "VSSA", "VSSA", "ready_n"),
+    ("MRYE", "nmos", "RDY", "LB", "RYB", "VSSA", "ready_n"),
+    ("MRYF", "nmos", "RYB", "LA", "VSSA", "VSSA", "ready_n"),
     ("MRYC", "pmos", "RDY", "LA", "VDDS", "VDDS", "ready_p"),
     ("MRYD", "pmos", "RDY", "LB", "VDDS", "VDDS", "ready_p"),
 )
@@ -433,7 +435,8 @@ FIXED = {
                              "shortest wait"),
     "output_n": (0.3, 0.13, "output inverter"),
     "output_p": (0.6, 0.13, "output inverter"),
-    "ready_n": (0.3, 0.13, "NAND of the latch nodes"),
+    "ready_n": (0.15, 0.13, "NAND of the latch nodes, two stacks in opposite order so that LA and LB see the "
+                            "same load"),
     "ready_p": (0.3, 0.13, "NAND of the latch nodes"),
 }
 SEARCHED = {

@@ -42,7 +42,7 @@ HIGH = {"bootstrap": {"VSW", "N", "VDDA", "SB", "Y"}, "comparator": {"VDDS", "CK
 # nets that hold still while the comparator decides, and the rail with what sits on it through an on device
 RAIL = {"bootstrap": {"VSW", "N"}, "comparator": {"VDDS"}}
 MOVING = {"bootstrap": {"P"}, "comparator": {"CKC", "CKB", "CS", "DA", "DB", "LT", "XA", "XB", "LA", "LB", "OUTP",
-                                             "OUTN", "RDY", "RYM"}}
+                                             "OUTN", "RDY", "RYA", "RYB"}}
 
 
 class PowerdownError(ValueError):

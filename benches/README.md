@@ -13,10 +13,12 @@ Each bench is a plain ngspice deck, or a Python command that writes and runs suc
 | bootstrap_leakage.sp | one switch in power-down at ff_hot, operating point | 0.1 s | `vdda_current_na`, held within 10% of the record's device-by-device budget |
 | drivers_leakage.sp | the drivers of one side in power-down at ff_hot, every input low, operating point | 0.1 s | `vref_current_na` is held within 10% of the record's leakage total, and `net_drop_max_v` (the largest drop of a net below VREF) must stay under 1 mV |
 | convert.py | signoff command bench: the sar10 schematic with the d_cosim logic converts DC inputs from wake at transistor level, each its own transient: near both ends, on each major-carry transition, and a quarter LSB below and above each | one conversion of about 0.36 us each, 11 conversions on two threads, 2 min 45 s (doc/flow_times.md) | DOUT is read at the rising DONE. `code_<input>` and `expected_<input>` are the code and the behavioural loop's code for unit weights at the attenuation of the run's own MSB step, `code_error_max_lsb` their largest difference. `first_difference_error_pct` holds the top-plate difference before the first decision against the input at both ends, and `attenuation_error_pct` the MSB step of the mid-scale run against the array over the array plus the switch junction and the pair's gate in reset (`gate_reset_ff`, an operating point of the comparator alone). tests/test_convert_bench.py runs it through `signoff sim --schematic` at tt |
+| comparator.py | signoff command bench: the comparator of the sar10 netlist alone on an ideal VDDS, clocked by the d_cosim logic through one conversion from wake, its inputs at each decision's common mode of the sizing record with a quarter-LSB difference; and a trip-point search of one decision at the first and the last common mode | one run of about 0.4 us and two searches of 14 short runs, 8 to 11 s a corner on two cores (doc/comparator.md) | `charge_per_conversion_fc` from VDDS, from 1 ns before the first rising CKC to the rising DONE (row block_comparator_charge, whose limit signoff/sar10.blocks.toml holds), `delay_<k>_ns` from rising CKC to rising RDY and `delay_worst_ns`, `charge_error_pct` and `delay_error_pct` against the sizing record (rows check_comparator_charge_error_pct and check_comparator_delay_error_pct), and `offset_first_mv` and `offset_last_mv` of the nominal cell |
 | sampling.py | signoff command bench: the sar10 schematic samples a full-scale differential sine at 48.44 kHz (31 cycles in 64 samples), one slot per sample (a track of t_track and a 13 ns hold), 32 slots in each of two transients from wake, each with one leading slot not counted; `.options reltol=1e-5` | two transients of 8.7 us, 30 to 36 s each on one thread, side by side (doc/sampling.md) | TOPP - TOPN at SAMPLE's fall plus the logic's hold gap, with both switch gates checked off there, quantised at 16 bits over +-VREF; `sfdr_db` and `thd_db` (row sfdr_sampling). tests/test_sampling_bench.py runs the same code with 100 ohm resistors for the switches (at least 90 dB) and holds a track-mode run at 100 times the rate against the tool's Ron-variation estimate within 3 dB |
 | stress.py | signoff command bench: the whole sar10 schematic with the d_cosim logic from power-down with discharged top plates, a wake and a conversion with VINP at 0 and VINN at VREF, the inputs swapped and a second conversion, power-down, and a wake with the inputs swapped back and a third conversion | one run of about 1.2 us, 37 to 60 s on one thread (doc/stress.md) | `bootstrap_vmax_v`, the largest |Vgs|, |Vgd| or |Vds| of every MOS of XSWP, XSWN and XPD read from the netlist (row block_bootstrap_vmax_v), one `vmax_<instance>_<device>` each, `switch_gate_bulk_v` apart with its reason, and `gate_peak_error_pct`, the switch gate's peak at VIN = VREF against VIN + VDDA Cb/(Cb + Cg) (row check_gate_peak_error_pct) |
 | leakage.py | signoff command bench: the sar10 schematic with PD high and the logic's power-down state (SAMPLE, CKC, every DP and DN low), inputs at VREF/2, operating point | 1 to 3.5 s at each corner (doc/leakage.md) | `powerdown_current_na`, the current drawn from VDDA and VREF together (row powerdown_current), each pin apart, and `pd_rail_v`, VSW (row block_pd_rail_v). A run that ngspice solves only by its transient fallback fails. tests/test_leakage_bench.py holds the ff_hot figure within a factor of 1.2 of the record's device-by-device budget |
 | startup.py | signoff command bench: the sar10 schematic with the d_cosim logic converts -0.9 FS, sleeps 43 ns (four times the slower emptying to VDDA/10 at ss_cold), then wakes with EN and CLK together at +0.9 FS; a second run converts +0.9 FS twice without sleep for the settled code | two runs of about 0.9 us, 33 to 55 s each on one thread, side by side (doc/startup.md) | `enable_to_code_us` from the rising EN of the wake to the first rising DONE whose code lies within 2 LSB of the settled code, and no figure when it does not (row startup); the run fails when a Cb or the rail holds more than VDDA/10 as EN rises. `startup_hand_error_pct` against t_wake + t_track + the conversion time of the record (row check_startup_hand_error_pct) |
+| kickback.py | signoff command bench: the sar10 schematic with the d_cosim logic converts +0.25 LSB from wake, each plate read 0.1 ns before every rising CKC and at every rising RDY; a second run on bench sources holds the comparator in reset while the P side's MSB falls, with operating points for the pair's coupling into CS and the resistances of the hold and of the N drivers | a conversion of about 0.36 us and a fall run of 20 ns at 5 ps steps, side by side, 11 to 13 s a corner (doc/kickback.md) | `kickback_lsb`, the largest change of the plate that stays from the reset before a decision to the reset after it (row block_kickback_lsb), `decision_kick_p_lsb`, `decision_kick_n_lsb` and `decision_kick_diff_lsb` from the reset read to the rising RDY, and the code. `cs_charge_ratio` (charge through the hold against the falling step times the gate's mean coupling) and `kickback_hand_ratio` (TOPN's peak in the fall run against the N drivers' resistance times MINB's coupling times the largest dCS/dt) must lie within a factor of 1.5, or the bench exits non-zero. tests/test_kickback_bench.py runs it through `signoff sim --schematic` at tt |
 | powerdown_rise.sp | the power-down switch with both bootstraps and the comparator on the switched rail: PD falls and the header charges VSW | about 2.3 s at each of ss_cold and ff_hot | `rise_ns` from PD falling to VSW at 90% of VDDA. tests/test_powerdown_ngspice.py holds it within 15% of the record's rise |
 | powerdown_empty.sp | the same cells with the rail up: PD rises and the clamp empties VSW | 1.6 s at ss_cold | `empty_ns` to VDDA/10, between half the record's upper bound and the bound |
 | powerdown_leakage.sp | the power-down switch in power-down at ff_hot, operating point | 1 s | `header_na`, the header's off-current, and `rail_uv`, VSW against the clamp, each within 10% of the record |
