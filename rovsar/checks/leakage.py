@@ -4,8 +4,9 @@ PINS = ("vdda", "vref")             # supply and reference pins whose current co
 REVERSE_FLOOR_NA = 0.001            # current into a pin beyond this is a wrong sign or a wrong bench
 
 # With the rail up (a header held on) Newton needs more than its default 100 iterations, and the transient
-# fallback that ngspice tries next gives no steady state.
-OPTIONS = ".options abstol=1e-15 itl1=1000\n"
+# fallback that ngspice tries next gives no steady state. At tt the restart from the shunted run took more
+# than 1000 with the 82 um header.
+OPTIONS = ".options abstol=1e-15 itl1=5000\n"
 # The comparator's nodes and the pair's n-well float in power-down, held only by leakage, and the direct
 # solution can fail from ngspice's own start. A run with 10 TOhm on every node then finds a solution close to
 # the true one, whose node voltages start a second run without the shunt.
