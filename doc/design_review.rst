@@ -47,7 +47,7 @@ A row whose part is not built yet names the item that holds it in signoff/pendin
      - first code after a wake can be stale
      - high
      - SAMPLE held low for t_wake, and the bench times only a code within 2 LSB of the settled one
-     - benches/startup.py, ss_cold: 0.365 us against 2 us, and ``no_wake_wait`` fails at every
+     - benches/startup.py, ss_cold: 0.364 us against 2 us, and ``no_wake_wait`` fails at every
        corner (doc/startup.md).
    * - 6
      - comparator noise coupled onto the top plate is frozen at sampling
@@ -59,7 +59,7 @@ A row whose part is not built yet names the item that holds it in signoff/pendin
      - NMOS leakage rises with channel length in this kit
      - medium
      - long channels on PMOS only, NMOS at the least leaky length, leakage budgeted per device
-     - ``tests/test_leakage_bench.py``, ff_hot: 38.02 nA against the 38.23 nA budget, within a
+     - ``tests/test_leakage_bench.py``, ff_hot: 36.81 nA against the 37.01 nA budget, within a
        factor of 1.2 (doc/leakage.md).
    * - 8
      - one lv clamp would see the whole boosted gate
@@ -77,8 +77,8 @@ A row whose part is not built yet names the item that holds it in signoff/pendin
      - CI time table was guessed
      - medium
      - the table is a set of targets, and each issue records measured times
-     - doc/flow_times.md, whole ``.ci/run`` of commit 4465c13 under a folder named with capitals,
-       on two cores: 20 min 31 s.
+     - doc/flow_times.md, whole ``.ci/run`` of commit 461173f under a folder named with capitals,
+       on two cores: 20 min 52 s.
    * - R2.1
      - comparator noise sized at VREF/2 only
      - high

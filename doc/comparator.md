@@ -26,7 +26,7 @@ Each switching drops one side by VREF times the bit's share of the top plate, so
 
 ## First stage at the instant the latch fires
 
-A transient of ten decisions at a quarter of the LSB seen at the comparator gives, for each decision, the instant at which the latch nodes are 50 mV apart. At that instant it reads the common source, the mean of DA and DB (the latch's trip level), their difference over the input (the first stage's gain), and the pair's current, gm and gds. The figures below are those of `make build` of the working tree of this change, with the NAND of two stacks and the budget's charge at the logic's timing, on four cores of the shared machine. The sizing has fixed seeds, so a clean `.ci/run` of the commit builds the same record.
+A transient of ten decisions at a quarter of the LSB seen at the comparator gives, for each decision, the instant at which the latch nodes are 50 mV apart. At that instant it reads the common source, the mean of DA and DB (the latch's trip level), their difference over the input (the first stage's gain), and the pair's current, gm and gds. The figures below are those of `make build` of the working tree of this change, with the NAND of two stacks and the budget's charge at the logic's timing, on four cores of the shared machine. The sizing has fixed seeds, and the clean `.ci/run` of commit 461173f built the same sizing.json, byte for byte.
 
 | corner | current (uA), first to last | gm/Id | gain | room at the last decision (V) | largest gds/gm | delay (ns) | charge per conversion, 12 ns windows (fC) | charge at the logic's timing (fC) |
 |---|---|---|---|---|---|---|---|---|
@@ -94,10 +94,10 @@ Two figures go against the sizing record. The charge goes against the power-down
 | ss_cold | 667.9 | 677.0 | 1.35% | 7.314, first | 7.256 | -0.007, -0.007 |
 | ff_hot | 964.6 | 975.4 | 1.11% | 2.147, first | 2.158 | -0.007, -0.007 |
 
-These come from `signoff sim signoff/sar10.toml comparator --schematic --corner CORNER` on the build of this change in a scratch copy of the working tree. Every decision took the input as positive, and the offsets are half a bisection step, so the nominal cell has none that the search resolves.
+These come from `signoff sim signoff/sar10.toml comparator --schematic --corner CORNER` on the build of this change in a scratch copy of the working tree, and the clean `.ci/run` of commit 461173f (doc/flow_times.md) printed the same figures. Every decision took the input as positive, and the offsets are half a bisection step, so the nominal cell has none that the search resolves.
 
 The first runs of the bench, on the same sizing with the NAND of one stack (LA on the upper NMOS, LB on the lower), gave offsets of -0.081 and -0.256 mV at tt and -0.139 and -0.461 mV at ff_hot at the first and the last common mode. That NAND loads LA and LB unequally. At ff_hot the same search with its inputs swapped gave the same offsets with the opposite sign, and without the NAND +-7 uV. A nominal offset that moves by 0.32 mV (0.13 LSB at ff_hot) over the conversion acts on the code like the drift of a mismatch sample, so the NAND's pull-down is now two stacks in opposite order of half the width. The sizing kept the same trial. Against the NAND of one stack, the delay at ss_cold went from 7.27 to 7.26 ns, gds/gm at the trip from 0.190 to 0.113, the predicted yield from 0.9773 to 0.9705 (the drift of the mismatch draws from 0.31 to 0.33 mV sigma, which does not count the nominal offset) and the charge at the logic's timing at ff_hot from 896 to 975 fC. Those bench runs took 7.8 s, 10.7 s and 8.4 s a corner, pinned to two cores.
 
 block_comparator_charge holds the charge at every corner to the sizing's worst corner plus charge_margin_pct of the spec (20%): 975.4 fC at ff_hot gives 1170.5 fC. `make build` writes that row into build/sar10/sar10.blocks.toml (rovsar.views.blocks), `make blocks` copies it to signoff/sar10.blocks.toml, which signoff/sar10.toml includes, and signoff's rebuilt check holds the two equal. `make views` does not write it, so a fault that rebuilds the views keeps the limit of the design.
 
-The fault comparator_tail_oversized (tests/faults/comparator_tail_oversized.patch) widens MTAIL eight times in the record before `rovsar views` writes the netlists. In a patched copy the bench gave 1526.3, 1448.9 and 1853.2 fC at tt, ss_cold and ff_hot, about twice the design's, so the row fails at every corner. The wide tail's gate loads CKB, and the stronger tail charges DA and DB nearly to VDDS within each decision, where the design's tail leaves them lower when CKC falls. A fixed-timing probe of the same change on the NAND of one stack (the power-down sizing's conversion with the recorded delays) gave 2108 fC at tt against 731 fC, more than the bench gives, because there CKC does not fall sooner when the comparator decides sooner.
+The fault comparator_tail_oversized (tests/faults/comparator_tail_oversized.patch) widens MTAIL eight times in the record before `rovsar views` writes the netlists. In a patched copy the bench gave 1526.3, 1448.9 and 1853.2 fC at tt, ss_cold and ff_hot (the same in the fault run of that `.ci/run`), about twice the design's, so the row fails at every corner. The wide tail's gate loads CKB, and the stronger tail charges DA and DB nearly to VDDS within each decision, where the design's tail leaves them lower when CKC falls. A fixed-timing probe of the same change on the NAND of one stack (the power-down sizing's conversion with the recorded delays) gave 2108 fC at tt against 731 fC, more than the bench gives, because there CKC does not fall sooner when the comparator decides sooner.

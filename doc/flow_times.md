@@ -94,3 +94,18 @@ The whole `.ci/run` of commit 4465c13 (the double-tail comparator) in a clean cl
 
 The convert bench, outside the spec check, ran at ss_cold and ff_hot once on the build of the same commit in /work/main, each its 11 conversions on two threads: 68 s and 88 s (`signoff sim signoff/sar10.toml convert --schematic --corner CORNER --out DIR`). `make build` of that commit took 3 min 7 s on four cores of the shared machine.
 
+
+## Comparator and kickback benches
+
+The whole `.ci/run` of commit 461173f (the comparator and kickback benches, the comparator's charge row and its tail fault, the ready NAND of two stacks) in a clean clone at /tmp/Caps18b/Rovsar, with HOME empty and pinned by `taskset -c 2,3`, took 20 min 52 s: 1625 tests in 327 s, the spec check with six benches at three corners in 187 s and the nine faults in 491 s. It ended in SIGNOFF OPEN on the spec and rebuilt rows of signoff/pending. The run of ad9c2e9 before it (/tmp/Caps18/Rovsar, 20 min 57 s) failed, because the leakage bench's operating point at tt fell back to a transient; 461173f gives that deck 5000 Newton iterations. The fault comparator_tail_oversized took 47 s from its patch to the end of its run, with `make views` and the comparator bench at three corners.
+
+Signoff ran two corners at a time, so the runs of two corners shared the two cores. The wall time of a corner runs from signoff's command line to the last line of the bench's log.
+
+| bench | corner | wall time of the corner | ngspice runs, one thread each |
+|---|---|---|---|
+| sampling | tt, ss_cold, ff_hot | 32 s, 28 s, 35 s | 26.1 and 27.2 s, 25.0 and 26.9 s, 28.8 and 28.0 s |
+| stress | tt, ss_cold, ff_hot | 19 s, 23 s, 18 s | 18.8 s, 22.3 s, 17.4 s |
+| leakage | tt, ss_cold, ff_hot | 9 s, 1 s, 2 s | one operating point |
+| startup | tt, ss_cold, ff_hot | 36 s, 39 s, 26 s | 31.2 and 35.4 s, 37.6 and 32.1 s, 22.1 and 25.8 s |
+| comparator | tt, ss_cold, ff_hot | 10 s, 15 s, 11 s | the conversion 2.1 s, 5.0 s, 3.4 s beside two trip-point searches of 14 short runs |
+| kickback | tt, ss_cold, ff_hot | 19 s, 25 s, 10 s | the conversion 18.4 s, 24.2 s, 10.3 s beside the fall run 11.9 s, 11.0 s, 10.0 s |

@@ -26,28 +26,28 @@ When CKC rises, MHOLD releases CS and the tail lifts it from VSSA to near the ra
 | `stay_peak_<k>_lsb`, `stay_peak_lsb` | the largest departure of the plate that stays from its level at the next reset, between RDY and that reset |
 | `falling_side_<k>` | +1 when the P side fell after decision k, -1 for N |
 
-Every change is the later reading minus the earlier one. The common part of the decision kick moves both plates alike, and only the differential part enters the comparison. It matters where it nears the input at the comparator. The input is +0.25 LSB at decision 0, -255.75 to -1.75 LSB at decisions 1 to 8 and -0.75 LSB at decision 9. The differential kick is largest at decisions 1 and 2 (up to 0.72 LSB), where the input is hundreds of LSB, and at most 0.17 LSB (ss_cold) at decisions 6 to 8. At decision 0 it is -0.045 to -0.051 LSB, against the input, and at decision 9 between -0.004 and -0.077 LSB, with it.
+Every change is the later reading minus the earlier one. The common part of the decision kick moves both plates alike, and only the differential part enters the comparison. It matters where it nears the input at the comparator. The input is +0.25 LSB at decision 0, -255.75 to -1.75 LSB at decisions 1 to 8 and -0.75 LSB at decision 9. The differential kick is largest at decisions 1 and 2 (up to 0.71 LSB), where the input is hundreds of LSB, and at most 0.17 LSB (ss_cold) at decisions 6 to 8. At decision 0 it is -0.042 to -0.061 LSB, against the input. At decision 9 it is -0.019 and -0.066 LSB at tt and ss_cold, with the input, and +0.049 LSB at ff_hot, against it but well short of its 0.75 LSB.
 
 The reading fails the bench when a measure is missing or not finite, when the edges are out of order (a reset read must follow the previous RDY), when both or neither of DP and DN of a switched bit are high, when a DOUT level lies between the rails, or when a reset read lies outside the plate's own extremes.
 
 ## Results
 
-The figures below are those of `taskset -c 4-7 signoff sim signoff/sar10.toml kickback --schematic --corner CORNER --out /tmp/kick/final_CORNER`, run for each corner in turn on the build in build/sar10 of the working tree at commit 55be7e8 with this bench added (command.log of each run).
+The figures below come from the clean `.ci/run` of commit 461173f, in a clone under a folder named with capitals, with HOME empty and pinned to two cores (build/signoff/sar10/spec/kickback/CORNER/command.log).
 
 | corner | LSB (mV) | code | kickback_lsb | at decision | decision_kick_p_lsb | decision_kick_n_lsb | decision_kick_diff_lsb | diff at decisions 0 and 9 | stay_peak_lsb |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.189 | 512 | 0.0243 | 0 | 1.270 | 1.241 | 0.651 | -0.047, -0.043 | 15.9 |
-| ss_cold | 1.980 | 512 | 0.0580 | 0 | 1.261 | 1.181 | 0.638 | -0.045, -0.077 | 13.5 |
-| ff_hot | 2.393 | 512 | 0.0136 | 2 | 1.380 | 1.351 | 0.718 | -0.051, -0.004 | 14.9 |
+| tt | 2.189 | 512 | 0.0244 | 0 | 1.276 | 1.242 | 0.644 | -0.052, -0.019 | 15.6 |
+| ss_cold | 1.980 | 512 | 0.0580 | 0 | 1.287 | 1.187 | 0.659 | -0.042, -0.066 | 13.5 |
+| ff_hot | 2.393 | 512 | 0.0141 | 1 | 1.365 | 1.351 | 0.707 | -0.061, +0.049 | 16.1 |
 
 The row holds with a wide margin at every corner. The largest change is not all kickback, because the two reads also take in whatever the plate is still settling from:
 
-- Decision 0 at tt and ss_cold. CKC first rises 1.2 ns after SAMPLE falls, and both plates are still rising together then, as the bottom plates recover through their drivers from the switch's turn-off (at ss_cold by about 0.15 mV in the last 0.25 ns before the read). This common motion ends up in TOPN's change (0.058 LSB at ss_cold), though it moves both plates alike and so does not change the code.
+- Decision 0 at tt and ss_cold. CKC first rises 1.2 ns after SAMPLE falls, and both plates are still rising together then, as the bottom plates recover through their drivers from the switch's turn-off (at ss_cold by about 0.15 mV in the last 0.25 ns before the read, in the earlier runs on the build of commit 55be7e8). This common motion ends up in TOPN's change (0.058 LSB at ss_cold), though it moves both plates alike and so does not change the code.
 - Decision 1 at ss_cold (0.048 LSB). TOPP, which stays now, is still settling from its own MSB fall after decision 0 (0.74 mV at the first read, 0.84 mV at the second), well inside the drivers' budget of LSB/8 at the reset.
 
-The other changes are at most 0.016 LSB. A tt run with `.options reltol=1e-4` gave 0.0235 LSB, and one with a 20 ps largest step gave 0.0242 LSB, and the smaller entries moved by up to 0.005 LSB, which is therefore the floor of the reading.
+The other changes are at most 0.015 LSB. On the build of commit 55be7e8, where the bench gave 0.0243 LSB at tt, a tt run with `.options reltol=1e-4` gave 0.0235 LSB, and one with a 20 ps largest step gave 0.0242 LSB, and the smaller entries moved by up to 0.005 LSB, which is therefore the floor of the reading.
 
-When CKC falls, the hold pulls CS from 0.6 to 1 V down to VSSA in about 50 ps, and the plate that stays dips by 20 to 35 mV (10 to 16 LSB, `stay_peak_<k>_lsb`) for a few tens of picoseconds. It is back long before the next reset, since the reset-to-reset changes above are three orders smaller. The section below explains why a plate that sits on 1.1 pF moves that far.
+When CKC falls, the hold pulls CS from 0.6 to 1 V down to VSSA in about 50 ps, and the plate that stays dips by 21 to 39 mV (10 to 16 LSB, `stay_peak_<k>_lsb`) for a few tens of picoseconds. It is back long before the next reset, since the reset-to-reset changes above are three orders smaller. The section below explains why a plate that sits on 1.1 pF moves that far.
 
 A diagnostic run at tt in a copy of the netlist, with the gate of MHOLD tied to VSSA so that CS floats in reset, gave a `kickback_lsb` of 0.126 LSB, at decision 0. The hold removes most of the kickback, but the row would not catch a missing hold on the schematic at tt. That run is not part of the bench.
 
@@ -68,25 +68,25 @@ The fall run separates this from the reset edge of the conversion, where CS fall
 | corner | fall_step_lsb | hold_ohm | stay_drivers_ohm | cs_low_mv | cs_charge_fc | hand | cs_charge_ratio | fall_peak_lsb | hand | kickback_hand_ratio | fall_after_lsb |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | -272.7 | 1476.5 | 568.6 | -26.2 | -1.365 | -1.382 | 0.988 | 0.448 | 0.412 | 1.087 | 0.0002 |
-| ss_cold | -271.5 | 1851.7 | 675.5 | -22.7 | -1.153 | -1.166 | 0.989 | 0.583 | 0.613 | 0.952 | 0.0002 |
-| ff_hot | -274.2 | 1439.9 | 486.8 | -30.1 | -1.627 | -1.647 | 0.987 | 0.504 | 0.437 | 1.153 | 0.0000 |
+| ss_cold | -271.5 | 1851.7 | 675.5 | -22.7 | -1.153 | -1.166 | 0.989 | 0.584 | 0.613 | 0.952 | 0.0002 |
+| ff_hot | -274.2 | 1439.9 | 486.8 | -30.1 | -1.627 | -1.647 | 0.987 | 0.504 | 0.437 | 1.153 | -0.0001 |
 
 Both ratios must lie within a factor of 1.5 either way (HAND_FACTOR in rovsar/checks/kickback.py), and the bench exits non-zero when one does not, or when either cannot be formed. The ratios lie between 0.95 and 1.15, so a factor of 2 in R_hold, in R_drivers or in either coupling breaks one of them, and tests/test_kickback_bench.py shows each case on the recorded tt run. The charge ratio needs the couplings along the fall: with the coupling at the start alone it was 0.74 at ff_hot, where a hand figure twice too small would still have passed. The peak needs the small step, because at 50 ps the CS dip is barely resolved and the peak ratio at tt rose to 1.49. Steps of 10, 5 and 2 ps gave 1.17, 1.09 and 1.07.
 
 ## Times
 
-Each corner's bench, run alone with its two ngspice runs side by side on one thread each (four cores allowed), took:
+In the CI run signoff ran two corners at a time, and each corner's two ngspice runs ran side by side on one thread each, so up to four runs shared the two cores. The three corners took 29 s, and each corner took:
 
-| corner | signoff sim, wall | conversion run | fall run |
+| corner | bench, wall | conversion run | fall run |
 |---|---|---|---|
-| tt | 13.0 s | 12.1 s | 5.1 s |
-| ss_cold | 13.2 s | 12.4 s | 5.5 s |
-| ff_hot | 11.4 s | 10.7 s | 4.8 s |
+| tt | 18.9 s | 18.4 s | 11.9 s |
+| ss_cold | 24.8 s | 24.2 s | 11.0 s |
+| ff_hot | 10.5 s | 10.3 s | 10.0 s |
 
 tests/test_kickback_bench.py runs the bench at tt through `signoff sim --schematic` (about 13 s) and holds the hand ratios, the code against the behavioural loop's, the fall run's settled TOPN within 0.01 LSB of its start and `kickback_lsb` against the row. Its other tests read the recorded tt measures in tests/cases/kickback_tt.toml without ngspice.
 
 ## Not run here
 
 - The extracted macro: sar10 is not laid out yet, so signoff holds the row on the schematic. The fall run reads device parameters by their schematic names (`@n.xdut.xcmp.xmhold...`), which an extracted netlist renumbers, so the bench will need those names mapped before it runs on the extracted macro.
-- Other inputs. A plate near 0 V, as TOPP is from decision 1 on here, dips below VSSA by the 20 to 35 mV of the reset edge without any visible effect on the reset reads. An input that keeps both plates high until late in the conversion was not run.
+- Other inputs. A plate near 0 V, as TOPP is from decision 1 on here, dips below VSSA by the 21 to 39 mV of the reset edge without any visible effect on the reset reads. An input that keeps both plates high until late in the conversion was not run.
 - Mismatch samples and the corner crossings.

@@ -14,17 +14,17 @@ We quantise at 16 bits because an ideal 10-bit quantiser alone reads only 64 to 
 
 ## Results
 
-The figures come from the clean `.ci/run` of commit 4465c13, in a clone under a folder named with capitals, with HOME empty and pinned to two cores (build/signoff/sar10/spec/sampling/CORNER/command.log):
+The figures come from the clean `.ci/run` of commit 461173f, in a clone under a folder named with capitals, with HOME empty and pinned to two cores (build/signoff/sar10/spec/sampling/CORNER/command.log):
 
 | corner | sfdr_db | thd_db | unquantised SFDR | largest spur | highest gate at a read | longest transient |
 |---|---|---|---|---|---|---|
-| tt | 103.66 dB | -106.95 dB | 112.28 dB | bin 15 | 27 uV | 32.2 s |
-| ss_cold | 92.97 dB | -92.36 dB | 94.40 dB | bin 29, the third harmonic | 82 uV | 33.1 s |
-| ff_hot | 103.81 dB | -101.67 dB | 114.55 dB | bin 23 | 28 uV | 32.4 s |
+| tt | 103.66 dB | -106.95 dB | 112.52 dB | bin 15 | 27 uV | 27.2 s |
+| ss_cold | 93.34 dB | -92.64 dB | 94.46 dB | bin 29, the third harmonic | 82 uV | 26.9 s |
+| ff_hot | 103.81 dB | -101.67 dB | 114.23 dB | bin 23 | 27 uV | 28.8 s |
 
-The row holds at every corner with at least 22.9 dB to spare. Each transient ran on one thread, two at a time, and signoff ran two corners at once, so up to four transients shared the two cores. A corner took 34 to 43 s from signoff's command line to the last line of its log, and the three corners took 72 s. Earlier runs with the earlier comparator, under a heavier load, took up to 59 s for one transient.
+The row holds at every corner with at least 23.3 dB to spare. Each transient ran on one thread, two at a time, and signoff ran two corners at once, so up to four transients shared the two cores. A corner took 28 to 35 s from signoff's command line to the last line of its log, and the three corners took 64 s. Earlier runs with the earlier comparator, under a heavier load, took up to 59 s for one transient.
 
-At ss_cold the third harmonic sets the SFDR. It is a static error. With the earlier comparator we ran the same decks once by a short script with the input frozen in each slot at its sample's value (the phase steps alone, with a sample rate of 1 mHz in the deck), and they gave 93.56 dB, the bench's unquantised figure of that time, with the same third harmonic (22.6 uV against a fundamental of 1.0786 V). The distortion therefore does not come from the Ron variation or from an input-dependent sampling instant. We take it to come from the switch opening, through the channel charge and the gate feedthrough that depend on the input, whose odd part survives the differential read, because the resistor case below has no such error. The frozen-input run has not been repeated with the double-tail comparator. The tool's Ron-variation estimate is 109.9 dB at ss_cold and higher elsewhere, and charge injection is not part of it. At tt and ff_hot the unquantised SFDR lies 8.6 and 10.7 dB above sfdr_db, so the largest spurs there (bins 15 and 23) lie at the floor of the quantiser. With the earlier comparator the third harmonic also led at ff_hot (102.48 dB unquantised).
+At ss_cold the third harmonic sets the SFDR. It is a static error. With the earlier comparator we ran the same decks once by a short script with the input frozen in each slot at its sample's value (the phase steps alone, with a sample rate of 1 mHz in the deck), and they gave 93.56 dB, the bench's unquantised figure of that time, with the same third harmonic (22.6 uV against a fundamental of 1.0786 V). The distortion therefore does not come from the Ron variation or from an input-dependent sampling instant. We take it to come from the switch opening, through the channel charge and the gate feedthrough that depend on the input, whose odd part survives the differential read, because the resistor case below has no such error. The frozen-input run has not been repeated with the double-tail comparator. The tool's Ron-variation estimate is 109.9 dB at ss_cold and higher elsewhere, and charge injection is not part of it. At tt and ff_hot the unquantised SFDR lies 8.9 and 10.4 dB above sfdr_db, so the largest spurs there (bins 15 and 23) lie at the floor of the quantiser. With the earlier comparator the third harmonic also led at ff_hot (102.48 dB unquantised).
 
 ## Check case with resistors
 

@@ -11,31 +11,31 @@ The bench runs one transient with a largest step of 0.1 ns. The times below are 
 | step | start (ns) | what happens |
 |---|---|---|
 | power-down | 0 | both top plates start at 0 V (`.ic`), PD high |
-| wake and first conversion | 43.8 | EN and CLK rise together with VINP at 0 and VINN at VREF, so XSWN tracks a full step from a discharged top plate |
-| input swap | 438.2 | VINP goes to VREF and VINN to 0 in 5 ns while both switches are off |
-| second conversion | 448.2 | CLK rises; each top plate returns to its previous input, so XSWP steps from 0 to VREF and XSWN from VREF to 0 |
-| power-down | 813.6 | EN falls, and the inputs swap back halfway through the wait |
-| wake and third conversion | 857.4 | EN and CLK rise together; the run ends at 1251.8 ns |
+| wake and first conversion | 43.1 | EN and CLK rise together with VINP at 0 and VINN at VREF, so XSWN tracks a full step from a discharged top plate |
+| input swap | 438.6 | VINP goes to VREF and VINN to 0 in 5 ns while both switches are off |
+| second conversion | 448.6 | CLK rises; each top plate returns to its previous input, so XSWP steps from 0 to VREF and XSWN from VREF to 0 |
+| power-down | 815.0 | EN falls, and the inputs swap back halfway through the wait |
+| wake and third conversion | 858.1 | EN and CLK rise together; the run ends at 1253.6 ns |
 
-ngspice's operating point has the logic's outputs low, so the rail is up and both Cb are charged at t = 0. The first wake therefore waits as long as the later one, and the start is a second power-down entry. Each conversion slot is the predicted time from CLK to DONE, with the decisions at twice comparator.delay_worst_ns, plus 10 ns. The power-down wait is three times the slower of powerdown.empty.empty_ns and bootstrap.wake.pd_discharge_to_tenth_ns, which both give the time to a tenth of VDDA at ss_cold. The rail's 14.59 ns is the slower, so the wait is 43.8 ns. If a DONE is missing or falls outside its slot, the bench fails, because the sequence was then not the one planned. At ff_hot each of the three DONE came 40 ns before the end of its slot.
+ngspice's operating point has the logic's outputs low, so the rail is up and both Cb are charged at t = 0. The first wake therefore waits as long as the later one, and the start is a second power-down entry. Each conversion slot is the predicted time from CLK to DONE, with the decisions at twice comparator.delay_worst_ns, plus 10 ns. The power-down wait is three times the slower of powerdown.empty.empty_ns and bootstrap.wake.pd_discharge_to_tenth_ns, which both give the time to a tenth of VDDA at ss_cold. The rail's 14.37 ns is the slower, so the wait is 43.1 ns. If a DONE is missing or falls outside its slot, the bench fails, because the sequence was then not the one planned. At ff_hot each of the three DONE came 40 ns before the end of its slot.
 
 In the runs below, the switched rail at both rising EN (`rail_at_wake_v`) was 0.1 mV and the larger Cb voltage (`cb_at_wake_v`) was under 0.1 mV at every corner. The top plates were within 0.3 mV of 0 V when the first track began.
 
 ## Results
 
-The figures come from the clean `.ci/run` of commit 4465c13, in a clone under a folder named with capitals, with HOME empty and pinned to two cores (build/signoff/sar10/spec/stress/CORNER/command.log). The switch is unchanged (MS 2.45 / 0.13 um, Cb 10.53 um square). The run time is `stress_seconds`, one ngspice run on one thread, with signoff running two corners at once on the two cores. The three corners took 43 s.
+The figures come from the clean `.ci/run` of commit 461173f, in a clone under a folder named with capitals, with HOME empty and pinned to two cores (build/signoff/sar10/spec/stress/CORNER/command.log). The switch is unchanged (MS 2.45 / 0.13 um, Cb 10.53 um square). The run time is `stress_seconds`, one ngspice run on one thread, with signoff running two corners at once on the two cores. The three corners took 37 s.
 
 | corner | bootstrap_vmax_v | worst device | switch_gate_bulk_v | gate peak / hand / record line | gate_peak_error_pct | run time |
 |---|---|---|---|---|---|---|
-| tt | 1.725 V | XSWN MGCS (Vds) and MLS (Vgs) | 2.255 V | 2.255 / 2.305 / 2.241 V | 2.23 | 20.6 s |
-| ss_cold | 1.575 V | XSWP MGCS (Vds) and MLS (Vgs) | 2.044 V | 2.044 / 2.083 / 2.031 V | 1.88 | 27.7 s |
-| ff_hot | 1.793 V | XSWP MGCS (Vds) and MLS (Vgs) | 2.457 V | 2.457 / 2.524 / 2.445 V | 2.66 | 21.3 s |
+| tt | 1.725 V | XSWN MGCS (Vds) and MLS (Vgs) | 2.255 V | 2.255 / 2.305 / 2.241 V | 2.23 | 18.8 s |
+| ss_cold | 1.575 V | XSWP MGCS (Vds) and MLS (Vgs) | 2.044 V | 2.044 / 2.083 / 2.031 V | 1.88 | 22.3 s |
+| ff_hot | 1.793 V | XSWP MGCS (Vds) and MLS (Vgs) | 2.457 V | 2.457 / 2.524 / 2.445 V | 2.66 | 17.4 s |
 
 The row misses at every corner. MGCS and MLS share the nodes G and XS, so their figures are equal, and the bench names the later of the two (`worst device xswp_mls, vgs`). Every device's figure is printed as `vmax_<instance>_<device>`, and the worst device's three pairs as `vgs_`, `vgd_` and `vds_<instance>_<device>`.
 
 ## Worst devices
 
-The times in this table come from one extra run at ff_hot (15 s on one thread). It was a copy of the ff_hot deck of the 4465c13 run with a `meas tran ... max` for every pair, which also gives the time of the maximum, and it gave the same maxima.
+The times in this table come from one extra run at ff_hot (15 s on one thread). It was a copy of the ff_hot deck of the 4465c13 run with a `meas tran ... max` for every pair, which also gives the time of the maximum, and it gave the same maxima. The 461173f run gives the same maxima except for the header (see below).
 
 | devices | largest | when |
 |---|---|---|
@@ -50,7 +50,7 @@ The times in this table come from one extra run at ff_hot (15 s on one thread). 
 
 Apart from the header, these are the groups that the cell alone gives in doc/bootstrap.md (1.816 V there), and the causes are explained there. The clamp cascode conducts only with its source below VDDA - Vth, so at the hold edge it carries a large part of the boosted gate from drain to source. At the start of track the floating bottom of Cb dips below VSSA. The last row is overshoot of tens of mV on nodes that switch between the rails. In the same extra run the switch gate never led its top plate by more than 1.219 V at ff_hot, so the gate-rise control of R2.3 holds in the macro.
 
-The header has a row of its own since it grew to 87.2 um (at 42.2 um it read 1.369 V at ff_hot, in the last row). At the wake PD falls at once and the header's gate follows through its resistor. The clamp is then already off and the header not yet on, and the switched rail, held by neither, falls to -0.166 V 0.6 ns after EN rises at ff_hot. We take the dip to come through the gate capacitance of the two devices, which grew with the header. The header then sees VDDA plus 0.166 V from source to drain, and the rail reaches 1.29 V about 3 ns after EN rises.
+The header has a row of its own since it was widened from 42.2 um (at 42.2 um it read 1.369 V at ff_hot, in the last row). At 82.0 um it reads 1.484 V at ff_hot. At the wake PD falls at once and the header's gate follows through its resistor. The clamp is then already off and the header not yet on, and the switched rail, held by neither, dips below VSSA. In the extra run, with the 87.2 um header of that time, the rail fell to -0.166 V 0.6 ns after EN rose at ff_hot and reached 1.29 V about 3 ns after EN rose. We take the dip to come through the gate capacitance of the two devices, which grows with the header. The header then sees VDDA plus the dip from source to drain, so the 1.484 V of the 461173f run puts the rail at -0.164 V.
 
 ## Gate to bulk
 
@@ -64,7 +64,7 @@ We propose a tolerance of 10% for the check_ row. A peak whose boost is half or 
 
 ## Clamp fault
 
-tests/faults/bootstrap_clamp_without_cascode.patch removes MGCS, MLS, MGCF and MLF from rovsar/netlist/templates/bootstrap.spice.j2, so that MGDS and MGDF pull G and GF to VSSA directly. We applied it with `patch -p1` in a copy of the working tree, ran `make views`, and then ran `signoff sim signoff/sar10.toml stress --schematic --corner ff_hot`. Both columns below come from the runs made for commit ee4ead3, with the earlier comparator, and the fault has not been run again. The 4465c13 run gives the same design figures at ff_hot, in 21.3 s.
+tests/faults/bootstrap_clamp_without_cascode.patch removes MGCS, MLS, MGCF and MLF from rovsar/netlist/templates/bootstrap.spice.j2, so that MGDS and MGDF pull G and GF to VSSA directly. We applied it with `patch -p1` in a copy of the working tree, ran `make views`, and then ran `signoff sim signoff/sar10.toml stress --schematic --corner ff_hot`. Both columns below come from the runs made for commit ee4ead3, with the earlier comparator, and the fault has not been run again. The 461173f run gives the same design figures at ff_hot, in 17.4 s.
 
 | figure at ff_hot | design | clamp without cascode |
 |---|---|---|
