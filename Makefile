@@ -5,7 +5,7 @@ BUILD := build/sar10
 # the sources of this folder, not an installed copy, so a planted fault reaches every view
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all install build views blocks logic rules weights energy ron test clean
+.PHONY: all install build views blocks logic rules extract weights energy ron mc test clean
 
 all: install build logic
 
@@ -64,9 +64,15 @@ $(LOGIC)/sar_logic.so: rtl/sar_logic.v $(LOGIC)/sar_timing.vh
 rules:
 	$(PYTHON) -m rovsar.layout.rules shield $(BUILD)/cdac.gds --cell cdac
 
-weights:
+extract:
 	signoff extract signoff/sar10.toml cdac
+
+weights: extract
 	$(PYTHON) -m rovsar.model.weights build/extracted/cdac.spice --budget --loads
+
+# 500 mismatch samples of the linearity bench outside CI, two at a time; rewrites its block of doc/linearity.md
+mc:
+	$(PYTHON) -m rovsar.checks.linearity --samples 500 --cores 2 --out build/mc --doc doc/linearity.md
 
 energy:
 	$(PYTHON) -m pytest -q tests/test_switching_energy.py

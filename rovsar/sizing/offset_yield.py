@@ -72,9 +72,17 @@ def draw_offsets(sensitivity, devices, mismatch, samples, seed):
 
     w_um is the whole width of a device, multiplier included, as the kit takes sqrt(m*l*w).
     """
+    return _drawn(sensitivity, devices, mismatch, _samples(samples), seed)
+
+
+def sample_offsets(sensitivity, devices, mismatch, seed):
+    """Offset of one sample at every decision, in V: the first row that draw_offsets gives for the seed."""
+    return _drawn(sensitivity, devices, mismatch, 1, seed)[0]
+
+
+def _drawn(sensitivity, devices, mismatch, samples, seed):
     sensitivity = _sensitivity(sensitivity)
     sigmas = _device_sigmas(devices, sensitivity.shape[1], mismatch)
-    samples = _samples(samples)
     seed = _integer(seed, "seed")
 
     draws = np.random.default_rng(seed).standard_normal((samples,) + sigmas.shape) * sigmas

@@ -19,6 +19,9 @@ Each bench is a plain ngspice deck, or a Python command that writes and runs suc
 | leakage.py | signoff command bench: the sar10 schematic with PD high and the logic's power-down state (SAMPLE, CKC, every DP and DN low), inputs at VREF/2, operating point | 1 to 3.5 s at each corner (doc/leakage.md) | `powerdown_current_na`, the current drawn from VDDA and VREF together (row powerdown_current), each pin apart, and `pd_rail_v`, VSW (row block_pd_rail_v). A run that ngspice solves only by its transient fallback fails. tests/test_leakage_bench.py holds the ff_hot figure within a factor of 1.2 of the record's device-by-device budget |
 | startup.py | signoff command bench: the sar10 schematic with the d_cosim logic converts -0.9 FS, sleeps 43 ns (four times the slower emptying to VDDA/10 at ss_cold), then wakes with EN and CLK together at +0.9 FS; a second run converts +0.9 FS twice without sleep for the settled code | two runs of about 0.9 us, 33 to 55 s each on one thread, side by side (doc/startup.md) | `enable_to_code_us` from the rising EN of the wake to the first rising DONE whose code lies within 2 LSB of the settled code, and no figure when it does not (row startup); the run fails when a Cb or the rail holds more than VDDA/10 as EN rises. `startup_hand_error_pct` against t_wake + t_track + the conversion time of the record (row check_startup_hand_error_pct) |
 | kickback.py | signoff command bench: the sar10 schematic with the d_cosim logic converts +0.25 LSB from wake, each plate read 0.1 ns before every rising CKC and at every rising RDY; a second run on bench sources holds the comparator in reset while the P side's MSB falls, with operating points for the pair's coupling into CS and the resistances of the hold and of the N drivers | a conversion of about 0.36 us and a fall run of 20 ns at 5 ps steps, side by side, 11 to 13 s a corner (doc/kickback.md) | `kickback_lsb`, the largest change of the plate that stays from the reset before a decision to the reset after it (row block_kickback_lsb), `decision_kick_p_lsb`, `decision_kick_n_lsb` and `decision_kick_diff_lsb` from the reset read to the rising RDY, and the code. `cs_charge_ratio` (charge through the hold against the falling step times the gate's mean coupling) and `kickback_hand_ratio` (TOPN's peak in the fall run against the N drivers' resistance times MINB's coupling times the largest dCS/dt) must lie within a factor of 1.5, or the bench exits non-zero. tests/test_kickback_bench.py runs it through `signoff sim --schematic` at tt |
+| linearity.py | signoff command bench, one run per mismatch sample at tt: the capacitor weights of both cdac sides from linearity_weights.sp on the extracted array with signoff's mismatch header, the comparator's offset at each decision from the sizing record's sensitivities (numpy seed 10^6 + the sample), and the behavioural loop on both | about 0.7 s a sample on one core, 40 samples in 15.8 s and 500 in 2 min 29 s on two cores (doc/linearity.md) | `dnl_max_lsb`, `inl_max_lsb` and `linearity_ok` from the loop's transition search (row linearity, the mean of linearity_ok over 40 samples), and `histogram_error_lsb`, the largest difference of DNL or INL per code between a 2^18-point sine histogram of the loop and that search (row check_histogram_error_lsb). Each run leaves its weights, offsets and seeds in sample.json; `make mc` runs 500 samples |
+| linearity_weights.sp | two instances of the cdac on shared bottom-plate sources, each drawing its own MIM mismatch, with the switch junction and the comparator's gate on each top plate | 150 fixed steps, 0.3 s | `weight_p_<net>` and `weight_n_<net>` as in cdac_weights.sp, one per side |
+| carry.py | signoff command bench: the sar10 schematic with the d_cosim logic converts DC inputs a quarter LSB apart over one LSB either side of the major carries (255/256, 511/512, 767/768), 27 in all, back to back on a CLK period of 357 ns (the record's slowest conversion, 344.6 ns at ss_cold, with room for the input step), in two transients side by side that each drop a leading conversion; the inputs step between DONE and the next CLK. One conversion from wake on each outer carry first gives the attenuation that places its inputs | two transients of 5.0 and 5.4 us, 78 to 91 s each on one thread, side by side, and two probes of 6 to 8 s; 88 to 100 s a corner on two cores (doc/carry.md) | DOUT is read at each rising DONE. `code_<name>` and `expected_<name>`, the behavioural loop's code for unit weights at the attenuation of the conversion's own MSB step, and `carry_error_lsb`, their largest difference (row check_carry_error_lsb, at tt only). The bench exits non-zero when an edge or a DOUT level is missing, garbled or out of order, when an input step does not lie between the DONE before it and its own rising SAMPLE, or when the inputs do not straddle a transition in the loop. tests/test_carry_bench.py holds the reading on the recorded tt runs |
 | powerdown_rise.sp | the power-down switch with both bootstraps and the comparator on the switched rail: PD falls and the header charges VSW | about 2.3 s at each of ss_cold and ff_hot | `rise_ns` from PD falling to VSW at 90% of VDDA. tests/test_powerdown_ngspice.py holds it within 15% of the record's rise |
 | powerdown_empty.sp | the same cells with the rail up: PD rises and the clamp empties VSW | 1.6 s at ss_cold | `empty_ns` to VDDA/10, between half the record's upper bound and the bound |
 | powerdown_leakage.sp | the power-down switch in power-down at ff_hot, operating point | 1 s | `header_na`, the header's off-current, and `rail_uv`, VSW against the clamp, each within 10% of the record |

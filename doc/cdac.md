@@ -70,6 +70,7 @@ The array is drawn by rovsar/layout/cdac.py with klayout.db, from the kit's laye
 | weights | `make weights`: bench on the extracted netlist, against a hand sum of its capacitors | every net within 0.5%; systematic DNL 0.060 LSB, INL 0.083 LSB, against budgets of 0.1 and 0.2 LSB |
 | loads | `make weights`: the wiring figures of `[cdac_extracted]` in specs/sar10.toml, which the bootstrap and driver sizing take as load, against the new extraction | each within 5% or 0.5 fF; the 30 figures agree to 0.19% on the extraction of commit 845cdfa |
 | fault msb_unit_removed | patch leaves out one unit of B8_0 | lvs fails: B8_0 area 82.595 against 83.906 um2 |
+| fault msb_unit_removed_linearity | the same patch against the linearity row | linearity_ok 0 in all 40 samples, \|DNL\| up to 1.000 LSB (doc/linearity.md) |
 | fault top_plate_shield_deleted | patch draws no TopMetal2 | the shield rule fails |
 | fault outer_strips_plain | patch sets the outer-strip extension to zero | the weights budget fails (DNL 0.46 LSB) |
 
@@ -111,5 +112,5 @@ The layout uses 0.45 um. The weights are then 256.01, 127.97, 63.99, 32.01, 16.0
 
 ## Open
 
-- The linearity row needs the extracted macro and the mismatch bench. The lvs half of the MSB fault runs; its linearity half waits for that bench.
+- The linearity bench takes the extracted cdac with the kit's mismatch and the comparator's offset model (doc/linearity.md). The row is held on the extracted macro once it is laid out.
 - The LEF view is written with the macro.

@@ -109,3 +109,17 @@ Signoff ran two corners at a time, so the runs of two corners shared the two cor
 | startup | tt, ss_cold, ff_hot | 36 s, 39 s, 26 s | 31.2 and 35.4 s, 37.6 and 32.1 s, 22.1 and 25.8 s |
 | comparator | tt, ss_cold, ff_hot | 10 s, 15 s, 11 s | the conversion 2.1 s, 5.0 s, 3.4 s beside two trip-point searches of 14 short runs |
 | kickback | tt, ss_cold, ff_hot | 19 s, 25 s, 10 s | the conversion 18.4 s, 24.2 s, 10.3 s beside the fall run 11.9 s, 11.0 s, 10.0 s |
+
+## The carry bench
+
+The carry bench (doc/carry.md) ran alone on cores 6 and 7 of the shared machine, on the build of commit ad9c2e9 in build/sar10 with the bench added, with `taskset -c 6,7 signoff sim signoff/sar10.toml carry --schematic --corner CORNER --out /tmp/w20b_runs/CORNER`, one corner after the other. The wall time is that of the whole command.
+
+| corner | wall time on 2 cores | probes, one thread each | two back-to-back transients, one thread each |
+|---|---|---|---|
+| tt | 93.8 s | 7.4 and 7.7 s | 85.0 and 78.3 s |
+| ss_cold | 100.0 s | 7.7 and 7.8 s | 90.7 and 84.2 s |
+| ff_hot | 87.6 s | 5.5 and 7.0 s | 78.9 and 79.5 s |
+
+CI runs the row at tt only, so the bench adds about 1.5 min to the spec stage on two cores of its own. The transients hold 15 and 14 conversions of 357 ns, about 5.5 s of one thread per conversion at a largest step of 0.1 ns.
+
+`taskset -c 6,7 signoff run signoff/sar10.toml --only spec` on the same build took 4 min 34 s with every bench of the spec rows, the others at three corners. The carry bench at tt took 87 s of it, from its command line to the last line of its log, with the other benches sharing the two cores. That run ended in SIGNOFF FAIL because the leakage bench at tt exited with 1 (its operating point did not converge and ngspice fell back to a transient), which it did again when run alone; the carry row's schematic item passed, and its extracted item stood on signoff/pending.
