@@ -74,7 +74,7 @@ The fault msb_unit_removed_linearity plants tests/faults/cdac_msb_unit_removed.p
 | largest histogram difference | 0.0128 LSB |
 | wall time | 2 min 29 s on 2 cores |
 
-Run of `signoff sim signoff/sar10.toml linearity --corner tt --samples 500 -j 2 --out build/mc` on commit ad9c2e9-dirty.
+Run of `signoff sim signoff/sar10.toml linearity --corner tt --samples 500 -j 2 --out build/mc` on commit 8e305a1.
 
 <!-- end of the block of make mc -->
 
