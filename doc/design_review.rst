@@ -77,8 +77,8 @@ A row whose part is not built yet names the item that holds it in signoff/pendin
      - CI time table was guessed
      - medium
      - the table is a set of targets, and each issue records measured times
-     - doc/flow_times.md, whole ``.ci/run`` of commit 461173f under a folder named with capitals,
-       on two cores: 20 min 52 s.
+     - doc/flow_times.md, whole ``.ci/run`` of commit 676f799 under a folder named with capitals,
+       on two cores: 22 min 41 s.
    * - R2.1
      - comparator noise sized at VREF/2 only
      - high
@@ -159,7 +159,7 @@ A row whose part is not built yet names the item that holds it in signoff/pendin
      - high
      - comparator delay at ss_cold at most 8 ns per decision; every bench's time recorded
      - ``tests/test_comparator_ngspice.py::test_sizing_bound``, ss_cold: 7.26 ns; whole
-       ``.ci/run`` in doc/flow_times.md.
+       ``.ci/run`` of 676f799 with the carry bench at tt (91 s): 22 min 41 s (doc/flow_times.md).
    * - R4.5
      - 40 samples cannot resolve a yield of 0.99
      - medium

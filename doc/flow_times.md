@@ -122,4 +122,15 @@ The carry bench (doc/carry.md) ran alone on cores 6 and 7 of the shared machine,
 
 CI runs the row at tt only, so the bench adds about 1.5 min to the spec stage on two cores of its own. The transients hold 15 and 14 conversions of 357 ns, about 5.5 s of one thread per conversion at a largest step of 0.1 ns.
 
-`taskset -c 6,7 signoff run signoff/sar10.toml --only spec` on the same build took 4 min 34 s with every bench of the spec rows, the others at three corners. The carry bench at tt took 87 s of it, from its command line to the last line of its log, with the other benches sharing the two cores. That run ended in SIGNOFF FAIL because the leakage bench at tt exited with 1 (its operating point did not converge and ngspice fell back to a transient), which it did again when run alone; the carry row's schematic item passed, and its extracted item stood on signoff/pending.
+`taskset -c 6,7 signoff run signoff/sar10.toml --only spec` on the same build took 4 min 34 s with every bench of the spec rows, the others at three corners. The carry bench at tt took 87 s of it, from its command line to the last line of its log, with the other benches sharing the two cores. That run ended in SIGNOFF FAIL because the leakage bench at tt exited with 1 (its operating point did not converge and ngspice fell back to a transient), which it did again when run alone; the carry row's schematic item passed, and its extracted item stood on signoff/pending. Commit 461173f gives the leakage deck the Newton iterations that it needed.
+
+## Linearity and carry benches in CI
+
+The whole `.ci/run` of commit 676f799 (the linearity bench with its histogram row, the carry bench at tt and the MSB fault's linearity entry) in a clean clone at /tmp/CapsD/Rovsar, with HOME empty and pinned by `taskset -c 2,3`, took 22 min 41 s: 1747 tests in 308 s, the spec check with eight benches in 290 s and the ten faults in 527 s. It ended in SIGNOFF OPEN on the spec and rebuilt rows of signoff/pending. Against the run of 461173f the spec check took 103 s more and the faults 36 s more.
+
+| bench | corner | wall time | ngspice runs, one thread each |
+|---|---|---|---|
+| linearity | tt, 40 samples | 19 s from the first sample's command line to the last sample's log | one weights run of about 0.3 s a sample |
+| carry | tt | 91 s | probes 6.2 and 9.6 s, then the two back-to-back transients 80.2 and 73.9 s |
+
+The fault msb_unit_removed_linearity took 30 s from its patch to the end of its run, with `make views`, signoff's extraction of the patched array and the linearity bench on 40 samples, and comparator_tail_oversized 35 s. The same commit's tree as 8e305a1, before the notes of eb9b492 were merged, took 22 min 34 s in a clean run at /tmp/Caps20/Rovsar on cores 4 and 5 and printed the same linearity, histogram and carry figures.

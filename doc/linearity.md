@@ -72,9 +72,9 @@ The fault msb_unit_removed_linearity plants tests/faults/cdac_msb_unit_removed.p
 | 95th percentile of the largest \|INL\| | 0.372 LSB |
 | largest \|DNL\| and \|INL\| | 0.717 and 0.524 LSB |
 | largest histogram difference | 0.0128 LSB |
-| wall time | 2 min 29 s on 2 cores |
+| wall time | 2 min 30 s on 2 cores |
 
-Run of `signoff sim signoff/sar10.toml linearity --corner tt --samples 500 -j 2 --out build/mc` on commit 8e305a1.
+Run of `signoff sim signoff/sar10.toml linearity --corner tt --samples 500 -j 2 --out build/mc` on commit 676f799.
 
 <!-- end of the block of make mc -->
 
@@ -84,6 +84,6 @@ tests/test_linearity_bench.py holds the loop's figures without ngspice: exact we
 
 ## Not run here
 
-- The whole pytest and a whole `signoff run` were not run with this change. Every source of the package enters the digest of build/sar10/sized.pickle, so the tests that take the sizing would have sized again.
+- The figures above come from runs of the bench on the build of commit ad9c2e9 with the bench added. The clean `.ci/run` of commit 676f799 (doc/flow_times.md) ran the whole pytest and `signoff run` with it and gave the same row figures: 0.975 of 40 samples, a largest histogram difference of 0.0128 LSB (sample 4), and linearity 0 of 40 under msb_unit_removed_linearity.
 - The comparator's offsets come from the sizing record's sensitivities and the kit's Pelgrom figures, not from an ngspice run of each sample's comparator.
 - The row is drawn at tt alone, as signoff draws samples at the typical corner.
