@@ -25,7 +25,8 @@ def main():
     def conversion():
         start = time.monotonic()
         text = cmp.deck(setup.header, setup.netlist, bridge, vdd_v, modes, quarter,
-                        cmp.stop_ns(record, spec, corner.name, [settle[bit] for bit in range(bits - 2, -1, -1)]),
+                        convert.record_stop_ns(record, spec, corner.name,
+                                               [settle[bit] for bit in range(bits - 2, -1, -1)]),
                         bits)
         values = logic.run_bridge(text, setup.folder / "conversion", library, "conversion")
         return values, time.monotonic() - start

@@ -17,9 +17,7 @@ def main():
     corner, spec, record = setup.corner, setup.spec, setup.record
     bits = spec.resolution_bits
     settle = timing.settle_times(record, bits)
-    stop = convert.stop_ns(record["bootstrap"]["wake"]["t_wake_ns"], record["bootstrap"]["timing"]["t_track_ns"],
-                           [settle[bit] for bit in range(bits - 2, -1, -1)], spec.logic.t_setup_ns,
-                           record["comparator"]["delay_worst_ns"][corner.name], bits)
+    stop = convert.record_stop_ns(record, spec, corner.name, [settle[bit] for bit in range(bits - 2, -1, -1)])
     bridge, library = Path(bench.BRIDGE).resolve(), Path(bench.LIBRARY).resolve()
 
     def run(item):

@@ -17,9 +17,7 @@ def main():
     lsb = kickback.lsb_v(vdd_v, record, corner.name, bits)
     vdiff = kickback.INPUT_LSB * lsb
     settle = timing.settle_times(record, bits)
-    stop = convert.stop_ns(record["bootstrap"]["wake"]["t_wake_ns"], record["bootstrap"]["timing"]["t_track_ns"],
-                           [settle[bit] for bit in range(bits - 2, -1, -1)], spec.logic.t_setup_ns,
-                           record["comparator"]["delay_worst_ns"][corner.name], bits)
+    stop = convert.record_stop_ns(record, spec, corner.name, [settle[bit] for bit in range(bits - 2, -1, -1)])
     bridge, library = Path(bench.BRIDGE).resolve(), Path(bench.LIBRARY).resolve()
     decks = {
         "conversion": kickback.conversion_deck(setup.header, setup.netlist, bridge, vdd_v, vdiff, stop, bits),

@@ -173,6 +173,19 @@ def test_run_length():
         convert.stop_ns(math.nan, 250, [1.0] * 9, 20, 3.0, BITS)
 
 
+
+def test_stop_from_the_sizing_record():
+    record = {"bootstrap": {"wake": {"t_wake_ns": 300}, "timing": {"t_track_ns": 250}},
+              "comparator": {"delay_worst_ns": {"tt": 3.0}}}
+    spec = SimpleNamespace(resolution_bits=BITS, logic=SimpleNamespace(t_setup_ns=20))
+    assert convert.record_stop_ns(record, spec, "tt", [1.0] * 9) == convert.stop_ns(300, 250, [1.0] * 9, 20, 3.0,
+                                                                                      BITS)
+    with pytest.raises(convert.ConvertError, match="ff_hot"):
+        convert.record_stop_ns(record, spec, "ff_hot", [1.0] * 9)
+    record["bootstrap"]["wake"]["t_wake_ns"] = "garbled"
+    with pytest.raises(convert.ConvertError):
+        convert.record_stop_ns(record, spec, "tt", [1.0] * 9)
+
 def test_deck_reads_every_dout_bit_at_done():
     text = convert.deck("h.spice", "n.spice", "b.spice", 1.2, 0.1, 900.0, BITS)
     for bit in range(BITS):

@@ -112,7 +112,14 @@ def macro_lines(resolution_bits, vdd_v, with_logic=False):
     dp, dn = " ".join(bit_names("DP", resolution_bits)), " ".join(bit_names("DN", resolution_bits))
     lines = [f"XDUT VINP VINN VREF VDDA 0 PD SAMPLE CKC {dp} {dn} OUTP OUTN RDY sar10\n"]
     if with_logic:
-        dout = " ".join(f"DOUT{bit}" for bit in range(resolution_bits - 1, -1, -1))
-        lines.append(f"XLOGIC CLK EN RDY OUTP OUTN SAMPLE CKC PD {dp} {dn} {dout} DONE sar_logic_bridge "
-                     f"vdd={vdd_v} library=\"./{logic.RUN_LIBRARY}\"\n")
+        lines.append(logic_line(resolution_bits, vdd_v))
     return lines
+
+
+def logic_line(resolution_bits, vdd_v):
+    """The d_cosim logic XLOGIC on vdd_v, whose library is the link that logic.run_bridge puts into the run
+    folder."""
+    dp, dn = " ".join(bit_names("DP", resolution_bits)), " ".join(bit_names("DN", resolution_bits))
+    dout = " ".join(f"DOUT{bit}" for bit in range(resolution_bits - 1, -1, -1))
+    return (f"XLOGIC CLK EN RDY OUTP OUTN SAMPLE CKC PD {dp} {dn} {dout} DONE sar_logic_bridge "
+            f"vdd={vdd_v} library=\"./{logic.RUN_LIBRARY}\"\n")

@@ -1,6 +1,7 @@
+import math
+
 from rovsar.checks import bench
 from rovsar.checks import comparator as checks
-from rovsar.checks import convert, logic
 from rovsar.sizing import budget
 
 OFFSET_RESET_NS = 1.5
@@ -60,8 +61,6 @@ def input_sources(modes_v, vin_v, vdd_v, resolution_bits):
 def deck(header, netlist, bridge, vdd_v, modes_v, vin_v, stop_ns, resolution_bits):
     """The comparator of the netlist alone on an ideal VDDS, clocked by the d_cosim logic from wake; the
     inputs follow the logic's DP and DN."""
-    dp, dn = " ".join(bench.bit_names("DP", resolution_bits)), " ".join(bench.bit_names("DN", resolution_bits))
-    dout = " ".join(f"DOUT{bit}" for bit in range(resolution_bits - 1, -1, -1))
     half = vdd_v / 2
     lines = [
         "* comparator bench: the comparator alone, clocked by the d_cosim logic\n",
@@ -72,8 +71,7 @@ def deck(header, netlist, bridge, vdd_v, modes_v, vin_v, stop_ns, resolution_bit
         input_sources(modes_v, vin_v, vdd_v, resolution_bits),
         "\n* DUT\n",
         "XCMP INP INN CKC OUTP OUTN RDY VDDS 0 comparator\n",
-        f"XLOGIC CLK EN RDY OUTP OUTN SAMPLE CKC PD {dp} {dn} {dout} DONE sar_logic_bridge "
-        f"vdd={vdd_v} library=\"./{logic.RUN_LIBRARY}\"\n",
+        bench.logic_line(resolution_bits, vdd_v),
         "\n* CONTROL\n",
         ".control\n",
         f"tran 0.05n {stop_ns:.1f}n\n",
@@ -157,10 +155,8 @@ def charge_fc(values, where):
 
 def error_pct(measured, predicted, name):
     """|measured / predicted - 1| in percent, for the check rows that hold the bench to the sizing."""
-    measured, predicted = _number(measured, name), _number(predicted, f"the sizing's {name}")
-    if not (measured > 0 and predicted > 0):
-        raise ComparatorBenchError(f"{name}: {measured:.4g} and the sizing's {predicted:.4g} must be positive")
-    return 100 * abs(measured / predicted - 1)
+    difference, _ = bench.within(measured, predicted, math.inf, ComparatorBenchError)
+    return 100 * abs(difference)
 
 
 def trip_point_mv(corner, above):
@@ -169,10 +165,3 @@ def trip_point_mv(corner, above):
         return checks.bisect_v(above) * 1e3
     except checks.CheckError as error:
         raise ComparatorBenchError(f"{corner.name}: {error}") from None
-
-
-def stop_ns(record, spec, corner_name, settle_ns):
-    """End of the run: DONE after the slowest conversion that convert's timing allows."""
-    delay = bench.record_value(record, ("comparator", "delay_worst_ns", corner_name), ComparatorBenchError)
-    return convert.stop_ns(record["bootstrap"]["wake"]["t_wake_ns"], record["bootstrap"]["timing"]["t_track_ns"],
-                           settle_ns, spec.logic.t_setup_ns, delay, spec.resolution_bits)

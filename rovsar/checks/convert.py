@@ -146,6 +146,16 @@ def stop_ns(t_wake_ns, t_track_ns, t_settle_ns, t_setup_ns, decision_ns, resolut
     return total + SETTLE_PAD_NS
 
 
+def record_stop_ns(record, spec, corner_name, t_settle_ns):
+    """stop_ns with the wake wait, the track and the corner's slowest decision of the sizing record."""
+    def value(path):
+        return bench.record_value(record, path, ConvertError)
+
+    return stop_ns(value(("bootstrap", "wake", "t_wake_ns")), value(("bootstrap", "timing", "t_track_ns")),
+                   t_settle_ns, spec.logic.t_setup_ns, value(("comparator", "delay_worst_ns", corner_name)),
+                   spec.resolution_bits)
+
+
 # DECKS
 def gate_deck(header, netlist, vdd_v, vector):
     """The comparator alone in reset with both inputs at VREF/2: the pair's gate capacitance."""
