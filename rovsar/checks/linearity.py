@@ -205,15 +205,13 @@ def read_sample(path, resolution_bits=10):
 def unit_weights(fractions, resolution_bits=10):
     """Unit weights in decision order and the parasitic, in fractions of the top plate, so the total is 1."""
     fractions = _fractions(fractions, "weights")
-    bits = {}
-    for net, value in fractions.items():
-        bit = weights._bit(net)
-        if bit is not None:
-            bits[bit] = bits.get(bit, 0.0) + value
+    try:
+        units, parasitic, bits = weights.unit_weights(fractions)
+    except ValueError as error:
+        raise LinearityError(f"weights: {error}") from None
     if sorted(bits) != list(range(resolution_bits - 1)):
         raise LinearityError(f"weights give bits {sorted(bits)}, expected 0 to {resolution_bits - 2}")
-    units = [np.full(2**bit, bits[bit] / 2**bit) for bit in range(resolution_bits - 2, -1, -1)]
-    return np.concatenate(units + [[fractions[weights.FIXED]]]), 1.0 - sum(fractions.values())
+    return units, parasitic
 
 
 def loop_arrays(sample, resolution_bits=10):

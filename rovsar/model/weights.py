@@ -219,13 +219,10 @@ def _bit(net):
     return int(match.group(1))
 
 
-def systematic_linearity(fractions):
-    fractions = {net.upper(): float(value) for net, value in fractions.items()}
-    for net, value in fractions.items():
-        if not (math.isfinite(value) and value > 0):
-            raise ValueError(f"fraction of {net} is {value}, expected a positive number")
-    if FIXED not in fractions:
-        raise ValueError(f"fraction of {FIXED} missing")
+def unit_weights(fractions):
+    """The unit capacitors of the loop in decision order (the MSB's units first, the fixed unit last) and the
+    top plate's parasitic, both in fractions of the top plate, with the nets of each bit added up; and the
+    bits' sums."""
     bits = {}
     for net, value in fractions.items():
         bit = _bit(net)
@@ -235,21 +232,33 @@ def systematic_linearity(fractions):
     missing = [bit for bit in range(top_bit + 1) if bit not in bits]
     if top_bit < 0 or missing:
         raise ValueError(f"no net for bits {missing or [0]}")
+    units = np.concatenate([np.full(2**bit, bits[bit] / 2**bit) for bit in range(top_bit, -1, -1)]
+                           + [[fractions[FIXED]]])
+    return units, 1.0 - sum(fractions.values()), bits
+
+
+def systematic_linearity(fractions):
+    fractions = {net.upper(): float(value) for net, value in fractions.items()}
+    for net, value in fractions.items():
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"fraction of {net} is {value}, expected a positive number")
+    if FIXED not in fractions:
+        raise ValueError(f"fraction of {FIXED} missing")
+    unit_fractions, parasitic_fraction, bits = unit_weights(fractions)
+    top_bit = max(bits)
     attenuation = sum(fractions.values())
     if attenuation > 1.0:
         raise ValueError(f"fractions add up to {attenuation}, more than the whole top plate")
 
     # in LSB of the attenuated full scale, so an ideal array reads 256, 128, ..., 1, 1
     resolution_bits = top_bit + 2
-    units = 2 ** (resolution_bits - 1)
-    weights_lsb = [bits[bit] * units / attenuation for bit in range(top_bit, -1, -1)]
-    weights_lsb.append(fractions[FIXED] * units / attenuation)
-    unit_weights = np.concatenate([np.full(2**bit, weight / 2**bit)
-                                   for bit, weight in zip(range(top_bit, -1, -1), weights_lsb)]
-                                  + [[weights_lsb[-1]]])
-    parasitic = units * (1.0 - attenuation) / attenuation
+    scale = 2 ** (resolution_bits - 1) / attenuation
+    weights_lsb = [bits[bit] * scale for bit in range(top_bit, -1, -1)]
+    weights_lsb.append(fractions[FIXED] * scale)
+    units = unit_fractions * scale
+    parasitic = parasitic_fraction * scale
 
-    edges = sar.transitions(unit_weights, unit_weights, 1.0, resolution_bits, parasitic, parasitic)
+    edges = sar.transitions(units, units, 1.0, resolution_bits, parasitic, parasitic)
     dnl, inl = sar.dnl_inl(edges)
     return {
         "weights_lsb": weights_lsb,
