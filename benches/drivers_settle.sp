@@ -18,7 +18,7 @@
 .options reltol=1e-5
 
 * SOURCES
-* HOLD stands for the other nets, which their own drivers keep at VREF.
+* HOLD holds the other nets at VREF, leaving out their return through their own pull-ups after the top plate moves.
 VVREF VREF 0 'vref'
 VHOLD HOLD 0 'vref'
 VD D 0 pwl(0 0 'delay' 0 'delay+edge' 'vdda')

@@ -4,9 +4,10 @@ Design review
 Rows 1 to 10 are the cases of the first review of the sar10 plan, R2.1 to R2.4 those of the second
 review, R3.1 to R3.5 those of the review of the changed plan and R4.1 to R4.5 those of the review of
 the comparator and fft changes (the design review, sections of the same names). B1 to B5 came up in
-the ngspice runs of the bootstrap while it was built. Each row names the test or run that covers the
-case and the figure that decides it, and the design note that gives the account where there is one.
-A row whose part is not built yet names the item that holds it in signoff/pending.
+the ngspice runs of the bootstrap while it was built, and B6 in runs at a corner crossing and from a
+source resistance. Each row names the test or run that covers the case and the figure that decides
+it, and the design note that gives the account where there is one. A row whose part is not built yet
+names the item that holds it in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +198,9 @@ A row whose part is not built yet names the item that holds it in signoff/pendin
      - lifts MLS and MLF 1 um long, and a hold gap of 1.5 times the measured gate-off time
      - rovsar.sizing.hold (``tests/test_hold.py``), ss_cold: gate off in 0.75 ns, hold gap 1.2 ns
        (doc/sar10.md, doc/bootstrap.md).
+   * - B6
+     - 1: carries at ss, 1.08 V, 85 C. 2: sampling from a source resistance
+     - high
+     - documents only
+     - 1: ``rovsar:miss:carry_ss_low_supply_hot``, DNL over 0.5 LSB (doc/carry.md). 2: sampling
+       bench with 5 kohm per side, ss_cold: 65.37 dB against 70 dB (doc/sampling.md).

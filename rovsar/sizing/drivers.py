@@ -91,7 +91,7 @@ def net_loads(spec, cdac, cmim, corner):
 
 
 def fall_load_ff(load, junction_ff):
-    # top plate floating during conversion
+    # top plate floating during conversion, every other net held at VREF
     return load["series_ff"] + load["ground_ff"] + load["coupling_ff"] + junction_ff
 
 

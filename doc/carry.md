@@ -98,4 +98,4 @@ The slowest conversion, 340.14 ns at ss_cold, came 4.4 ns under the hand sum, an
 
 ## Not run
 
-The bench has not run on an extracted netlist (sar10 is not laid out yet), with noise sources, with mismatch or at the corner crossings. The row runs at tt only, for the CI budget, and ss_cold and ff_hot ran once outside CI as above. No pytest test reruns the bench: tests/test_carry_bench.py holds the check code on the recorded tt runs (tests/cases/carry_tt.toml) without ngspice, and the row and the bench's exit code hold the rest.
+The bench has not run on an extracted netlist (sar10 is not laid out yet), with noise sources, with mismatch or at the corner crossings. One crossing has been converted on the whole schematic outside this bench, and it fails. At ss, VDDA = VREF = 1.08 V, 85 C, with MIM and resistors at wcs, DC inputs in LSB/8 steps across the carries 255/256 and 767/768 give a DNL above the 0.5 LSB of the linearity row. The top plate has not settled from bit 8's step when T_SETTLE_BIT8 ends, so the bit-7 decision sees the rest of the step. As the bit-8 nets fall, the top plate drags every other bottom-plate net down with it, and those nets return to VREF through their own minimum PMOS pull-ups, which the drivers' sizing leaves out (doc/drivers.md). The case stands in signoff/pending as rovsar:miss:carry_ss_low_supply_hot. The row runs at tt only, for the CI budget, and ss_cold and ff_hot ran once outside CI as above. No pytest test reruns the bench: tests/test_carry_bench.py holds the check code on the recorded tt runs (tests/cases/carry_tt.toml) without ngspice, and the row and the bench's exit code hold the rest.

@@ -26,7 +26,7 @@ rovsar.sizing.drivers sizes each net at the slow corner (ss_cold, VDDA = VREF = 
 - The net must fall until its remaining error, seen at the top plate through the series divider, is LSB/8 (a quarter LSB split over both sides, LSB = 2 VREF / 1024). The fall time comes from devices.discharge_ns with the NMOS at Vgs = VDDA. The device facts are measured in ngspice over a grid of widths, so a 0.15 um device is not scaled from a wide one. Facts measured at 1 um and scaled mispredicted the drivers' settling by 40% and their leakage by a factor of 1.9, because at 0.15 um the kit's lv devices carry 1.6 times the triode conductance per um and leak 1.9 times as much (doc/bootstrap.md).
 - The NMOS width is the smallest on a 0.01 um grid, from 0.15 um up, whose fall time times settle_margin (1.5) is at most settle_max_ns (20 ns).
 - The PMOS width is the smallest that returns the net from VSSA to the same top-plate error within t_track / 2 (125 ns), with the top plate held by the sampling switch, so the full MIM is its load. Because each device's junction loads the other's net, the two widths are sized in turn until neither moves.
-- t_settle of a bit is the slowest fall of its nets times settle_margin, rounded up to 0.1 ns.
+- t_settle of a bit is the slowest fall of its nets times settle_margin, rounded up to 0.1 ns, and at least the spec's t_reset_min_ns.
 - In power-down every input is low, so every NMOS is off with VREF across it and every PMOS is on with no voltage across it. The budget lists each device with its width, length, Vds and current at ff_hot, and their sum.
 
 ## Sizes
@@ -51,10 +51,10 @@ Every device is at the 0.15 um minimum. The slowest net (B8_3) needs 9.3 ns with
 
 | bit | 8 | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 |
 |---|---|---|---|---|---|---|---|---|---|
-| t_settle | 9.3 ns | 9.2 ns | 9.3 ns | 5.3 ns | 3.2 ns | 2.1 ns | 1.5 ns | 1.1 ns | 0.6 ns |
-| set by | B8_3 | B7_1 | B6 | B5 | B4 | B3 | B2 | B1 | B0 |
+| t_settle | 9.3 ns | 9.2 ns | 9.3 ns | 5.3 ns | 3.2 ns | 2.1 ns | 1.5 ns | 1.1 ns | 1.1 ns |
+| set by | B8_3 | B7_1 | B6 | B5 | B4 | B3 | B2 | B1 | t_reset_min_ns |
 
-The nine waits add up to 41.6 ns per conversion. Bit 6 waits longer than bit 7 because B6 carries more wiring than either net of bit 7.
+The nine waits add up to 42.1 ns per conversion. Bit 6 waits longer than bit 7 because B6 carries more wiring than either net of bit 7. B0 alone would give 0.6 ns, which is too short for the comparator to reset (t_reset_min_ns, 1.1 ns, doc/comparator.md).
 
 The power-down leakage of one side is 6.84 nA at ff_hot, 0.526 nA for each of the 13 NMOS and nothing for the PMOS.
 
@@ -73,6 +73,8 @@ The power-down leakage of one side is 6.84 nA at ff_hot, 0.526 nA for each of th
 The tests are tests/test_drivers_sizing.py (widths on the grid, each width the smallest that meets its time while one step less misses, t_settle, the leakage sum, the netlist, wrong corners and garbled inputs), tests/test_drivers_ngspice.py and tests/test_switching_energy.py. The sizing tests also size with settle_max_ns = 3 ns and t_track = 20 ns, where the widths rise above the minimum, because the real spec leaves every device at 0.15 um and would not exercise the search.
 
 Note that ngspice settles 8% slower than predicted on the large nets and 16% slower on B0, so the prediction is optimistic and the margin of 1.5 must cover it. The prediction holds Vgs at VDDA from the middle of the 20 ps input edge and leaves out the gate-to-drain overlap charge of the devices. Which of these accounts for the difference has not been run apart.
+
+The settle bench holds every other bottom-plate net at VREF with an ideal source (VHOLD), as the sizing takes them to be held. In the converter those nets hang on their own minimum PMOS pull-ups, so a falling bit drags them down through the top plate and they return to VREF afterwards. Neither the sizing nor the bench sees that return, so the margin of 1.5 does not cover the settling of the top plate at slow and hot corners. At ss, 1.08 V, 85 C bit 8 is not settled when its wait ends (rovsar:miss:carry_ss_low_supply_hot, doc/carry.md).
 
 ## Open
 

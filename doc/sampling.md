@@ -4,7 +4,7 @@ The sampling bench measures the distortion that the two bootstrapped switches an
 
 ## Method
 
-The bench drives the sar10 schematic with PD, CKC and every DP and DN from sources. The input is a differential sine, each pin swinging from 0 to VREF around VREF/2 in opposite phase, at 31 cycles in 64 samples of 100 kS/s (48.44 kHz). Every sample gets one slot, in which SAMPLE is high for the record's t_track (250 ns) and then low for a hold of 13 ns, which is three times the record's recharge of Cb after a track at ss_cold (4.2 ns). TOPP - TOPN is read in each hold at the instant the logic would raise the first CKC, which is the record's hold gap (1.2 ns) after SAMPLE starts to fall. Both switch gates are read at the same instant, and the run fails if either is not below the level that the hold gap was sized to (half the NMOS threshold, 0.137 V at tt). The 64 differences are quantised at 16 bits over +-VREF, and the bench prints the SFDR and the THD of harmonics 2 to 9, each at its folded bin.
+The bench drives the sar10 schematic with PD, CKC and every DP and DN from sources. The input is a differential sine, each pin swinging from 0 to VREF around VREF/2 in opposite phase, at 31 cycles in 64 samples of 100 kS/s (48.44 kHz). Every sample gets one slot, in which SAMPLE is high for the record's t_track (250 ns) and then low for a hold of 13 ns, which is three times the record's recharge of Cb after a track at ss_cold (4.2 ns). TOPP - TOPN is read in each hold at the instant the logic would raise the first CKC, which is the record's hold gap (1.2 ns) after SAMPLE starts to fall. Both switch gates are read at the same instant, and the run fails if either is not below the level that the hold gap was sized to (half the NMOS threshold, 0.137 V at tt). The 64 differences are quantised at 16 bits over +-VREF, and the bench prints the SFDR and the THD of harmonics 2 to 9, each at its folded bin. Both input pins are driven by ideal sources, so the row is held only for a source of low impedance. A source of 5 kohm per side fails it at every corner: with the resistors added to a copy of the deck, on the build of commit 1c2976a, the bench gave 66.87, 65.37 and 67.14 dB at tt, ss_cold and ff_hot. With 1 kohm per side it gave 71.40 and 70.53 dB at ss_cold and ff_hot, and the tt run found no operating point, so no largest source resistance is given yet.
 
 In each slot the input is the true sine around its own sample's instant, so the slope during the track and the edge is the real one. The input source is a continuous sine whose phase offset steps from slot to slot, which gives the exact waveform with two breakpoints per slot in place of a fine PWL. The offset moves to the next slot's value over 0.5 ns just after the read, while the switch is open. The slots follow each other without a conversion in between, so each track starts from the previous sample, as it does in the converter once the bottom plates return to VREF.
 

@@ -22,10 +22,10 @@ The delays come from build/sar10/sar_timing.vh, which `rovsar size` writes from 
 
 | delay | source in the sizing record | value |
 |---|---|---|
-| t_wake | bootstrap.wake.t_wake_ns (rail rise of the power-down switch plus the Cb precharge) | 28 ns |
+| t_wake | bootstrap.wake.t_wake_ns (rail rise of the power-down switch plus the Cb precharge) | 29 ns |
 | t_track | bootstrap.timing.t_track_ns | 250 ns |
 | hold gap | logic.hold_gap_ns: 1.5 times the slowest fall of the switch gate below half the NMOS threshold, VIN at VDDA (0.75 ns at ss_cold) | 1.2 ns |
-| t_settle, bits 8 to 0 | drivers.bits, at ss_cold with 1.5 times margin | 9.3, 9.2, 9.3, 5.3, 3.2, 2.1, 1.5, 1.1, 0.6 ns |
+| t_settle, bits 8 to 0 | drivers.bits: 1.5 times the fall of the bit's slowest net at ss_cold, with every other net held at VREF, and for bit 0 the comparator's shortest reset (t_reset_min_ns). The top plate settles later, because the other nets return through their own pull-ups | 9.3, 9.2, 9.3, 5.3, 3.2, 2.1, 1.5, 1.1, 1.1 ns |
 | t_setup | logic.t_setup_ns of the spec | 20 ns |
 
 The logic runs in Icarus Verilog for its own tests and in ngspice through d_cosim. `make logic` builds build/sar10/sar_logic.so with ngspice's vlnggen script, run from the command line with Verilator's `--timing`, so the delays act inside ngspice. ngspice 45's verilator_shim.cpp frees the Verilator context at the end of its setup call and reads it at every step afterwards (valgrind counted 8182 invalid reads and writes in a short deck). The Makefile therefore builds from a copy of the shim that keeps the context, and the same deck then shows no invalid read or write. benches/sar_logic.spice wraps the library with bridges for any deck. ngspice folds netlist text, and the values that `set` gives in .spiceinit, to lower case. Under a folder with capitals the absolute path of the library in a deck named no file, and the absolute sourcepath of the shim copy named none either, so vlnggen silently took the stock shim. Every deck therefore names the library as ./sar_logic.so, a link that the run folder holds to build/sar10/sar_logic.so, and the build's .spiceinit puts the shim copy on the sourcepath as ./shim; the Makefile stops when the build's dependency file names any other verilator_shim.cpp. tests/test_sar_logic_dcosim.py converts through a copy of the build in a folder named Build_Copy, and shows that a deck naming the library by its path there fails.
